@@ -20,10 +20,8 @@ chertrim decision noise in calibration configuration
 * ---------------------------------------------------------------- supplies and bias
 vsup     sup_src  0  {vdd}
 rsup     sup_src  vin  0.2
-inb      vin    nbias  5u
-xnb      nbias  nbias  0    0    sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-ipb      pbias  0      5u
-xpb      pbias  pbias  vin  vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* the real reference, so each corner sees its own bias currents and their noise
+xbias    vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
 
 * ---------------------------------------------------------------- reference, cal and code
 vrefsrc  refsrc  0    0.45
@@ -48,8 +46,7 @@ rt0      t0_src  trim0  1k
 xpair    tail gate_fb gate_ref fold_a fold_b  chertrim_pair
 xfold    vin 0 vref fb drv cmp cal nbias pbias tail gate_fb fold_a fold_b eo  chertrim_fold
 xtrim    vin 0 fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 nbias  chertrim_trim
-cwtail   tail     0  30f
-cwgate   gate_fb  0  15f
+* eo's estimate as in chertrim_ea; the drawn pair brings its own
 cweo     eo       0  10f
 xsf      vin   drv   sf_out 0  sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 as=11.6 ad=11.6 ps=80.58 pd=80.58
 isf      sf_out 0    40u

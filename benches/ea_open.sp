@@ -28,10 +28,8 @@ vaux     aux_sup   0  {vdd}
 raux     aux_sup   vin       0.2
 
 * ---------------------------------------------------------------- bias
-inb      vin    nbias  5u
-xnb      nbias  nbias  0    0    sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-ipb      pbias  0      5u
-xpb      pbias  pbias  vin  vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* the real reference, so each corner sees its own bias currents
+xbias    vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
 
 * ---------------------------------------------------------------- reference and controls
 vrefsrc  refsrc  0     0.45

@@ -1,14 +1,15 @@
 chertrim offset in regulation with the trim code held
 * ------------------------------------------------------------------------------
-* offset_hold.sp    Operating points at a held code and both loads
+* offset_hold.sp    Operating points at a held code, both loads, three supplies
 * ------------------------------------------------------------------------------
-* The regulator is the first instance in both offset decks, so it draws the
+* The regulator is the first instance in every offset deck, so it draws the
 * same mismatch sample as in the calibration run.
 
 .include $ROOT/benches/lib/regulator.sp
 .include $ROOT/benches/lib/sources.sp
 
-vsup     supsrc  0  {vdd}
+.param vsupply = {vdd}
+vsup     supsrc  0  {vsupply}
 rsup     supsrc  vin  0.2
 
 xdut     vin 0 vref vout vout cal trim5 trim4 trim3 trim2 trim1 trim0 cmp bias_ok vin_ok
@@ -22,10 +23,13 @@ cload    vout  0  1n
 
 .control
 set num_threads=1
+
+* corner supply
 op
 let vos = (v(xdut.fb) - v(vref))*1000
 let err = (v(vout) - 1.35)*1000
 let eo = v(xdut.drv)
+set vos_first = $&vos
 echo "vos_0m5_mv = $&vos"
 echo "vout_error_0m5_mv = $&err"
 echo "eo_0m5_v = $&eo"
@@ -37,5 +41,40 @@ let eo = v(xdut.drv)
 echo "vos_5m_mv = $&vos"
 echo "vout_error_5m_mv = $&err"
 echo "eo_5m_v = $&eo"
+
+* lowest supply
+alterparam vsupply = 1.65
+alterparam vtrim = 1.65
+reset
+op
+let vos = (v(xdut.fb) - v(vref))*1000
+echo "vos_low_0m5_mv = $&vos"
+alter iload dc = 5m
+op
+let vos = (v(xdut.fb) - v(vref))*1000
+echo "vos_low_5m_mv = $&vos"
+
+* highest supply
+alterparam vsupply = 1.98
+alterparam vtrim = 1.98
+reset
+op
+let vos = (v(xdut.fb) - v(vref))*1000
+echo "vos_high_0m5_mv = $&vos"
+alter iload dc = 5m
+op
+let vos = (v(xdut.fb) - v(vref))*1000
+echo "vos_high_5m_mv = $&vos"
+
+* The first point again. reset must keep the mismatch sample, and this is
+* where a change would show. The offset bench writes the corner's supply in
+* place of corner_vdd, since alterparam takes no expression.
+alterparam vsupply = corner_vdd
+alterparam vtrim = corner_vdd
+reset
+op
+let vos = (v(xdut.fb) - v(vref))*1000
+let drift = (vos - $vos_first)*1000
+echo "reset_drift_uv = $&drift"
 .endc
 .end

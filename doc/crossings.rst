@@ -10,6 +10,10 @@ loop and dropout for the pass stage and loop, and startup for the whole
 regulator with the controller acting. Every row held, so no case was added to
 the signed-off configuration.
 
+This record predates the drawn core and the start-up repairs (ref_ok, the soft
+start, the lvt folding loads and the l = 16 trim units), and has not been run
+again since. The configuration now simulates the drawn pair and array.
+
 The corners are given in the table below.
 
 .. list-table::

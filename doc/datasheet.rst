@@ -21,8 +21,11 @@ nodes. The loop then closes with the code held until the next power-up. No
 fuse or production trim is used.
 
 All figures in this datasheet come from ``signoff run signoff/chertrim.toml``
-on commit 3b51239 unless a figure names another run. They are simulated on the
-schematic with junction areas and wire-load estimates. No layout is drawn yet.
+and ``signoff run signoff/core.toml`` on the sources of RUNCOMMIT unless a
+figure names another run. The input pair and the trim unit array are drawn,
+and every bench simulates their extracted netlists (devices and wiring
+capacitance). The rest of the regulator is simulated on the schematic with
+junction areas and wire-load estimates.
 
 2 Pins
 ======
@@ -57,6 +60,9 @@ those of vin.
    * - en
      - input
      - low resets the controller and holds the pass device off
+   * - ref_ok
+     - input
+     - high while vref is within its specified value, from the reference
    * - ready
      - output
      - calibration finished and loop closed
@@ -82,27 +88,27 @@ low R and C). The worst value is given with its corner.
    * - Offset after calibration
      - 20 seeds at each corner, 0.5 and 5 mA
      - within ±1.0 mV
-     - -0.457 mV
-     - ss_cold
+     - +0.581 mV
+     - ff_hot
    * - Offset before calibration
      - 20 seeds at each corner
      - reported
-     - -2.01 to +5.24 mV, sigma 2.0 mV
-     - ss_cold
+     - -2.37 to +6.01 mV
+     - all
    * - Output error from 1.35 V
      - 20 seeds, divider included
      - within ±5 mV (stretch)
-     - -2.70 mV
+     - +2.97 mV
      - tt
    * - Output at dropout
      - vin 1.65 V, 5 mA
      - at least 1.33 V
-     - 1.3508 V
+     - 1.3505 V
      - ss_cold
    * - Load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - at most 200 mV
-     - 28.2 mV
+     - 28.6 mV
      - ff_hot
    * - Phase margin
      - 0.5 and 5 mA
@@ -112,8 +118,8 @@ low R and C). The worst value is given with its corner.
    * - Ramp start to calibrated and in band
      - 10 us supply ramp
      - at most 40 us
-     - 34.96 us
-     - ss_cold, 5 mA
+     - 37.51 us
+     - ss_cold
    * - Ground current
      - 0.5 mA
      - at most 160 uA
@@ -129,6 +135,21 @@ low R and C). The worst value is given with its corner.
      - at least 30 dB (stretch)
      - 9.1 dB, missed
      - ss_cold
+   * - Peak output at the end of calibration
+     - from the fall of cal, 0.5 and 5 mA
+     - at most 1.377 V
+     - 1.3541 V
+     - ff_hot, 0.5 mA
+   * - Peak supply current above the load
+     - from the fall of cal, 0.5 and 5 mA
+     - at most 10 mA
+     - 8.12 mA
+     - ff_hot, 5 mA
+   * - Offset with the code held at 1.65 and 1.98 V
+     - 20 seeds at each corner, 0.5 and 5 mA
+     - within ±1.0 mV
+     - +0.581 mV
+     - ff_hot
 
 The loop gain at 100 kHz is about 5, so the supply rejection there stays near
 10 to 14 dB. The unity-gain frequency is kept near 0.4 MHz because the output
@@ -139,10 +160,14 @@ pole at 0.5 mA forbids a faster loop.
 
 The controller is held in reset while en or bias_ok is low. The release passes
 two flops on clk, so a power-up with en already high still calibrates. The
-supply detector's vin_ok, also synchronised by two flops, must be high before
-settling starts. It rises near 1.54 V and falls near 1.49 V, and is ignored
-once the controller has left its wait state. The phases are given in the table
-below in cycles of the 1 MHz clock.
+supply detector compares a divided supply with vref, so its vin_ok means
+nothing until the reference is present. The controller therefore waits for
+vin_ok and ref_ok together, through two flops, before settling starts. vin_ok
+can still read high for a comparator delay after the reference arrives, so
+both must hold on three clock edges in a row. vin_ok
+rises near 1.54 V and falls near 1.49 V. Both inputs are ignored once the
+controller has left its wait state. The phases are given in the table below in
+cycles of the 1 MHz clock.
 
 .. list-table::
    :header-rows: 1
@@ -152,32 +177,34 @@ below in cycles of the 1 MHz clock.
      - State
    * - reset
      - while en or bias_ok is low
-     - cal high, trim 32, pass gate pulled to vin, follower input held at vss
+     - cal high, trim 32, pass gate pulled to vin, drv held near vin - Vt
    * - wait
-     - until vin_ok is seen high
+     - until vin_ok and ref_ok are seen high together on three edges in a row
      - as in reset
    * - settle
-     - 8 cycles
+     - 5 cycles
      - bias, trim gate line and amplifier settle in calibration
    * - search
      - 12 cycles
      - bit k set on a rising edge and decided two edges later, MSB first
    * - close
-     - 1 cycle
-     - cal low: S_short opens, S_fb and S_iso close, pull-up and clamp release
+     - 6 cycles
+     - cal low: S_short opens, S_fb and S_iso close, pull-up and drv hold
+       release, and the output ramps up
    * - ready
      - after close
      - ready high, trim held until the next reset
 
 A decision of cmp = 1 (amplifier output low) clears the trial bit. While cal is
 high a spare trim unit, worth half an LSB at the input, is steered into one
-folding node, so the residue in regulation is centred on zero. The LSB is
-0.36 to 0.71 mV over corners and seeds.
+folding node, so the residue in regulation is centred on zero.
 
-With en raised at the end of a 10 us ramp, ready rises 23.5 us later and the
-output is in its 2 % band about 1.5 us after that. With en tied high and a
-1 ms ramp at ss_cold, calibration starts only when vin_ok rises, and ready
-rises at 962 us.
+The close is a soft start. drv is held near vin - Vt during calibration, close
+to the pass device's threshold, so when cal falls the amplifier slews drv
+through the Miller capacitor and the output ramps at 0.3 to 0.8 V/us. The
+output enters its band 2 us (ff_hot) to 4.6 us (ss_cold) after cal falls and
+ready rises 6 us after it. ready is a CMOS output of the vin domain and is
+defined only once vin is above about 1.0 V.
 
 5 Typical curves
 ================
@@ -187,8 +214,10 @@ The figures below are drawn by ``make plots`` from the runs named under each.
 .. image:: plots/startup_tt.png
 
 Power-up at tt and 5 mA from ``signoff sim`` of the startup bench at tt,
-with the locked rows only, on commit 724fd75 (as ``make plots`` runs it). The brief rise of ready near 2 us is the
-output buffer floating while the supply is below its threshold.
+with the locked rows only, on the sources of RUNCOMMIT (as ``make plots``
+runs it). The output ramps up from the fall of cal at 31.5 us, and ready
+rises 6 us later. The brief rise of ready near 2 us is the output buffer
+floating while the supply is below its threshold.
 
 .. image:: plots/loop_gain_tt.png
 
@@ -200,11 +229,50 @@ Load step at tt from the same kind of run of the load_step
 bench. The release of the load overshoots to 1.383 V for
 about 1 us, because the amplifier slews the pass gate back up.
 
-6 Limitations
+6 Layout
+========
+
+The input pair and the trim unit array are drawn by the Magic scripts in
+``layout/`` from the PDK's device generators, and are DRC clean in the PDK's
+KLayout deck and in Magic and match their schematics in netgen. Their figures
+from ``signoff run signoff/core.toml`` are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Row on the extracted cell, 20 seeds at each corner
+     - Worst
+   * - chertrim_pair
+     - 1042.8 um2
+     - input offset, within ±9 mV
+     - -3.64 mV, ss_cold
+   * - chertrim_trim_array
+     - 5449.3 um2
+     - smallest code step, positive
+     - 0.758 LSB, ss_cold
+   * - chertrim_trim_array
+     - 5449.3 um2
+     - DNL at the major carries, within ±0.5 LSB
+     - 0.253 LSB, ss_cold
+
+.. image:: plots/layout_chertrim_pair.png
+
+The pair as two rows of six fingers, ABBA over BAAB with a dummy at each end,
+in one n-well with its tap ring carrying the tail.
+
+.. image:: plots/layout_chertrim_trim_array.png
+
+The trim array as its 8 x 8 common-centroid map inside a ring of dummies. The
+map has one source, which both the netlist generator and the layout script
+read. Both pictures are written by ``make layout-plots``.
+
+7 Limitations
 =============
 
-The input pair and the trim unit array are not drawn yet, so the offset and
-phase-margin rows are judged on the schematic. The behavioural model for
-OpenVAF is not built. These items stand in ``signoff/pending``. The
-specification's crossing corners were run once and held, as recorded in
-``doc/crossings.rst``.
+The folding stage, reference, pass stage and divider are not drawn, so their
+wiring is estimated. The behavioural model for OpenVAF is not built. These
+items and the missed stretch rows stand in ``signoff/pending``. The
+specification's crossing corners were last run before the drawn core and the
+start-up repairs, as recorded in ``doc/crossings.rst``.

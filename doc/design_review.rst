@@ -54,8 +54,10 @@ that covers it. A run named as pending stands in ``signoff/pending``.
      - Start-up, function and offset testbenches load the output with
        1.35 V / iload beside the 1 nF. The ready time is the time after which
        ready is high and the output stays in the 2 % band.
-     - rows ``startup_time`` and ``startup_vout_low``; tcltest
-       ``t_ready-1`` (a record that enters, leaves and re-enters the band)
+     - row ``startup_time``; tcltest ``t_ready-1`` (a record that enters,
+       leaves and re-enters the band). The row ``startup_vout_low`` that
+       first covered the output in calibration could not fail with a
+       resistive load, and was replaced under R15
    * - R5
      - en was the only reset, so a power-up with en already high could skip
        calibration.
@@ -110,3 +112,117 @@ that covers it. A run named as pending stands in ``signoff/pending``.
        ignores it once calibration has started.
      - row ``slow_ramp_en_tied`` at ss_cold; ``tb/chertrim_cal_reset_tb.sv``
        (vin_ok falling in regulation does not reset)
+
+The first whole circuit on transistors was reviewed again, by reading its
+netlists, benches and records with single runs on the nominal sample. This
+found R12 to R16. The repairs changed the architecture (a new input and a new
+hand-over), so the change was given the same review as the plan, with the
+requirements and the plan and a description of the change, and that review
+found R17 and R18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The supply detector compares the divided supply with vref, so with no
+       reference it reports a good supply near 0.9 V. tt, en tied high,
+       100 us ramp, vref rising from 100 to 110 us: code 0 instead of 31 and
+       VOUT 1.2999 V with ready high (ss_cold: code 7, 1.3192 V).
+     - high
+     - A documented reference-valid input, ref_ok. The controller waits for
+       vin_ok and ref_ok together before settling starts, and ignores both
+       once it has left its wait state.
+     - rows ``reference_late_code``, ``reference_late_vout`` and
+       ``reference_late_ready`` at every corner (en tied high, 20 us ramp,
+       vref rising from 30 to 40 us); ``tb/chertrim_cal_reset_tb.sv``
+       (waiting for ref_ok)
+   * - R13
+     - On a slow ramp with en tied high the search ran at 1.56 to 1.59 V.
+       ff_hot, 1 ms ramp: code 29 instead of 31, and held at 1.98 V the offset
+       was -1.49 mV (0.5 mA) and -1.53 mV (5 mA).
+     - high
+     - The offset's dependence on the supply was made small (R14), so a code
+       found anywhere above vin_ok's threshold holds over the range.
+     - row ``slow_ramp_offset`` at every corner: the code found with en
+       tied high while the supply rises at 10 mV/us from 1.40 V, held at
+       1.65 and 1.98 V
+   * - R14
+     - The held offset moved with the supply. ff_hot, code 31: -0.22 mV at
+       1.98 V and +0.16 mV at 1.65 V, with no line in the offset budget.
+     - medium
+     - Folding loads of pfet_01v8_lvt, which keep the NMOS cascode in
+       saturation at ff_hot. The term has its own line in the offset budget
+       of the README.
+     - row ``offset_supply_ends`` (every seed and corner) and the figure
+       ``offset.vos_supply_shift_mv``
+   * - R15
+     - With drv clamped to vss in calibration, the follower pulled the pass
+       gate down freely at the close. ff_hot, 0.5 mA: VOUT rose from 0.12 to
+       1.31 V in 46 ns and peaked at 1.553 V, 0.8 us above the band.
+     - medium
+     - drv is held near vin - Vt by a small NMOS follower during
+       calibration, so the amplifier slews it through Cm from close to the
+       pass threshold, and ready waits 6 cycles after cal falls. The rows
+       ``startup_vout_peak`` and ``startup_supply_peak`` replace
+       ``startup_vout_low``, which a resistive load cannot fail.
+     - rows ``startup_vout_peak`` and ``startup_supply_peak`` at every
+       corner and both loads, from the fall of cal
+   * - R16
+     - The decision-noise estimate integrates 50 to 250 kHz only. The code
+       freezes the low-frequency noise present at calibration, so flicker
+       noise well below 1 Hz counts.
+     - medium
+     - Not yet made. The bench now runs on the real reference block. The
+       band from 0.1 Hz comes with the behavioural model.
+     - pending ``decision_noise_band``
+   * - R17
+     - ref_ok and vin_ok move in opposite directions when the reference
+       arrives. If vin_ok falls a comparator delay after ref_ok rises, one
+       clock edge can see both high and start a calibration at about 1.3 V,
+       with the amplifier's tail in triode.
+     - medium
+     - vin_ok and ref_ok must be seen high together on three edges in a
+       row, which rejects an overlap of up to 2 us.
+     - ``tb/chertrim_cal_reset_tb.sv`` (vin_ok falling 1.6 us after ref_ok
+       rises does not start a calibration; the same case with one sample
+       fails)
+   * - R18
+     - With ready 6 cycles after cal falls, the locked start-up row had
+       1 us of margin at ss_cold, while the reference may settle as late as
+       3 us after the ramp.
+     - medium
+     - Settling shortened from 8 to 5 cycles. The trim gate line of the l = 16
+       units settles to 0.1 % in 1.8 us at ss_cold.
+     - rows ``startup_time`` and ``calibration_after_settling`` at ss_cold
+
+The same review of the first whole circuit had smaller findings, which were
+handled as follows.
+
+* The open-loop and decision-noise benches now instantiate the reference
+  block. With real bias the open-loop gain at the ends of eo's range (about
+  0.6 and 1.55 V) is 68.1 and 53.8 dB at tt (1.40 V there), 72.3 and 67.2 dB
+  at ss_cold (1.25 V there), and 48.4 and 37.5 dB at ff_hot, from
+  ``make open-loop``. The low figures at ff_hot come from the 40 % higher
+  bias current there, which moves both cascode lines toward eo. In a trial with wider
+  cascodes they rose to 69 and 66 dB, but the decisions slowed (failure note
+  23) and were not kept. The effect is in the offset budget of the README.
+* The pass device's leakage in calibration is now printed by the start-up
+  bench (``startup.ileak_cal_ua``): 43.3 uA at ff_hot and 0.5 mA, 53.8 uA at
+  5 mA, 0.2 uA at tt. Failure note 8 is corrected.
+* The wire-load estimates of the pair's and the array's nets left their
+  parents when the cells' layout keys were set.
+* The offset bench prints the trim steps at the major carries for every seed
+  (``offset.step_15_lsb``, ``step_31_lsb`` and ``step_47_lsb``). The worst
+  trimmed offset of the first circuit (-0.457 mV at ss_cold, about 1.1 LSB)
+  was half an LSB plus two systematic parts: the gain error of the line
+  above, whose mean over seeds is -0.09 mV at ss_cold, and the array's carry
+  DNL, which reached 0.61 LSB with the l = 8 units once the array was drawn
+  (failure note 22). With l = 16 units the carry DNL over seeds stays within
+  ±0.33 LSB in the regulator and ±0.25 LSB in the array's own row, and the
+  worst single residue is -1.01 LSB at ss_cold (seed 5, -0.401 mV).

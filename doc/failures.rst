@@ -59,9 +59,13 @@ sense capacitor give 2.46 us at the worst corner.
 8. Pass device leaked during calibration
 ========================================
 
-With a w = 8 gate pull-up the pass gate sat 23 mV below vin at ff_hot and the
-device leaked 3.7 uA into the output. The pull-up is now w = 16, which leaves
-11 mV and 3.2 uA, the rest being the device's own off current.
+With a w = 8 gate pull-up the pass gate sat 23 mV below vin at ff_hot. The
+pull-up is now w = 16, which leaves 11 mV. The leakage of 3.2 uA first recorded
+here was not reproduced. The start-up bench now prints it as the load current
+over the last 2 us of calibration (``startup.ileak_cal_ua``), and reads
+43.3 uA at ff_hot and 0.5 mA, which holds the output at 0.116 V, against
+0.03 uA at ss_cold. It is the off current of the 1500 um pass device at 85 C
+and 1.98 V, and it flows only while the output is held low.
 
 9. Controller counted two clock edges
 =====================================
@@ -143,3 +147,48 @@ The first comparator step bench fed the amplifier from ideal 5 uA sources, so
 at ss_cold it saw about 1.5 times the bias current the reference gives there,
 and at ff_hot it reported a slow decision that the real bias does not show.
 The bench now instantiates the reference block.
+
+20. Offset moved with the supply
+================================
+
+The folding loads were standard pfet_01v8 devices, which at ff_hot needed
+about 1.1 V of source-gate voltage and pulled their diode node onto the NMOS
+cascode. With code 31 held, the offset moved by 0.37 mV between 1.65 and
+1.98 V (``signoff sim`` of the offset bench at ff_hot, nominal sample).
+Loads of pfet_01v8_lvt keep the cascode in saturation. At w = 16,
+l = 2 the move was 0.05 mV, but the comparator step bench then missed at
+ss_cold (note 23). The loads are now w = 4, l = 2, which move the offset by
+0.13 mV at ff_hot on the nominal sample.
+
+21. Hand-over too slow at the slow corner
+=========================================
+
+The first soft start held drv at vin during calibration. At ss_cold and 5 mA
+drv then needed 1.5 us to fall to the pass device's threshold, the output rose
+at 0.34 V/us, and it entered its band 6.4 us after cal fell, while ready rose
+after 3 us. drv is now held near vin - Vt by a small NMOS follower, so the
+output starts rising as soon as cal falls, and ready waits 6 cycles. The
+output is in band 4.6 us after cal falls at ss_cold (``signoff sim`` of
+the startup bench at ss_cold and ff_hot, nominal sample).
+
+22. Trim array missed its carry DNL when drawn
+==============================================
+
+With units of w = 1, l = 8 the extracted array gave, in ``signoff run`` of
+the array's own configuration, a carry DNL of 0.61 LSB
+at ss_cold (3 of 60 values outside 0.5 LSB over 20 seeds at three corners).
+The error is random unit mismatch. Units of w = 1, l = 16 have twice the gate
+area and a lower gm/Id, and give 0.25 LSB. The array grew from 3034 to
+5449 um2.
+
+23. Decisions too slow after the load and cascode changes
+=========================================================
+
+With the wide lvt loads of note 20 (w = 16, l = 2) the free output took
+2.61 us to recover at ss_cold after a step onto the other side of the
+crossing, against the 2 us of a decision, and the comparator step bench read
+one wrong decision (``signoff sim`` of cmp_step at ss_cold, as for every
+figure of this note). Widening the cascodes (48/4 and 96/1) to lift the gain at
+the ends of eo's range at ff_hot made it worse (two wrong decisions, 2.31 us
+the other way), so that change was dropped. The loads were tried at 8/2
+(1.76 us) and 4/2 (1.10 us). The design uses 4/2.

@@ -9,6 +9,7 @@ module chertrim_cal (
     input  logic       en,
     input  logic       bias_ok,
     input  logic       vin_ok,
+    input  logic       ref_ok,
     input  logic       cmp,
     output logic       cal,
     output logic       ready,
@@ -16,8 +17,10 @@ module chertrim_cal (
 );
 
     localparam logic [5:0] MID_SCALE    = 6'd32;
-    localparam int         SETTLE_LAST  = 7;
+    localparam int         QUALIFY_LAST = 2;
+    localparam int         SETTLE_LAST  = 4;
     localparam int         SEARCH_LAST  = 11;
+    localparam int         CLOSE_LAST   = 5;
 
     typedef enum logic [2:0] {
         WAIT,
@@ -47,13 +50,14 @@ module chertrim_cal (
 
     assign reset_n = reset_sync[1];
 
-    // Cleared by the raw request rather than reset_n, so that vin_ok is
-    // synchronised while the reset itself is still being released.
+    // Cleared by the raw request rather than reset_n, so that vin_ok and
+    // ref_ok are synchronised while the reset itself is still being released.
+    // vin_ok is judged against vref, so it means nothing until ref_ok is high.
     always_ff @(posedge clk or negedge reset_request_n) begin
         if (!reset_request_n)
             supply_sync <= 2'b00;
         else
-            supply_sync <= {supply_sync[0], vin_ok};
+            supply_sync <= {supply_sync[0], vin_ok & ref_ok};
     end
 
     // -------------------------------------------------------------------------
@@ -76,9 +80,18 @@ module chertrim_cal (
             ready <= 1'b0;
         end else begin
             case (phase)
+                // vin_ok can still read high for a comparator delay after the
+                // reference arrives, so supply and reference must hold
+                // together on three samples in a row.
                 WAIT: begin
-                    if (supply_sync[1])
+                    if (!supply_sync[1]) begin
+                        count <= '0;
+                    end else if (count == 4'(QUALIFY_LAST)) begin
                         phase <= SETTLE;
+                        count <= '0;
+                    end else begin
+                        count <= count + 4'd1;
+                    end
                 end
 
                 SETTLE: begin
@@ -103,14 +116,20 @@ module chertrim_cal (
                     if (count == 4'(SEARCH_LAST)) begin
                         phase <= CLOSE;
                         cal   <= 1'b0;
+                        count <= '0;
+                    end else begin
+                        count <= count + 4'd1;
                     end
-
-                    count <= count + 4'd1;
                 end
 
+                // ready waits for the soft start to bring vout into its band
                 CLOSE: begin
-                    phase <= READY;
-                    ready <= 1'b1;
+                    if (count == 4'(CLOSE_LAST)) begin
+                        phase <= READY;
+                        ready <= 1'b1;
+                    end else begin
+                        count <= count + 4'd1;
+                    end
                 end
 
                 READY: ;

@@ -19,6 +19,8 @@ xpass   vin vss drv vout cal nbias  chertrim_pass
 xdiv    vsense fb vss  chertrim_divider
 
 * wire load estimates between blocks
+* fold_a and fold_b run from the drawn pair to the fold and the steering
+* switches, which are not drawn, so their estimates stay.
 cwfb    fb     vss  40f
 cwdrv   drv    vss  60f
 cwnb    nbias  vss  150f

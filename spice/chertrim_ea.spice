@@ -7,8 +7,7 @@
 xpair   tail gate_fb vref fold_a fold_b  chertrim_pair
 xfold   vin vss vref fb drv cmp cal nbias pbias tail gate_fb fold_a fold_b eo  chertrim_fold
 
-* wire load estimates
-cwtail  tail    vss  30f
-cwgate  gate_fb vss  15f
+* wire load estimate, eo only
+* The pair is drawn, so tail and gate_fb carry their extracted capacitance.
 cweo    eo      vss  10f
 .ends chertrim_ea

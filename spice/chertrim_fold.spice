@@ -31,13 +31,18 @@ xsink_b3  fold_b nbias vss vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 
 xsink_b4  fold_b nbias vss vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58                        $ nbias unit, long L
 
 * ---------------------------------------------------------------- cascodes and load
+* The loads are lvt. A standard PMOS load needs 1.1 V of Vsg at ff, 85 C, which
+* pulls the diode node down onto xcasn_a below 1.8 V and makes the held offset
+* move 0.38 mV between 1.65 and 1.98 V. A narrow lvt load moves it 0.13 mV.
+* A wide one (16/2) moves it only 0.05 mV but slows the free output's recovery
+* at ss, -40 C past the two cycles of a decision.
 * long L on the NMOS cascodes for gain, wide PMOS for a 0.13 V saturation voltage
 xcasn_a   diode  vcn   fold_a vss  sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58                   $ 8/4, gain
 xcasn_b   eo     vcn   fold_b vss  sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58                   $ 8/4, gain
 xcasp_a   diode  vcp   load_a vin  sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58                  $ 16/1, 0.13 V saturation
 xcasp_b   eo     vcp   load_b vin  sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58                  $ 16/1, 0.13 V saturation
-xload_a   load_a diode vin    vin  sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58                  $ 16/2, matched load
-xload_b   load_b diode vin    vin  sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58                  $ 16/2, matched load
+xload_a   load_a diode vin    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58                     $ lvt, diode node clear of xcasn_a
+xload_b   load_b diode vin    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58                     $ matches xload_a
 
 * ---------------------------------------------------------------- cascode bias
 * Each gate line comes from a diode stacked on a triode replica, so the

@@ -15,8 +15,11 @@ XMSF  vin    drv    gate   vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 as=2.9 ad
 XMSB  gate   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58     $ 8 units, 40 uA at tt
 
 * ------------------------------------------------------------------ calibration hold
+* XMCL holds drv near vin - Vt, close to the pass device's threshold, so the
+* close is a soft start: the amplifier slews drv through Cm from there. With
+* drv at vss the follower pulled the gate down freely and the output surged.
 XMPU  gate   calb   vin    vin  sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ 12 mV drop at 57 uA
-XMCL  drv    calh   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58                     $ small, holds drv at vss in calibration
+XMCL  vin    calh   drv    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58                     $ follower, holds drv near vin - Vt in calibration
 
 * ------------------------------------------------------------------ pass device
 * 300 fingers of 5 um in three rows, 1500 um in all

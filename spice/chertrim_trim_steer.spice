@@ -15,112 +15,112 @@
 * miss the ratio by 15 to 40 % and vary with corner.
 xgate_snk  gate  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ nbias unit, 5 uA
 * xgate_d1 to xgate_d106 are typed out by tools/gen_gate_replicas.tcl
-xgate_d1   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d2   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d3   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d4   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d5   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d6   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d7   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d8   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d9   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d10  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d11  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d12  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d13  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d14  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d15  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d16  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d17  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d18  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d19  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d20  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d21  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d22  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d23  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d24  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d25  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d26  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d27  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d28  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d29  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d30  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d31  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d32  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d33  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d34  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d35  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d36  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d37  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d38  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d39  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d40  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d41  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d42  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d43  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d44  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d45  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d46  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d47  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d48  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d49  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d50  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d51  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d52  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d53  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d54  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d55  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d56  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d57  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d58  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d59  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d60  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d61  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d62  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d63  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d64  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d65  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d66  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d67  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d68  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d69  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d70  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d71  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d72  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d73  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d74  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d75  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d76  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d77  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d78  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d79  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d80  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d81  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d82  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d83  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d84  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d85  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d86  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d87  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d88  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d89  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d90  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d91  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d92  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d93  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d94  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d95  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d96  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d97  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d98  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d99  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d100 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d101 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d102 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d103 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d104 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d105 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgate_d106 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgate_d1   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d2   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d3   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d4   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d5   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d6   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d7   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d8   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d9   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d10  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d11  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d12  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d13  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d14  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d15  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d16  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d17  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d18  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d19  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d20  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d21  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d22  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d23  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d24  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d25  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d26  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d27  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d28  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d29  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d30  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d31  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d32  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d33  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d34  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d35  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d36  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d37  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d38  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d39  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d40  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d41  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d42  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d43  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d44  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d45  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d46  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d47  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d48  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d49  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d50  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d51  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d52  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d53  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d54  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d55  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d56  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d57  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d58  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d59  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d60  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d61  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d62  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d63  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d64  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d65  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d66  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d67  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d68  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d69  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d70  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d71  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d72  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d73  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d74  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d75  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d76  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d77  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d78  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d79  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d80  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d81  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d82  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d83  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d84  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d85  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d86  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d87  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d88  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d89  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d90  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d91  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d92  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d93  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d94  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d95  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d96  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d97  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d98  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d99  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d100 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d101 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d102 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d103 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d104 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d105 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
+xgate_d106 gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
 
 * ---------------------------------------------------------------- input inverters
 xinv5b_n   t5b   trim5 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42             $ minimum, drives switch gates only

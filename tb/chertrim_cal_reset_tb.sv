@@ -9,13 +9,14 @@ module chertrim_cal_reset_tb;
     localparam realtime PERIOD    = 1000ns;
     localparam realtime RECOVERY  = 1500ns;
     localparam realtime SETTLE    = 20ns;
-    localparam int      RUN_EDGES = 26;
+    localparam int      RUN_EDGES = 30;
 
     // Inputs start unknown on purpose; only the clock has a level at time zero
     logic       clk = 1'b0;
     logic       en;
     logic       bias_ok;
     logic       vin_ok;
+    logic       ref_ok;
     logic       cmp;
     logic       cal;
     logic       ready;
@@ -34,6 +35,7 @@ module chertrim_cal_reset_tb;
         .en      (en),
         .bias_ok (bias_ok),
         .vin_ok  (vin_ok),
+        .ref_ok  (ref_ok),
         .cmp     (cmp),
         .cal     (cal),
         .ready   (ready),
@@ -112,6 +114,7 @@ module chertrim_cal_reset_tb;
         en       = 1'b1;
         bias_ok  = 1'b0;
         vin_ok   = 1'b0;
+        ref_ok   = 1'b0;
 
         // Outputs are judged once the reset has passed the cells' delays
         #(SETTLE);
@@ -122,8 +125,9 @@ module chertrim_cal_reset_tb;
         repeat (4) @(negedge clk);
         expect_reset("held by bias_ok");
 
-        // vin_ok high during reset changes nothing
+        // vin_ok and ref_ok high during reset change nothing
         vin_ok = 1'b1;
+        ref_ok = 1'b1;
         repeat (4) @(negedge clk);
         expect_reset("vin_ok high under reset");
 
@@ -133,14 +137,16 @@ module chertrim_cal_reset_tb;
         repeat (RUN_EDGES) @(negedge clk);
         expect_calibrated("first calibration");
 
-        // vin_ok falls in regulation
+        // vin_ok and ref_ok fall in regulation
         vin_ok = 1'b0;
+        ref_ok = 1'b0;
         repeat (40) begin
             @(negedge clk);
-            expect_calibrated("vin_ok low in regulation");
+            expect_calibrated("vin_ok and ref_ok low in regulation");
         end
 
         vin_ok = 1'b1;
+        ref_ok = 1'b1;
         repeat (RUN_EDGES + 4) begin
             @(negedge clk);
             expect_calibrated("vin_ok back in regulation");
@@ -193,6 +199,37 @@ module chertrim_cal_reset_tb;
         vin_ok = 1'b1;
         repeat (RUN_EDGES) @(negedge clk);
         expect_calibrated("calibration after vin_ok");
+
+        // Reset released with the supply good but no reference waits for ref_ok
+        offset_lsb = -15.3;
+        en     = 1'b0;
+        ref_ok = 1'b0;
+        repeat (2) @(negedge clk);
+        en = 1'b1;
+        repeat (RUN_EDGES + 10) @(negedge clk);
+        expect_reset("waiting for ref_ok");
+        ref_ok = 1'b1;
+        repeat (RUN_EDGES) @(negedge clk);
+        expect_calibrated("calibration after ref_ok");
+
+        // vin_ok still high from before the reference, for under two
+        // cycles after ref_ok rises, must not start a calibration
+        offset_lsb = 7.6;
+        en     = 1'b0;
+        ref_ok = 1'b0;
+        vin_ok = 1'b1;
+        repeat (2) @(negedge clk);
+        en = 1'b1;
+        repeat (6) @(negedge clk);
+        #(PERIOD / 4);
+        ref_ok = 1'b1;
+        #(PERIOD * 1.6);
+        vin_ok = 1'b0;
+        repeat (RUN_EDGES + 10) @(negedge clk);
+        expect_reset("vin_ok falling after ref_ok rose");
+        vin_ok = 1'b1;
+        repeat (RUN_EDGES) @(negedge clk);
+        expect_calibrated("calibration after the supply is judged again");
 
         checking = 1'b0;
         $display("chertrim_cal_reset_tb: checks = %0d unknown_outputs = %0d failures = %0d",

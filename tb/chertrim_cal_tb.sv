@@ -8,15 +8,16 @@ module chertrim_cal_tb;
 
     localparam realtime PERIOD        = 1000ns;
     localparam realtime RECOVERY      = 1500ns;
-    localparam int      CAL_FALL_EDGE = 23;
-    localparam int      READY_EDGE    = 24;
-    localparam int      FIRST_DECIDE  = 13;
+    localparam int      CAL_FALL_EDGE = 22;
+    localparam int      READY_EDGE    = 28;
+    localparam int      FIRST_DECIDE  = 12;
     localparam int      HOLD_CYCLES   = 30;
 
     logic       clk = 1'b0;
     logic       en;
     logic       bias_ok;
     logic       vin_ok;
+    logic       ref_ok;
     logic       cmp;
     logic       cal;
     logic       ready;
@@ -33,6 +34,7 @@ module chertrim_cal_tb;
         .en      (en),
         .bias_ok (bias_ok),
         .vin_ok  (vin_ok),
+        .ref_ok  (ref_ok),
         .cmp     (cmp),
         .cal     (cal),
         .ready   (ready),
@@ -135,14 +137,16 @@ module chertrim_cal_tb;
         if (!saturates && (residue > 0.5 || residue < -0.5))
             fail($sformatf("residue %0.2f LSB outside half an LSB", residue));
 
-        // Hold in regulation, vin_ok dropping out
+        // Hold in regulation, vin_ok and ref_ok dropping out
         vin_ok = 1'b0;
+        ref_ok = 1'b0;
         repeat (HOLD_CYCLES) begin
             @(negedge clk);
             if (trim !== final_code || cal !== 1'b0 || ready !== 1'b1)
                 fail("state moved after ready");
         end
         vin_ok = 1'b1;
+        ref_ok = 1'b1;
     endtask
 
     // -------------------------------------------------------------------------
@@ -162,6 +166,7 @@ module chertrim_cal_tb;
         en         = 1'b1;
         bias_ok    = 1'b0;
         vin_ok     = 1'b1;
+        ref_ok     = 1'b1;
         offset_lsb = 0.0;
 
         // Codes 0 to 63 cover offsets from -32.5 to +31.5 LSB

@@ -129,9 +129,57 @@ test last_rise-2 {low at the end fails} -body {
     last_rise {0 1 2} {0 1 0}
 } -returnCodes error -match glob -result {*low at the end*}
 
-test lowest_before-1 {minimum up to a time, not after} -body {
-    lowest_before {0 1 2 3} {0.2 -0.05 0.1 -0.5} 2.5
-} -result -0.05
+test logic_levels-1 {high only above half a defined supply} -body {
+    logic_levels {0.3 0.6 0.4 1.0 0.8} {0.5 0.9 1.2 1.8 1.8}
+} -result {0 0 0 1 0}
+
+test logic_levels-2 {unequal lengths fail} -body {
+    logic_levels {0.3 0.6} {0.5}
+} -returnCodes error -match glob -result {*equal length*}
+
+test logic_levels-3 {garbled sample fails} -body {
+    logic_levels {0.3 high} {1.8 1.8}
+} -returnCodes error -match glob -result {*not a number pair*}
+
+test peak_after-1 {highest from a time on, not before} -body {
+    peak_after {0 1 2 3 4} {2.0 0.5 1.4 1.1 0.9} 1.5
+} -result 1.4
+
+test peak_after-2 {a later higher peak wins in either order} -body {
+    list [peak_after {0 1 2} {0 1.2 1.5} 0.5] [peak_after {0 1 2} {0 1.5 1.2} 0.5]
+} -result {1.5 1.5}
+
+test peak_after-3 {no sample after the start fails} -body {
+    peak_after {0 1 2} {0 1 2} 3
+} -returnCodes error -match glob -result {*no sample*}
+
+test peak_after-4 {garbled sample fails} -body {
+    peak_after {0 1 2} {0 x 2} 0
+} -returnCodes error -match glob -result {*not a number pair*}
+
+test time_out_of_band-1 {edge intervals count half} -body {
+    format %.3f [time_out_of_band {0 1 2 3 4 5} {1.0 1.0 1.0 1.35 1.35 1.35} {0 1 1 1 1 1} 1.323 1.377]
+} -result 2.000
+
+test time_out_of_band-2 {low gate never counts} -body {
+    time_out_of_band {0 1 2} {0.0 0.0 2.0} {0 0 0} 1.323 1.377
+} -result 0.0
+
+test time_out_of_band-3 {above the band counts too} -body {
+    format %.3f [time_out_of_band {0 2 4} {1.5 1.5 1.35} {1 1 1} 1.323 1.377]
+} -result 3.000
+
+test time_out_of_band-4 {unequal lengths fail} -body {
+    time_out_of_band {0 1 2} {1 1} {1 1 1} 1.323 1.377
+} -returnCodes error -match glob -result {*equal length*}
+
+test time_out_of_band-5 {garbled gate fails} -body {
+    time_out_of_band {0 1} {1 1} {1 maybe} 1.323 1.377
+} -returnCodes error -match glob -result {*not a sample*}
+
+test time_out_of_band-6 {time running backwards fails} -body {
+    time_out_of_band {0 2 1} {1 1 1} {1 1 1} 1.323 1.377
+} -returnCodes error -match glob -result {*backwards*}
 
 test mean_between-1 {mean of a ramp} -body {
     format %.4f [mean_between {0 1 2 3 4} {0 1 2 3 4} 1 3]

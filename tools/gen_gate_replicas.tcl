@@ -3,8 +3,11 @@
 # gen_gate_replicas.tcl    Types out the trim gate-line replica diodes
 # ------------------------------------------------------------------------------
 
-set count 106
+source [file join [file dirname [file normalize [info script]]] trim_map.tcl]
+
+set count  106
+set device [trim_map::unit_device]
 
 for {set k 1} {$k <= $count} {incr k} {
-    puts [format "%-10s gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58" xgate_d$k]
+    puts [format "%-10s gate  gate  vin  vin  %s   \$ as the array unit, so Iu tracks it" xgate_d$k $device]
 }

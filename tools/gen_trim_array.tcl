@@ -4,86 +4,12 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh tools/gen_trim_array.tcl ?output?   (default spice/chertrim_trim_array.spice)
 
-# ---------------------------------------------------------------- unit device
-set unit_model  sky130_fd_pr__pfet_01v8
-set unit_width  1
-set unit_length 8
-set grid        8
-
-proc junction {width} {
-    set area      [format %.4g [expr {0.29 * $width}]]
-    set perimeter [format %.4g [expr {2.0 * ($width + 0.29)}]]
-    return "as=$area ad=$area ps=$perimeter pd=$perimeter"
-}
-
-# ---------------------------------------------------------------- placement map
-# Every bit except bit 0 and the spare owns whole point-symmetric pairs of
-# cells, so its centroid is the array centre. Bit 5 takes the odd
-# checkerboard, the other bits share the even one in ruler order outward.
-proc place_units {grid} {
-    set centre [expr {($grid - 1) / 2.0}]
-    set pairs  {}
-    for {set r 0} {$r < $grid} {incr r} {
-        for {set c 0} {$c < $grid} {incr c} {
-            set mirror_r [expr {$grid - 1 - $r}]
-            set mirror_c [expr {$grid - 1 - $c}]
-            if {$r * $grid + $c >= $mirror_r * $grid + $mirror_c} continue
-            if {($r + $c) % 2 == 1} {
-                dict set map $r,$c 5
-                dict set map $mirror_r,$mirror_c 5
-                continue
-            }
-            set distance [expr {hypot($r - $centre, $c - $centre)}]
-            set angle    [expr {atan2($r - $centre, $c - $centre)}]
-            lappend pairs [list $distance $angle $r $c $mirror_r $mirror_c]
-        }
-    }
-    set pairs [lsort -real -index 1 $pairs]
-    set pairs [lsort -real -index 0 $pairs]
-
-    set centre_pair [lindex $pairs 0]
-    dict set map [lindex $centre_pair 2],[lindex $centre_pair 3] 0
-    dict set map [lindex $centre_pair 4],[lindex $centre_pair 5] half
-
-    set ruler {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
-    foreach pair [lrange $pairs 1 end] bit $ruler {
-        lassign $pair distance angle r c mirror_r mirror_c
-        dict set map $r,$c $bit
-        dict set map $mirror_r,$mirror_c $bit
-    }
-    return $map
-}
-
-# ---------------------------------------------------------------- checks
-proc check_map {map grid} {
-    set centre [expr {($grid - 1) / 2.0}]
-    foreach bit {0 1 2 3 4 5 half} {
-        set count 0
-        set sum_r 0.0
-        set sum_c 0.0
-        dict for {cell owner} $map {
-            if {$owner ne $bit} continue
-            lassign [split $cell ,] r c
-            incr count
-            set sum_r [expr {$sum_r + $r}]
-            set sum_c [expr {$sum_c + $c}]
-        }
-        set expected [expr {$bit eq "half" ? 1 : 1 << $bit}]
-        if {$count != $expected} {
-            error "bit $bit has $count units, expected $expected"
-        }
-        if {$bit ni {0 half}} {
-            if {abs($sum_r / $count - $centre) > 1e-9 || abs($sum_c / $count - $centre) > 1e-9} {
-                error "bit $bit is off centre"
-            }
-        }
-    }
-}
+source [file join [file dirname [file normalize [info script]]] trim_map.tcl]
+set grid $trim_map::grid
 
 # ---------------------------------------------------------------- netlist
 proc write_netlist {path map grid} {
-    global unit_model unit_width unit_length
-    set junction [junction $unit_width]
+    set device [trim_map::unit_device]
     set out [open $path w]
     puts $out "* ------------------------------------------------------------------------------"
     puts $out "* chertrim_trim_array.spice    Trim DAC unit current sources"
@@ -105,14 +31,13 @@ proc write_netlist {path map grid} {
         puts $out "*   [join $row { }]"
     }
     puts $out ""
-    puts $out "* units, w=$unit_width l=$unit_length for matching and output resistance"
+    puts $out "* units, w=$trim_map::width l=$trim_map::length for the carry DNL and output resistance"
     for {set r 0} {$r < $grid} {incr r} {
         for {set c 0} {$c < $grid} {incr c} {
             set owner [dict get $map $r,$c]
-            set drain [expr {$owner eq "half" ? "half" : "b$owner"}]
+            set drain [trim_map::drain_net $owner]
             set name  [format "xunit_r%dc%d" [expr {$r + 1}] [expr {$c + 1}]]
-            puts $out [format "%-14s %-5s gate vin vin  %s w=%s l=%s %s" \
-                $name $drain $unit_model $unit_width $unit_length $junction]
+            puts $out [format "%-14s %-5s gate vin vin  %s" $name $drain $device]
         }
     }
     puts $out ""
@@ -122,8 +47,7 @@ proc write_netlist {path map grid} {
         for {set c 0} {$c <= $last} {incr c} {
             if {$r != 0 && $r != $last && $c != 0 && $c != $last} continue
             set name [format "xdummy_r%dc%d" $r $c]
-            puts $out [format "%-14s vin   vin  vin vin  %s w=%s l=%s %s" \
-                $name $unit_model $unit_width $unit_length $junction]
+            puts $out [format "%-14s vin   vin  vin vin  %s" $name $device]
         }
     }
     puts $out ""
@@ -135,7 +59,7 @@ proc write_netlist {path map grid} {
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set output [expr {$argc > 0 ? [lindex $argv 0] : [file join $root spice chertrim_trim_array.spice]}]
 
-set map [place_units $grid]
-check_map $map $grid
+set map [trim_map::place_units $grid]
+trim_map::check_map $map $grid
 write_netlist $output $map $grid
 puts "wrote $output"

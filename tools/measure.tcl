@@ -7,7 +7,8 @@ package provide chertrim::measure 1.0
 
 namespace eval chertrim::measure {
     namespace export read_table column loop_gain unwrap_phase phase_margin t_ready \
-        lowest_before last_rise worst_abs mean_between figure read_figures
+        logic_levels last_rise peak_after time_out_of_band worst_abs mean_between \
+        figure read_figures
 }
 
 # ------------------------------------------------------------------ tables
@@ -196,20 +197,75 @@ proc chertrim::measure::last_rise {time level} {
     return $rise
 }
 
-proc chertrim::measure::lowest_before {time v t_end} {
-    set lowest ""
+# 1 where a logic output reads high: the supply has reached min_supply and the
+# output is above half of it. Below min_supply no CMOS output is defined, and a
+# buffer with both devices off floats near half the supply.
+proc chertrim::measure::logic_levels {level supply {min_supply 1.0}} {
+    if {[llength $level] != [llength $supply] || [llength $level] == 0} {
+        error "logic_levels: need level and supply of equal length"
+    }
+    set result {}
+    foreach value $level rail $supply {
+        if {![string is double -strict $value] || ![string is double -strict $rail]} {
+            error "logic_levels: '$value $rail' is not a number pair"
+        }
+        lappend result [expr {$rail >= $min_supply && $value > 0.5 * $rail}]
+    }
+    return $result
+}
+
+# Highest v from t_start to the end of the record.
+proc chertrim::measure::peak_after {time v t_start} {
+    if {[llength $time] != [llength $v] || [llength $time] == 0} {
+        error "peak_after: need time and v of equal length"
+    }
+    set peak ""
     foreach t $time value $v {
-        if {$t > $t_end} {
-            break
+        if {![string is double -strict $t] || ![string is double -strict $value]} {
+            error "peak_after: '$t $value' is not a number pair"
         }
-        if {$lowest eq "" || $value < $lowest} {
-            set lowest $value
+        if {$t < $t_start} {
+            continue
+        }
+        if {$peak eq "" || $value > $peak} {
+            set peak $value
         }
     }
-    if {$lowest eq ""} {
-        error "lowest_before: no sample before $t_end"
+    if {$peak eq ""} {
+        error "peak_after: no sample after $t_start"
     }
-    return $lowest
+    return $peak
+}
+
+# Total time in which gate is true and v is outside [low, high]. Each interval
+# counts half for each end that meets the condition, so an edge between two
+# samples is split evenly.
+proc chertrim::measure::time_out_of_band {time v gate low high} {
+    set count [llength $time]
+    if {$count < 2 || [llength $v] != $count || [llength $gate] != $count} {
+        error "time_out_of_band: need time, v and gate of equal length"
+    }
+    if {$low >= $high} {
+        error "time_out_of_band: empty band"
+    }
+    set total 0.0
+    set previous_t ""
+    foreach t $time value $v on $gate {
+        if {![string is double -strict $t] || ![string is double -strict $value]
+                || ![string is boolean -strict $on]} {
+            error "time_out_of_band: '$t $value $on' is not a sample"
+        }
+        set out [expr {$on && ($value < $low || $value > $high) ? 1 : 0}]
+        if {$previous_t ne ""} {
+            if {$t < $previous_t} {
+                error "time_out_of_band: time runs backwards at $t"
+            }
+            set total [expr {$total + 0.5 * ($previous_out + $out) * ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_out $out
+    }
+    return $total
 }
 
 # Trapezoidal mean of v over [t1, t2], with the samples given.

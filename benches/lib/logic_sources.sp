@@ -18,5 +18,5 @@ ven     ensrc   0  pwl(0 0 {1n + (tramp + en_delay - 1n)*(1 - en_tied)} 0 {tramp
 ren     ensrc   en   1k
 cen     en      0    10f
 
-xlogic  vin 0 clk en bias_ok vin_ok cmp cal trim5 trim4 trim3 trim2 trim1 trim0 ready
-+       chertrim_logic
+xlogic  vin 0 clk en bias_ok vin_ok ref_ok cmp cal trim5 trim4 trim3 trim2 trim1 trim0
++       ready  chertrim_logic

@@ -18,44 +18,83 @@ power-up, so the rail lands within a millivolt-class budget with no fuse.
               trim DAC (6 bit + half)  decision            Cm ◄──────────────────────┤
                       ▲                inverter                                      fb
             trim[5:0] │                  │ cmp
-                  chertrim_cal (SAR) ◄───┘ ◄── clk 1 MHz, en, bias_ok, vin_ok
+                  chertrim_cal (SAR) ◄───┘ ◄── clk 1 MHz, en, bias_ok, vin_ok, ref_ok
                       └──► cal, ready
 ```
 
 ## 1 Results
 
-The table below gives each row of the specification and of the project's own configuration. Every
-figure comes from `signoff run signoff/chertrim.toml` on commit 3b51239 (2026-12-24, SIGNOFF OPEN), and
-`.ci/run` on a clean clone of commit fb96e00 gave every figure again to the digit. All are on
-the schematic with junction areas and wire-load estimates, since no layout is drawn yet. The worst value
-over the corners is given with the corner where it occurred.
+The table below gives each row of the specification and of the project's own configurations. Every
+figure comes from `signoff run signoff/chertrim.toml` (SIGNOFF OPEN, only model_agreement open) and
+`signoff run signoff/core.toml` (SIGNOFF PASS), run on the sources of commit RUNCOMMIT. The input pair
+and the trim unit array are drawn, so every bench simulates their extracted netlists (devices and wiring
+capacitance). The other blocks are schematics with junction areas and wire-load estimates. The worst
+value over the corners is given with the corner where it occurred.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| offset_trimmed, \|Vos\| after calibration, 20 seeds | within ±1.0 mV | -0.314 mV | tt, seed 13 | schematic (extracted core pending) |
-| offset_trimmed_corners (project), 20 seeds each | within ±1.0 mV | -0.457 mV | ss_cold, seed 15 | schematic |
-| offset before trim, 20 seeds (reported) | none | -2.01 to +5.24 mV, sigma 1.9 to 2.0 mV | all corners | schematic |
-| dropout, VOUT at 1.65 V and 5 mA | at least 1.33 V | 1.3508 V | ss_cold | schematic |
-| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 28.2 mV | ff_hot | schematic |
-| phase_margin at 0.5 and 5 mA | at least 45 deg | 62.5 deg | ff_hot, 0.5 mA | schematic (extracted core pending) |
-| startup_time, 10 us ramp to calibrated and in band | at most 40 us | 34.96 us | ss_cold, 5 mA | schematic, logic acting |
-| ground_current at 0.5 mA | at most 160 uA | 114.3 uA | tt | schematic |
+| offset_trimmed, \|Vos\| after calibration, 20 seeds | within ±1.0 mV | -0.398 mV | tt, seed 15 | extracted core |
+| offset_trimmed_corners (project), 20 seeds each | within ±1.0 mV | +0.581 mV | ff_hot, seed 16 | extracted core |
+| offset_supply_ends (project), found code held at 1.65 and 1.98 V, 20 seeds | within ±1.0 mV | +0.581 mV | ff_hot, seed 16 | extracted core |
+| offset before trim, 20 seeds (reported) | none | -2.37 to +6.01 mV | all corners | extracted core |
+| dropout, VOUT at 1.65 V and 5 mA | at least 1.33 V | 1.3505 V | ss_cold | extracted core |
+| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 28.6 mV | ff_hot | extracted core |
+| phase_margin at 0.5 and 5 mA | at least 45 deg | 62.5 deg | ff_hot, 0.5 mA | extracted core |
+| startup_time, 10 us ramp to calibrated and in band | at most 40 us | 37.51 us | ss_cold | extracted core, logic acting |
+| ground_current at 0.5 mA | at most 160 uA | 114.3 uA | tt | extracted core |
 | model_agreement | within ±20 % | not measured | | model pending |
-| function_tt, every load and line state | 1.323 to 1.377 V | 1.3493 to 1.3496 V | tt | schematic, logic acting |
-| regulation, settled VOUT after calibration | 1.323 to 1.377 V | 1.3492 V | ff_hot, 5 mA | schematic, logic acting |
+| function_tt, every load and line state | 1.323 to 1.377 V | 1.3491 to 1.3493 V | tt | extracted core, logic acting |
+| regulation, settled VOUT after calibration | 1.323 to 1.377 V | 1.3491 V | ff_hot, 5 mA | extracted core, logic acting |
 | reference_startup, 1 us, 10 us and 1 ms ramps | at most 5 us | 2.46 us | ff_hot, 1 us ramp | schematic |
 | logic_bench, logic_reset, logic_states | 0 | 0 | Icarus | RTL |
-| logic_route, setup and hold slack | 0, at least 0 ns | 0, 797.45 ns, 0.16 ns | flow's slow and fast corners | routed sky130hd |
-| calibration_after_settling (project), en 40 us late | equal codes | equal (31) | ss_cold | schematic, logic acting |
-| startup_en_high (project), en tied to the supply | at most 40 us | 34.95 us | ss_cold, 5 mA | schematic, logic acting |
-| startup_vout_low (project), lowest VOUT in calibration | at least -0.1 V | 0.0 V | ss_cold | schematic, logic acting |
-| slow_ramp_en_tied (project), 1 ms ramp, en tied high | 1.323 to 1.377 V | 1.3495 V | ss_cold | schematic, logic acting |
-| comparator_step (project) | 0 wrong decisions | 0 | ss_cold | schematic |
-| vout_accuracy (stretch), 20 seeds | within ±5 mV | -2.70 mV | tt, seed 13 | schematic |
-| psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 9.1 dB, missed | ss_cold | schematic |
-| decision_noise (stretch, estimate from .noise) | at most 20 uV | 23.7 uV, missed | ff_hot | schematic |
+| logic_route, setup and hold slack | 0, at least 0 ns | 0, 797.42 ns, 0.16 ns | flow's slow and fast corners | routed sky130hd |
+| slow_ramp_en_tied (project), 1 ms slope from 1.0 V, en tied high | 1.323 to 1.377 V | 1.3493 V | ss_cold | extracted core, logic acting |
+| slow_ramp_offset (project), code found on a 10 mV/us ramp, held at 1.65 and 1.98 V | within ±1.0 mV | -0.318 mV | ff_hot | extracted core, logic acting |
+| reference_late_code (project), vref 10 us after a 20 us ramp, en tied high | within 1 code | 0 | every corner | extracted core, logic acting |
+| reference_late_vout (project) | 1.323 to 1.377 V | 1.3493 V | tt | extracted core, logic acting |
+| reference_late_ready (project), ready high with VOUT out of band | 0 us | 0 us | every corner | extracted core, logic acting |
+| calibration_after_settling (project), en 40 us late | equal codes | equal (31) | ss_cold | extracted core, logic acting |
+| startup_en_high (project), en tied to the supply | at most 40 us | 37.51 us | ss_cold | extracted core, logic acting |
+| startup_vout_peak (project), from the fall of cal | at most 1.377 V | 1.3541 V | ff_hot, 0.5 mA | extracted core, logic acting |
+| startup_supply_peak (project), above the load, from the fall of cal | at most 10 mA | 8.12 mA | ff_hot, 5 mA | extracted core, logic acting |
+| comparator_step (project) | 0 wrong decisions | 0 (settled in 0.72 and 1.10 us) | ss_cold | extracted core |
+| vout_accuracy (stretch), 20 seeds | within ±5 mV | +2.97 mV | tt, seed 14 | extracted core |
+| psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 9.1 dB, missed | ss_cold | extracted core |
+| decision_noise (stretch, estimate from .noise, 50 to 250 kHz) | at most 20 uV | 22.4 uV, missed | tt | extracted pair and array, real bias |
+| pair_offset (core), 20 seeds | within ±9 mV | -3.64 mV | ss_cold, seed 1 | extracted pair |
+| array_step (core), smallest code step, 20 seeds | above 0 LSB | 0.758 LSB | ss_cold, seed 1 | extracted array |
+| array_carry_dnl (core), 20 seeds | within ±0.5 LSB | 0.253 LSB | ss_cold, seed 18 | extracted array |
+| DRC (KLayout deck and Magic), netgen LVS of both cells | clean, matched | clean, matched | | drawn cells |
 
-What is not met or not built is listed in `signoff/pending`, which CI prints.
+The planted faults are caught: divider_tap by dropout, cmp_polarity by logic_bench, and the layout
+fault pair_drain_via (a drain via on the wrong track in the pair's second row) by LVS. What is not met or
+not built is listed in `signoff/pending`, which CI prints.
+
+### 1.1 Offset budget
+
+The table below gives the lines of the offset budget after calibration, with the figure that checks
+each. Figures are from the same runs as the table above, over 20 seeds at each corner, except where
+the open-loop run `make open-loop` is named.
+
+| Contribution | Budget | Figure |
+|---|---|---|
+| quantization, LSB/2 with the half-LSB shift | 0.33 mV | LSB 0.40 to 0.65 mV over corners and seeds |
+| gain error, (eo in regulation - inverter trip) / A0 | 0.15 mV | mean trimmed offset over seeds +0.19 mV at ff_hot, -0.11 mV at tt, -0.09 mV at ss_cold |
+| comparator recovery, two cycles a decision | 0.05 mV | decisions settle in 1.10 us at ss_cold |
+| decision noise, 3 sigma of the 50 to 250 kHz estimate | 0.07 mV | 22.4 uV rms; the band from 0.1 Hz is pending (R16) |
+| switch charge injection, leakage, DAC settling | 0.15 mV | not separated |
+| DAC steps at the major carries | 0.14 mV | carry DNL within ±0.33 LSB over seeds |
+| supply, found code held at 1.65 and 1.98 V | 0.15 mV | shift up to 0.35 mV at ff_hot, 0.13 mV on the nominal sample |
+| total of the lines | 1.04 mV | measured worst trimmed offset 0.581 mV |
+
+The gain-error line is exceeded at ff_hot. There eo sits at 1.26 to 1.52 V in regulation against an
+inverter trip of 1.40 V, and `make open-loop` gives an open-loop gain of only 48.4 dB at eo = 0.6 V and
+37.5 dB at eo = 1.55 V (69.5 dB at 1.0 V), because the cascodes leave saturation near the ends of eo's
+range at the fast corner's higher bias current. The residues show it: their mean is positive at ff_hot (eo
+above the trip) and negative at tt and ss_cold (eo below it), and single seeds reach +0.93 LSB and
+-1.01 LSB, which is half an LSB plus this term and the carry steps. The lines are a worst-case sum,
+while the measured trimmed offset stays within 0.60 mV at every corner and seed. At tt the gain is 68.1, 71.1 and 53.8 dB at eo = 0.6, 1.0 and 1.40 V, and at ss_cold 72.3, 72.0
+and 67.2 dB at 0.6, 1.0 and 1.25 V.
 
 ## 2 Use
 
@@ -64,60 +103,69 @@ every load and line state, and prints its figures:
 
     make function
 
-The tests build the logic image, check the generated netlists, run the tcltest and Icarus benches, and
-then run `signoff run signoff/chertrim.toml` whole:
+The tests build the logic image, check the generated netlists, run the tcltest and Icarus benches, draw
+the pair and the trim array (`make layout`, written to `build/layout/`), and then run
+`signoff run signoff/core.toml` (DRC, LVS, extraction and the rows of the drawn cells) and
+`signoff run signoff/chertrim.toml` whole:
 
     make test
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. Two longer targets run outside
-CI: `make crossings` runs the shortest bench of each block at the specification's crossing corners (the
-last run is recorded in `doc/crossings.rst`, all rows met), and `make plots` redraws the datasheet's
-curves, which needs gnuplot.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. Longer targets run outside CI:
+`make crossings` runs the shortest bench of each block at the specification's crossing corners (the
+last run is recorded in `doc/crossings.rst`), `make open-loop` runs the amplifier's open-loop bench at
+the three corners, `make plots` redraws the datasheet's curves, which needs gnuplot, and
+`make layout-plots` draws the pictures of the drawn cells with KLayout.
 
 ## 3 Tools
 
 The project needs `signoff`, the machine's tested sign-off command, with ngspice 45 (XSPICE d_cosim),
-Icarus Verilog 13, OpenROAD with ORFS in `$FLOW_HOME`, Yosys, tclsh with tcltest, and the sky130A PDK in
+Magic 8.3 and Netgen (through signoff), KLayout with its Python module, Icarus Verilog 13, OpenROAD with ORFS in `$FLOW_HOME`, Yosys, tclsh with tcltest, and the sky130A PDK in
 `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 ## 4 CPU time
 
-The table below gives the CPU time of each bench at tt, from `signoff sim CONFIG BENCH --corner tt`
-with the locked rows only (the part of `signoff/chertrim.toml` before its project rows) on commit 724fd75 on this machine (one ngspice thread a run, user and system time).
+The table below gives the CPU time of each bench at tt, as user and system time of
+`signoff sim build/dev/locked_rows.toml BENCH --corner tt` (the part of `signoff/chertrim.toml` before
+its project rows, as `make plots` writes it), on the sources of commit RUNCOMMIT on this machine, with
+one ngspice thread a run. The times include signoff's own start-up and netlist work, and all benches
+ran side by side.
 
 | Bench | Runs at tt | CPU time | Per run |
 |---|---|---|---|
-| function | 1 | 124 s | 124 s |
-| startup | 2 (0.5 and 5 mA) | 76 s | 38 s |
-| offset | 2 seeds | 88 s | 44 s a sample (R8 allows 100 s) |
-| dropout | 1 | 8 s | 8 s |
-| load_step | 1 | 19 s | 19 s |
-| loop | 2 (0.5 and 5 mA) | 9 s | 4.5 s |
-| ground | 1 | 8 s | 8 s |
-| psrr | 1 | 4 s | 4 s |
-| ref_startup | 3 (1 us, 10 us, 1 ms ramps) | 20 s | 7 s |
-| decision_noise | 1 | 4 s | 4 s |
-| cmp_step | 1 | 17 s | 17 s |
+| function | 1 | 202 s | 202 s |
+| startup | 2 (0.5 and 5 mA) | 157 s | 79 s |
+| offset | 2 seeds (--samples 2) | 201 s | 100 s a sample (R8 allows 100 s) |
+| dropout | 1 | 21 s | 21 s |
+| load_step | 1 | 51 s | 51 s |
+| loop | 2 (0.5 and 5 mA) | 22 s | 11 s |
+| ground | 1 | 25 s | 25 s |
+| psrr | 1 | 13 s | 13 s |
+| ref_startup | 3 (1 us, 10 us, 1 ms ramps) | 28 s | 9 s |
+| decision_noise | 1 | 13 s | 13 s |
+| cmp_step | 1 | 58 s | 58 s |
 | cal_bench | 1 | 1.7 s | 1.7 s |
-| cal_reset | 1 | 1.5 s | 1.5 s |
-| cal_flow | 1 | 81 s of wall time on 2 cores | |
+| cal_reset | 1 | 1.4 s | 1.4 s |
+| cal_flow | 1 | 173 s, 152 s of wall time | |
 
-The 1 ms supply ramp of the row slow_ramp_en_tied is the longest single run, at about 7 minutes of
-CPU time at ss_cold.
+An offset sample now holds the found code at both ends of the supply and at eight codes of the trim
+span after its calibration transient, which takes most of its time. The longest single runs are the
+slow-ramp cases: the start-up run at the slope of a 1 ms ramp from 1.0 V (404 us of supply ramp at
+ss_cold) and the offset bench's 10 mV/us ramp and late-reference runs.
 
-The whole `signoff run` on commit 3b51239 took 13 min 49 s of wall time and 61 CPU-minutes on 8 cores.
-`.ci/run` on a clean clone of commit fb96e00 took 11 min 49 s of wall time and 56 CPU-minutes.
+The whole `signoff run signoff/chertrim.toml` on the sources of commit RUNCOMMIT took 24 min 30 s of
+wall time and 160 CPU-minutes on 8 cores, while other runs shared the machine.
 
 ## 5 Contents
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
+| layout/ | Magic scripts of the drawn pair and trim array |
 | rtl/, tb/ | calibration controller and its Icarus benches |
 | benches/ | ngspice testbenches, with shared sources in benches/lib/ |
-| tools/ | Tcl measurement code, command benches, netlist generators, flow script |
+| tools/ | Tcl measurement code, command benches, netlist generators and the array map, flow script, layout pictures |
 | tests/ | tcltest files, cases in tests/cases/, planted faults in tests/faults/ |
 | flow/ | OpenROAD flow configuration and constraints of the controller |
-| signoff/ | sign-off configuration, the locked rows and the pending list |
+| signoff/ | sign-off configurations of the regulator and of the drawn core, the locked rows and the pending list |
 | doc/ | datasheet, design review table, design failure notes |
