@@ -21,7 +21,7 @@ nodes. The loop then closes with the code held until the next power-up. No
 fuse or production trim is used.
 
 All figures in this datasheet come from ``signoff run signoff/chertrim.toml``
-and ``signoff run signoff/core.toml`` on the sources of RUNCOMMIT unless a
+and ``signoff run signoff/core.toml`` on the sources of bfbfc06 unless a
 figure names another run. The input pair and the trim unit array are drawn,
 and every bench simulates their extracted netlists (devices and wiring
 capacitance). The rest of the regulator is simulated on the schematic with
@@ -214,7 +214,7 @@ The figures below are drawn by ``make plots`` from the runs named under each.
 .. image:: plots/startup_tt.png
 
 Power-up at tt and 5 mA from ``signoff sim`` of the startup bench at tt,
-with the locked rows only, on the sources of RUNCOMMIT (as ``make plots``
+with the locked rows only, on the sources of bfbfc06 (as ``make plots``
 runs it). The output ramps up from the fall of cal at 31.5 us, and ready
 rises 6 us later. The brief rise of ready near 2 us is the output buffer
 floating while the supply is below its threshold.

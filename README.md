@@ -26,7 +26,7 @@ power-up, so the rail lands within a millivolt-class budget with no fuse.
 
 The table below gives each row of the specification and of the project's own configurations. Every
 figure comes from `signoff run signoff/chertrim.toml` (SIGNOFF OPEN, only model_agreement open) and
-`signoff run signoff/core.toml` (SIGNOFF PASS), run on the sources of commit RUNCOMMIT. The input pair
+`signoff run signoff/core.toml` (SIGNOFF PASS), run on the sources of commit bfbfc06. The input pair
 and the trim unit array are drawn, so every bench simulates their extracted netlists (devices and wiring
 capacitance). The other blocks are schematics with junction areas and wire-load estimates. The worst
 value over the corners is given with the corner where it occurred.
@@ -127,7 +127,7 @@ OPEN means that everything that failed is on the pending list.
 
 The table below gives the CPU time of each bench at tt, as user and system time of
 `signoff sim build/dev/locked_rows.toml BENCH --corner tt` (the part of `signoff/chertrim.toml` before
-its project rows, as `make plots` writes it), on the sources of commit RUNCOMMIT on this machine, with
+its project rows, as `make plots` writes it), on the sources of commit bfbfc06 on this machine, with
 one ngspice thread a run. The times include signoff's own start-up and netlist work, and all benches
 ran side by side.
 
@@ -153,7 +153,7 @@ span after its calibration transient, which takes most of its time. The longest 
 slow-ramp cases: the start-up run at the slope of a 1 ms ramp from 1.0 V (404 us of supply ramp at
 ss_cold) and the offset bench's 10 mV/us ramp and late-reference runs.
 
-The whole `signoff run signoff/chertrim.toml` on the sources of commit RUNCOMMIT took 24 min 30 s of
+The whole `signoff run signoff/chertrim.toml` on the sources of commit bfbfc06 took 24 min 30 s of
 wall time and 160 CPU-minutes on 8 cores, while other runs shared the machine.
 
 ## 5 Contents
