@@ -36,8 +36,10 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/chertrim_pair.gds: layout/chertrim_pair.tcl
 build/layout/chertrim_trim_array.gds: layout/chertrim_trim_array.tcl tools/trim_map.tcl
 
+# The old GDS goes first, so a script that stops early cannot leave it in place
 build/layout/%.gds:
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$*.tcl \
 	    < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ not written"; exit 1; }

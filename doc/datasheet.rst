@@ -201,8 +201,9 @@ folding node, so the residue in regulation is centred on zero.
 
 The close is a soft start. drv is held near vin - Vt during calibration, close
 to the pass device's threshold, so when cal falls the amplifier slews drv
-through the Miller capacitor and the output ramps at 0.3 to 0.8 V/us. The
-output enters its band 2 us (ff_hot) to 4.6 us (ss_cold) after cal falls and
+through the Miller capacitor and the output ramps at 0.34 to 0.86 V/us. In the
+start-up runs of the sign-off run named in section 1, the output enters its
+band 1.5 us (ff_hot, 0.5 mA) to 4.6 us (ss_cold, 5 mA) after cal falls, and
 ready rises 6 us after it. ready is a CMOS output of the vin domain and is
 defined only once vin is above about 1.0 V.
 

@@ -80,8 +80,9 @@ that covers it. A run named as pending stands in ``signoff/pending``.
      - medium
      - Two clock cycles for each decision.
      - row ``comparator_step`` at ss_cold, with the real reference
-       setting the bias. The decisions settle in 0.81 and 1.32 us at
-       ss_cold, and within 1.32 us at tt and ff_hot in the same bench
+       setting the bias. With the lvt folding loads of R14 the decisions
+       settle in 0.72 and 1.10 us at ss_cold in the sign-off run named in
+       the README (failure note 23 records the wider loads that missed)
    * - R8
      - Sixty co-simulated transients of 40 us exceeded the CI budget.
      - medium

@@ -101,6 +101,24 @@ module chertrim_cal_reset_tb;
         expect_state(step, 1'b0, 1'b1, expected_code(offset_lsb));
     endtask
 
+    // en pulsed low for two cycles, as a new power-up request
+    task automatic restart();
+        en = 1'b0;
+        repeat (2) @(negedge clk);
+        en = 1'b1;
+    endtask
+
+    // Still in reset long after a calibration would have ended
+    task automatic expect_waiting(string step);
+        repeat (RUN_EDGES + 10) @(negedge clk);
+        expect_reset(step);
+    endtask
+
+    task automatic expect_run(string step);
+        repeat (RUN_EDGES) @(negedge clk);
+        expect_calibrated(step);
+    endtask
+
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
@@ -190,46 +208,34 @@ module chertrim_cal_reset_tb;
 
         // Reset released while vin_ok is low waits for it
         offset_lsb = 20.9;
-        en     = 1'b0;
         vin_ok = 1'b0;
-        repeat (2) @(negedge clk);
-        en = 1'b1;
-        repeat (RUN_EDGES + 10) @(negedge clk);
-        expect_reset("waiting for vin_ok");
+        restart();
+        expect_waiting("waiting for vin_ok");
         vin_ok = 1'b1;
-        repeat (RUN_EDGES) @(negedge clk);
-        expect_calibrated("calibration after vin_ok");
+        expect_run("calibration after vin_ok");
 
         // Reset released with the supply good but no reference waits for ref_ok
         offset_lsb = -15.3;
-        en     = 1'b0;
         ref_ok = 1'b0;
-        repeat (2) @(negedge clk);
-        en = 1'b1;
-        repeat (RUN_EDGES + 10) @(negedge clk);
-        expect_reset("waiting for ref_ok");
+        restart();
+        expect_waiting("waiting for ref_ok");
         ref_ok = 1'b1;
-        repeat (RUN_EDGES) @(negedge clk);
-        expect_calibrated("calibration after ref_ok");
+        expect_run("calibration after ref_ok");
 
         // vin_ok still high from before the reference, for under two
         // cycles after ref_ok rises, must not start a calibration
         offset_lsb = 7.6;
-        en     = 1'b0;
         ref_ok = 1'b0;
         vin_ok = 1'b1;
-        repeat (2) @(negedge clk);
-        en = 1'b1;
+        restart();
         repeat (6) @(negedge clk);
         #(PERIOD / 4);
         ref_ok = 1'b1;
         #(PERIOD * 1.6);
         vin_ok = 1'b0;
-        repeat (RUN_EDGES + 10) @(negedge clk);
-        expect_reset("vin_ok falling after ref_ok rose");
+        expect_waiting("vin_ok falling after ref_ok rose");
         vin_ok = 1'b1;
-        repeat (RUN_EDGES) @(negedge clk);
-        expect_calibrated("calibration after the supply is judged again");
+        expect_run("calibration after the supply is judged again");
 
         checking = 1'b0;
         $display("chertrim_cal_reset_tb: checks = %0d unknown_outputs = %0d failures = %0d",

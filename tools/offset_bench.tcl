@@ -64,7 +64,9 @@ proc run_deck {name source required {replace {}}} {
     if {$status} {
         error "ngspice failed on $name: $message"
     }
-    foreach pattern {{(?i)\merror\M} {aborted} {(?i)no convergence} {(?i)timestep too small}} {
+    # A failed meas keeps an old value, so it voids the run like an error
+    foreach pattern {{(?i)\merror\M} {aborted} {(?i)no convergence} {(?i)timestep too small}
+            {(?i)meas[^\n]*failed}} {
         if {[regexp $pattern $text match]} {
             error "ngspice reported '$match' on $name (see $log)"
         }
