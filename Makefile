@@ -7,11 +7,20 @@ CONFIG  := signoff/chertrim.toml
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
 
-.PHONY: all netlists check-netlists function test test-tcl signoff layout layout-plots plots open-loop crossings clean
+.PHONY: all model netlists check-netlists function test test-tcl signoff layout layout-plots plots open-loop crossings clean
 
-all: logic
+all: logic model
 
 -include mk/logic.mk
+
+# ---------------------------------------------------------------- behavioural model
+# The model bench compiles its own copy in each run folder; this build only
+# shows that the model compiles.
+model: build/model/chertrim.osdi
+
+build/model/chertrim.osdi: model/chertrim.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------- generated netlists
 netlists:
@@ -69,13 +78,25 @@ clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- datasheet curves
+# The typical-corner benches run from the configuration's locked rows alone,
+# so the project rows add no runs. The offset picture reads a finished run.
+PLOTS_ROWS ?= build/dev/locked_rows.toml
+PLOTS_RUN  ?= build/signoff/plots
+PLOTS_LOG  ?= build/dev/plots_runs.txt
+OFFSET_RUN ?= build/signoff/chertrim
+PLOTS_JOBS ?=
+PLOTS_SIM   = $(SIGNOFF) sim $(if $(PLOTS_JOBS),-j $(PLOTS_JOBS)) $(PLOTS_ROWS) \
+              function startup loop load_step psrr --corner tt --samples 0 --out $(PLOTS_RUN)
+
 plots:
+	@test -r $(OFFSET_RUN)/spec/values.csv || { \
+	    echo "plots: no $(OFFSET_RUN)/spec/values.csv; give OFFSET_RUN=FOLDER of a signoff run with the offset bench"; \
+	    exit 1; }
 	mkdir -p build/dev
-	sed -n '1,/^# -* project rows/p' $(CONFIG) > build/dev/locked_rows.toml
-	for bench in startup loop load_step; do \
-	    $(SIGNOFF) sim build/dev/locked_rows.toml $$bench --corner tt || exit 1; \
-	done
-	$(TCLSH) tools/plots.tcl build/signoff/locked_rows doc/plots
+	sed -n '1,/^# -* project rows/p' $(CONFIG) > $(PLOTS_ROWS)
+	$(PLOTS_SIM)
+	$(TCLSH) tools/plots.tcl $(PLOTS_RUN) $(OFFSET_RUN) $(CONFIG) doc/plots $(PLOTS_LOG) \
+	    "$(strip $(PLOTS_SIM))"
 
 # ---------------------------------------------------------------- open-loop gain, outside CI
 # The amplifier's open-loop bench has no row, so it runs from a copy of the
@@ -97,3 +118,84 @@ crossings: logic layout
 	    $(SIGNOFF) sim crossings/crossings.toml ref_startup ea_open loop dropout startup \
 	        --corner $$corner --out build/signoff/crossings_$$corner || exit 1; \
 	done
+
+# ---------------------------------------------------------------- records outside CI
+# Each record runs from its own copy of the configuration, so the drawn array
+# and pair are simulated extracted. The log names the sources it ran on, and
+# is kept when a run fails.
+RECORD_SOURCES = echo "sources: $$(git rev-parse --short HEAD)$$(git status --porcelain | grep -q . && echo ' with work-tree changes')"
+
+.PHONY: dac-transfer drift
+
+# Trim DAC transfer at every code: nominal at three corners, then five seeds at tt
+dac-transfer: logic layout
+	mkdir -p build/dev
+	cp $(CONFIG) build/dev/rec_dac.toml
+	printf '\n[[bench]]\nname = "dac_transfer"\ndeck = "benches/dac_transfer.sp"\npost = "tclsh tools/dac_transfer.tcl"\n' \
+	    >> build/dev/rec_dac.toml
+	{ $(RECORD_SOURCES); date -u; } > build/dev/rec_dac.log
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	    echo "---- $(SIGNOFF) sim build/dev/rec_dac.toml dac_transfer --corner $$corner --samples 0" >> build/dev/rec_dac.log; \
+	    $(SIGNOFF) sim build/dev/rec_dac.toml dac_transfer --corner $$corner --samples 0 \
+	        --out build/signoff/rec_dac_$$corner >> build/dev/rec_dac.log 2>&1 || status=1; \
+	    cp build/signoff/rec_dac_$$corner/spec/dac_transfer/$$corner/dac_transfer.dat \
+	        build/dev/rec_dac_$$corner.dat >> build/dev/rec_dac.log 2>&1 || status=1; \
+	done; \
+	echo "---- $(SIGNOFF) sim build/dev/rec_dac.toml dac_transfer --corner tt --samples 5 -j 2" >> build/dev/rec_dac.log; \
+	$(SIGNOFF) sim build/dev/rec_dac.toml dac_transfer --corner tt --samples 5 -j 2 \
+	    --out build/signoff/rec_dac_seeds >> build/dev/rec_dac.log 2>&1 || status=1; \
+	for run in build/signoff/rec_dac_{tt,ss_cold,ff_hot,seeds}/spec/dac_transfer/*/; do \
+	    echo "---- $$run"; cat $$run/post.log; \
+	done >> build/dev/rec_dac.log 2>&1 || status=1; \
+	echo "status: $$status" >> build/dev/rec_dac.log; \
+	cat build/dev/rec_dac.log; exit $$status
+
+# Offset drift with the code found at 27 C held from -40 to 85 C, at tt over
+# the offset row's 20 seeds. The offset bench is copied under the name drift.
+drift: logic layout
+	mkdir -p build/dev
+	cp $(CONFIG) build/dev/rec_drift.toml
+	{ printf '\n[[bench]]\n'; sed -n '/^name = "offset"$$/,/^cell /p' $(CONFIG) | sed 's/"offset"/"drift"/'; } \
+	    >> build/dev/rec_drift.toml
+	{ $(RECORD_SOURCES); date -u; } > build/dev/rec_drift.log
+	echo "---- $(SIGNOFF) sim build/dev/rec_drift.toml drift --corner tt --samples 20 --at drift=1 -j 2" \
+	    >> build/dev/rec_drift.log
+	status=0; \
+	$(SIGNOFF) sim build/dev/rec_drift.toml drift --corner tt --samples 20 --at drift=1 -j 2 \
+	    --out build/signoff/rec_drift >> build/dev/rec_drift.log 2>&1 || status=1; \
+	for run in build/signoff/rec_drift/spec/drift/*/; do \
+	    echo "---- $$run"; cat $$run/command.log; \
+	done >> build/dev/rec_drift.log 2>&1 || status=1; \
+	echo "status: $$status" >> build/dev/rec_drift.log; \
+	cat build/dev/rec_drift.log; exit $$status
+
+# Calibration over input offset through the model, at three corners. Each
+# point is an ngspice run of its own, because the Icarus co-simulation cannot
+# be started twice in one ngspice session.
+CAL_STEP ?= 0.09
+CAL_JOBS ?= 2
+
+.PHONY: cal-record
+
+cal-record: logic layout
+	mkdir -p build/dev
+	rm -f build/dev/rec_cal_{tt,ss_cold,ff_hot}.{dat,txt}
+	{ $(RECORD_SOURCES); date -u; echo "step: $(CAL_STEP) LSB, $(CAL_JOBS) runs at a time"; } > build/dev/rec_cal.log
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	    echo "---- $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/rec_cal_model_$$corner" \
+	        >> build/dev/rec_cal.log; \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 \
+	        --out build/signoff/rec_cal_model_$$corner >> build/dev/rec_cal.log 2>&1 || status=1; \
+	done; \
+	for corner in tt ss_cold ff_hot; do \
+	    sweep="$(TCLSH) tools/cal_record.tcl $$corner build/signoff/rec_cal_model_$$corner/spec/model/$$corner"; \
+	    sweep="$$sweep build/signoff/rec_cal_sweep_$$corner build/dev/rec_cal_$$corner.dat $(CAL_STEP) $(CAL_JOBS)"; \
+	    echo "---- $$sweep" >> build/dev/rec_cal.log; \
+	    $$sweep >> build/dev/rec_cal.log 2>&1 || status=1; \
+	done; \
+	echo "---- summaries" >> build/dev/rec_cal.log; \
+	cat build/dev/rec_cal_{tt,ss_cold,ff_hot}.txt >> build/dev/rec_cal.log 2>&1 || status=1; \
+	echo "status: $$status" >> build/dev/rec_cal.log; \
+	cat build/dev/rec_cal.log; exit $$status

@@ -6,15 +6,20 @@ chertrim decision noise in calibration configuration
 * vref-side gate can carry the noise input and a servo. The servo holds eo
 * near 1.0 V through 1 GH and is open at the analysis frequencies. The trim
 * DAC sits at the crossing code 31 with the spare unit steered in.
-* The band is 50 kHz (one 20 us calibration) to 250 kHz (noise bandwidth of a
-* 2 us decision). Noise below the band is frozen into the measured offset.
-* The bench is an estimate from .noise, because ngspice devices are silent in
-* transient. The SPARSE solver must stay selected, because KLU breaks .noise.
+* The band runs from 0.1 Hz to 250 kHz, the noise bandwidth of a 2 us
+* decision. The code keeps the low-frequency noise present during calibration,
+* and that noise wanders while the chip runs, so flicker noise far below the
+* calibration rate counts against the offset. Every decade below 0.1 Hz adds
+* the same flicker power again.
+* The figures are an estimate from .noise, because ngspice devices are silent
+* in transient. The SPARSE solver must stay selected, because KLU breaks
+* .noise.
 
 .include $ROOT/spice/chertrim_trim.spice
 
 .param eotarget = 1.0
 .param code     = 31
+.csparam eo_target = {eotarget}
 .options reltol=1e-6 vntol=1e-10 abstol=1e-15
 
 * ---------------------------------------------------------------- supplies and bias
@@ -62,20 +67,25 @@ cnoise   noise_in  gate_ref 1
 .control
 set num_threads=1
 op
-echo "eo_v = $&v(eo)"
+let eo_op = v(eo)
+echo "eo_v = $&eo_op"
 
-noise v(eo) vnoise dec 50 50k 250k
-setplot noise2
-let vn_uv = 1e6 * inoise_total
-echo "vn_uv = $&vn_uv"
-destroy all
-
-noise v(eo) vnoise dec 20 1k 10meg
-setplot noise2
-let vn_wide_uv = 1e6 * inoise_total
-echo "vn_wide_uv = $&vn_wide_uv"
-setplot noise1
-let density_nv = 1e9 * inoise_spectrum[40]
-echo "density_100k_nv = $&density_nv"
+* The summary count of 1 keeps every generator's density in noise1, and
+* noise_split.tcl adds them up into the flicker and white parts. ngspice's
+* per-generator totals in noise2 do not add up to its total, so they are not
+* used. The sweep runs on to 10 MHz to hold the flicker corner, and 50 kHz
+* (one 20 us calibration) is the lower edge of the in-band figure. The script
+* prints the figures, so a failed check leaves the row without a value.
+if abs(eo_op - eo_target) < 0.05
+  noise v(eo) vnoise dec 20 0.1 10meg 1
+  setplot noise1
+  set wr_vecnames
+  set wr_singlescale
+  wrdata decision_noise.dat all
+  setplot noise2
+  shell tclsh $ROOT/tools/noise_split.tcl decision_noise.dat $&onoise_total 0.1 50e3 250e3
+else
+  echo "decision_noise: the servo left eo at $&eo_op V"
+end
 .endc
 .end

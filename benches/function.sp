@@ -23,6 +23,7 @@ cload    vout  0  1n
 
 .control
 save v(vout) v(ready) v(vin) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(en) v(clk) v(cal)
 tran 20n 175u
 meas tran vout_1v80_0m5 avg v(vout) from=43u  to=48u
 meas tran vout_1v80_5m  avg v(vout) from=68u  to=73u
@@ -41,5 +42,6 @@ let half = 0.9
 let code = 32*(v(trim5) gt half) + 16*(v(trim4) gt half)  + 8*(v(trim3) gt half) + 4*(v(trim2) gt half) + 2*(v(trim1) gt half) + (v(trim0) gt half)
 let code_end = code[length(code) - 1]
 echo "code = $&code_end"
+wrdata function.dat v(en) v(clk) v(cal) code v(ready) v(vout)
 .endc
 .end

@@ -26,5 +26,6 @@ let psrr_100k = -gain_100k
 let psrr_10k = -gain_10k
 echo "psrr_100k_db = $&psrr_100k"
 echo "psrr_10k_db = $&psrr_10k"
+wrdata psrr.dat vdb(vout)
 .endc
 .end

@@ -192,3 +192,25 @@ figure of this note). Widening the cascodes (48/4 and 96/1) to lift the gain at
 the ends of eo's range at ff_hot made it worse (two wrong decisions, 2.31 us
 the other way), so that change was dropped. The loads were tried at 8/2
 (1.76 us) and 4/2 (1.10 us). The design uses 4/2.
+
+24. Model output stuck at 0.54 V
+================================
+
+The first model card from the block runs gave an operating point of 0.54 V
+at the output, with the pass gate pulled fully down, and a load step of
+11.4 V (``signoff sim`` of the model bench at tt). The pass device's overdrive
+was smoothed as ``w ln(1 + limexp(x / w))`` with w = 5 mV. limexp grows only
+linearly beyond its limit, so the overdrive never exceeded about 0.43 V and
+the pass current stayed near 0.5 mA at any gate voltage. The model now uses a
+smooth ramp that returns x itself once x is 30 widths above zero, for the
+overdrive and for the limits of eo's swing.
+
+25. Trip-point sweep slower than the rest of the model runs
+===========================================================
+
+A DC sweep of the forced eo of the decision inverter's copy fell into gmin
+stepping at every point and took 33 s of CPU for 51 points at tt, more than
+all the other block runs together. A floating drv node behind the open switch
+was tied down, which did not help. The trip point is now found by nine
+operating points in a bisection over 0.6 to 1.6 V (6.6 s for the whole limits
+run), and the bench refuses a result at either end of the search.

@@ -8,7 +8,7 @@ package provide chertrim::measure 1.0
 namespace eval chertrim::measure {
     namespace export read_table column loop_gain unwrap_phase phase_margin t_ready \
         logic_levels last_rise peak_after time_out_of_band worst_abs mean_between \
-        figure read_figures
+        figure read_figures finite
 }
 
 # ------------------------------------------------------------------ tables
@@ -307,6 +307,17 @@ proc chertrim::measure::worst_abs {values} {
         }
     }
     return $worst
+}
+
+# A finite number. Tcl takes nan and inf as doubles, and ngspice prints both.
+proc chertrim::measure::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < 1e300}} ok]} {
+        return 0
+    }
+    return $ok
 }
 
 # One figure line as signoff reads it.

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 namespace import ::chertrim::measure::*
 
 set root    [pwd]
@@ -12,66 +13,12 @@ set netlist $env(SIGNOFF_NETLIST)
 
 # ------------------------------------------------------------------ decks
 
-# Inlines every ".include $ROOT/..." line, as signoff does for its own decks.
-proc expand {path} {
-    global root
-    if {![file readable $path]} {
-        error "no deck $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    set out {}
-    foreach line $lines {
-        if {[regexp {^\s*\.include\s+\$ROOT/(\S+)\s*$} $line -> relative]} {
-            lappend out [expand [file join $root $relative]]
-        } else {
-            lappend out $line
-        }
-    }
-    return [join $out "\n"]
-}
-
-# Writes and runs one deck: title, the corner's header, the cells, then the
-# body. Returns the figures named in required.
+# Each deck holds a title, the corner's header, the cells, then the body.
+# header is changed by the drift runs, so it is read at each call.
 proc run_deck {name source required {replace {}}} {
-    global dir header netlist
-    set body [expand $source]
-    set body [join [lrange [split $body "\n"] 1 end] "\n"]
-    # ngspice lowers the case of d_cosim paths, so the logic image is linked
-    # into the run folder under a lower-case name
-    set body [string map [list {$ROOT/build/logic/chertrim_cal.vvp} ./chertrim_cal.vvp \
-        {$ROOT} $::root] $body]
-    foreach {from to} $replace {
-        if {[string first $from $body] < 0} {
-            error "run_deck: '$from' is not in [file tail $source]"
-        }
-    }
-    set body [string map $replace $body]
-    set deck [file join $dir $name.sp]
-    set handle [open $deck w]
-    puts $handle "chertrim offset run $name"
-    puts $handle ".include $header"
-    puts $handle ".include $netlist"
-    puts $handle $body
-    close $handle
-
-    set log [file join $dir $name.log]
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {$status} {
-        error "ngspice failed on $name: $message"
-    }
-    # A failed meas keeps an old value, so it voids the run like an error
-    foreach pattern {{(?i)\merror\M} {aborted} {(?i)no convergence} {(?i)timestep too small}
-            {(?i)meas[^\n]*failed}} {
-        if {[regexp $pattern $text match]} {
-            error "ngspice reported '$match' on $name (see $log)"
-        }
-    }
-    return [read_figures $log $required]
+    global root dir header netlist
+    return [::chertrim::decks::run_deck $root $dir $name "chertrim offset run $name" \
+        [list ".include $header" ".include $netlist"] $source $required $replace]
 }
 
 proc held {code} {
@@ -109,16 +56,9 @@ proc calibrate {name {replace {}}} {
 
 # ------------------------------------------------------------------ run
 
-set image [file join $root build logic chertrim_cal.vvp]
-if {![file readable $image]} {
-    error "no logic image $image (make logic)"
-}
+::chertrim::decks::link_logic $root $dir
+::chertrim::decks::spice_init $dir
 cd $dir
-file delete -force chertrim_cal.vvp
-file link -symbolic chertrim_cal.vvp $image
-set init [open .spiceinit w]
-puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
-close $init
 
 # A slow supply ramp with en tied high calibrates while the supply is still
 # rising. The supply reaches 1.40 V, below vin_ok's threshold, in 10 us and
@@ -219,3 +159,39 @@ puts [figure eo_5m_v [dict get $trimmed eo_5m_v]]
 puts [figure vos_low_0m5_mv [dict get $trimmed vos_low_0m5_mv]]
 puts [figure vos_high_0m5_mv [dict get $trimmed vos_high_0m5_mv]]
 puts [figure run_agreement_mv $agreement]
+
+# ------------------------------------------------------------------ drift
+
+# The code found above is held from -40 to 85 C. Each temperature is a run of
+# its own, with the .temp line of a copy of the corner's header changed, so the
+# models see the temperature as a corner of that temperature would set it.
+if {[flag drift]} {
+    source [file join $root tools offset_drift.tcl]
+    if {[lsearch -exact $drift::temperatures $env(SIGNOFF_TEMP)] < 0} {
+        error "corner temperature $env(SIGNOFF_TEMP) C is not among $drift::temperatures"
+    }
+    set corner_header $header
+    set results [dict create]
+    foreach temperature $drift::temperatures {
+        set label [drift::label $temperature]
+        set header [file join $dir header_$label.spice]
+        drift::write_header $corner_header $header $temperature
+        set run [run_deck drift_$label [file join $root benches offset_drift.sp] \
+            {drift_temp_c drift_held_0m5_mv drift_held_5m_mv drift_open_0m5_mv drift_open_5m_mv} \
+            [list {.param code  = 32} ".param code  = $code"]]
+        dict set results $temperature [dict create temp [dict get $run drift_temp_c] \
+            held_0m5 [dict get $run drift_held_0m5_mv] held_5m [dict get $run drift_held_5m_mv] \
+            open_0m5 [dict get $run drift_open_0m5_mv] open_5m [dict get $run drift_open_5m_mv]]
+    }
+    set header $corner_header
+
+    # at the corner's own temperature the drift runs repeat points already taken
+    set base [dict get $results $env(SIGNOFF_TEMP)]
+    foreach {mine theirs} [list held_0m5 [dict get $trimmed vos_0m5_mv] \
+            held_5m [dict get $trimmed vos_5m_mv] open_0m5 [dict get $carry carry_vos_32]] {
+        if {abs([dict get $base $mine] - $theirs) > 0.01} {
+            error "drift run at $env(SIGNOFF_TEMP) C gives $mine = [dict get $base $mine] mV, the held runs $theirs mV"
+        }
+    }
+    puts [join [drift::figures $results $env(SIGNOFF_TEMP)] "\n"]
+}

@@ -1,0 +1,5 @@
+* tt sample 3
+.param MC_MM_SWITCH=1
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+.option seed=3
+.param vdd=1.8
