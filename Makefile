@@ -7,7 +7,7 @@ CONFIG  := signoff/chertrim.toml
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
 
-.PHONY: all model netlists check-netlists function test test-tcl signoff layout layout-plots plots open-loop crossings clean
+.PHONY: all model netlists check-netlists function test test-tcl signoff layout layout-plots plots plots-signoff open-loop crossings clean
 
 all: logic model
 
@@ -97,6 +97,13 @@ plots:
 	$(PLOTS_SIM)
 	$(TCLSH) tools/plots.tcl $(PLOTS_RUN) $(OFFSET_RUN) $(CONFIG) doc/plots $(PLOTS_LOG) \
 	    "$(strip $(PLOTS_SIM))"
+
+# The same pictures from the data files of the last whole sign-off run
+plots-signoff:
+	@test -r build/signoff/chertrim/spec/values.csv || { echo "plots-signoff: no sign-off run in build/signoff/chertrim"; exit 1; }
+	mkdir -p build/dev
+	$(TCLSH) tools/plots.tcl build/signoff/chertrim build/signoff/chertrim $(CONFIG) doc/plots \
+	    build/dev/plots_runs.txt "signoff run $(CONFIG)"
 
 # ---------------------------------------------------------------- open-loop gain, outside CI
 # The amplifier's open-loop bench has no row, so it runs from a copy of the

@@ -20,14 +20,33 @@ a six-bit successive-approximation search of a current trim on the folding
 nodes. The loop then closes with the code held until the next power-up. No
 fuse or production trim is used.
 
-All figures in this datasheet come from ``signoff run signoff/chertrim.toml``
-and ``signoff run signoff/core.toml`` on the sources of bfbfc06 unless a
-figure names another run. The input pair and the trim unit array are drawn,
-and every bench simulates their extracted netlists (devices and wiring
-capacitance). The rest of the regulator is simulated on the schematic with
-junction areas and wire-load estimates.
+The input pair and the trim unit array are drawn, and every bench simulates
+their extracted netlists (devices and wiring capacitance). The rest of the
+regulator is simulated on the schematic with junction areas and wire-load
+estimates. A Verilog-A model, whose parameters come from block simulations at
+each corner, serves the records that are too long for transistors.
 
-2 Pins
+2 Block diagram
+===============
+
+The blocks and the signals between them are shown below. S_fb, S_short and
+S_iso are the calibration switches.
+
+::
+
+   vref ---------+--------------+
+                 | S_short      |                          vin
+             +---+---+      +---+-------+   S_iso   +------+------------+
+   fb --S_fb-+ pair  +-fold-+ folded    +-eo--/--drv+ native follower   +-gate- pfet_01v8 --+-- vout
+             +-------+  ^   | cascode   |  |        | pull-up, Miller C |                   |
+                        |   +-----------+  |        +--------+----------+              divider /3
+                trim DAC (6 bit + half)  decision            Cm <-------------------------+
+                        ^                inverter                                         fb
+              trim[5:0] |                  | cmp
+                    chertrim_cal (SAR) <---+ <-- clk 1 MHz, en, bias_ok, vin_ok, ref_ok
+                        +--> cal, ready
+
+3 Pins
 ======
 
 The pins of the top level are listed in the table below. Digital levels are
@@ -70,12 +89,87 @@ those of vin.
 The internal nets cal, trim[5:0], cmp, bias_ok and vin_ok join the analog top
 level to the controller.
 
-3 Electrical characteristics
+4 Operating conditions
+======================
+
+The regulator is specified over the conditions in the table below. The
+corners of simulation are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C,
+high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Input supply vin
+     - 1.65
+     - 1.8
+     - 1.98
+     - V
+   * - Supply ramp at power-up, 0 to vin
+     - 1
+     - 10
+     - 1000
+     - us
+   * - Load current
+     - 0.5
+     -
+     - 5
+     - mA
+   * - Load capacitance, on chip
+     -
+     - 1
+     -
+     - nF
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - vref, source resistance 1 kOhm
+     -
+     - 0.45
+     -
+     - V
+   * - clk frequency
+     -
+     - 1
+     -
+     - MHz
+
+5 Electrical characteristics
 ============================
 
-The table below holds the specification's rows over the corners tt (1.8 V,
-27 C), ss_cold (ss, 1.65 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C,
-low R and C). The worst value is given with its corner.
+Every figure below names the run that made it and the netlist it was taken
+on. The runs are listed in the first table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and sources
+   * - S
+     - ``signoff run signoff/chertrim.toml`` on the sources of commit 00c534c
+       (SIGNOFF PASS, every row met, two stretch rows missed)
+   * - C
+     - ``signoff run signoff/core.toml`` on the same sources (SIGNOFF PASS)
+   * - O
+     - ``make open-loop`` on the sources of commit bfbfc06, whose amplifier
+       and pass stage are those of 00c534c
+   * - R1, R2, R3
+     - ``make cal-record``, ``make dac-transfer`` and ``make drift`` (section
+       9) on the uncommitted sources that became commit 00c534c. Procedures
+       shared by the scripts were moved into ``tools/decks.tcl`` and
+       ``tools/measure.tcl`` after these runs; an offset run of two seeds
+       gave the same figures before and after the move.
+
+The table below holds the specification's rows and the project's own, with
+the worst value over the corners and 20 seeds where mismatch is run.
+"Extracted core" means that the input pair and trim array are extracted and
+the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -85,77 +179,121 @@ low R and C). The worst value is given with its corner.
      - Limit
      - Worst
      - Corner
+     - Run, netlist
    * - Offset after calibration
-     - 20 seeds at each corner, 0.5 and 5 mA
+     - 20 seeds at each corner, 0.5 and 5 mA, code held at the corner where it was found
      - within ±1.0 mV
      - +0.581 mV
-     - ff_hot
+     - ff_hot, seed 16
+     - S, extracted core
    * - Offset before calibration
      - 20 seeds at each corner
      - reported
      - -2.37 to +6.01 mV
      - all
+     - S, extracted core
+   * - Offset with the code held at 1.65 and 1.98 V
+     - 20 seeds at each corner, 0.5 and 5 mA
+     - within ±1.0 mV
+     - +0.581 mV
+     - ff_hot, seed 16
+     - S, extracted core
    * - Output error from 1.35 V
      - 20 seeds, divider included
      - within ±5 mV (stretch)
      - +2.97 mV
-     - tt
+     - tt, seed 14
+     - S, extracted core
    * - Output at dropout
      - vin 1.65 V, 5 mA
      - at least 1.33 V
      - 1.3505 V
      - ss_cold
+     - S, extracted core
    * - Load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - at most 200 mV
      - 28.6 mV
      - ff_hot
+     - S, extracted core
+   * - Model against transistors, load-step undershoot
+     - 0.5 to 5 mA, 5 us edges
+     - within ±20 %
+     - +5.14 %
+     - ss_cold
+     - S, model from block runs on the extracted core
    * - Phase margin
      - 0.5 and 5 mA
      - at least 45 deg
      - 62.5 deg
      - ff_hot, 0.5 mA
+     - S, extracted core
    * - Ramp start to calibrated and in band
-     - 10 us supply ramp
+     - 10 us supply ramp, logic acting
      - at most 40 us
      - 37.51 us
      - ss_cold
+     - S, extracted core
    * - Ground current
      - 0.5 mA
      - at most 160 uA
      - 114.3 uA
      - tt
+     - S, extracted core
+   * - Output in every load and line state
+     - logic acting
+     - 1.323 to 1.377 V
+     - 1.3491 to 1.3493 V
+     - tt
+     - S, extracted core
    * - Reference settling
      - 1 us, 10 us and 1 ms ramps
      - at most 5 us
      - 2.46 us
      - ff_hot, 1 us ramp
+     - S, schematic
    * - Supply rejection
      - 100 kHz, 5 mA
      - at least 30 dB (stretch)
      - 9.1 dB, missed
      - ss_cold
+     - S, extracted core
+   * - Decision noise, estimate from .noise
+     - 0.1 Hz to 250 kHz, input-referred
+     - at most 20 uV rms (stretch)
+     - 41.4 uV rms, missed
+     - tt
+     - S, extracted pair and array, real bias
    * - Peak output at the end of calibration
      - from the fall of cal, 0.5 and 5 mA
      - at most 1.377 V
      - 1.3541 V
      - ff_hot, 0.5 mA
+     - S, extracted core
    * - Peak supply current above the load
      - from the fall of cal, 0.5 and 5 mA
      - at most 10 mA
      - 8.12 mA
      - ff_hot, 5 mA
-   * - Offset with the code held at 1.65 and 1.98 V
-     - 20 seeds at each corner, 0.5 and 5 mA
+     - S, extracted core
+   * - Code with the reference 10 us late
+     - en tied high, 20 us ramp
+     - within 1 code
+     - 0
+     - every corner
+     - S, extracted core
+   * - Offset, code found on a 10 mV/us ramp
+     - held at 1.65 and 1.98 V
      - within ±1.0 mV
-     - +0.581 mV
+     - -0.318 mV
      - ff_hot
+     - S, extracted core
 
 The loop gain at 100 kHz is about 5, so the supply rejection there stays near
 10 to 14 dB. The unity-gain frequency is kept near 0.4 MHz because the output
 pole at 0.5 mA forbids a faster loop.
 
-4 Calibration sequence
+6 Calibration sequence
 ======================
 
 The controller is held in reset while en or bias_ok is low. The release passes
@@ -164,10 +302,10 @@ supply detector compares a divided supply with vref, so its vin_ok means
 nothing until the reference is present. The controller therefore waits for
 vin_ok and ref_ok together, through two flops, before settling starts. vin_ok
 can still read high for a comparator delay after the reference arrives, so
-both must hold on three clock edges in a row. vin_ok
-rises near 1.54 V and falls near 1.49 V. Both inputs are ignored once the
-controller has left its wait state. The phases are given in the table below in
-cycles of the 1 MHz clock.
+both must hold on three clock edges in a row. vin_ok rises near 1.54 V and
+falls near 1.49 V. Both inputs are ignored once the controller has left its
+wait state. The phases are given in the table below in cycles of the 1 MHz
+clock.
 
 .. list-table::
    :header-rows: 1
@@ -197,46 +335,573 @@ cycles of the 1 MHz clock.
 
 A decision of cmp = 1 (amplifier output low) clears the trial bit. While cal is
 high a spare trim unit, worth half an LSB at the input, is steered into one
-folding node, so the residue in regulation is centred on zero.
+folding node, so a search that truncates gives the nearest code. The search
+balances the amplifier where its free output crosses the decision inverter's
+trip, while in regulation the output sits at the level that the load needs.
+The difference, divided by the open-loop gain, shifts the residue by 0.09 to
+0.22 LSB (section 9.1).
 
 The close is a soft start. drv is held near vin - Vt during calibration, close
 to the pass device's threshold, so when cal falls the amplifier slews drv
 through the Miller capacitor and the output ramps at 0.34 to 0.86 V/us. In the
-start-up runs of the sign-off run named in section 1, the output enters its
-band 1.5 us (ff_hot, 0.5 mA) to 4.6 us (ss_cold, 5 mA) after cal falls, and
-ready rises 6 us after it. ready is a CMOS output of the vin domain and is
-defined only once vin is above about 1.0 V.
+start-up runs of run S, the output enters its band 1.5 us (ff_hot, 0.5 mA) to
+4.6 us (ss_cold, 5 mA) after cal falls, and ready rises 6 us after it. ready
+is a CMOS output of the vin domain and is defined only once vin is above
+about 1.0 V.
 
-5 Typical curves
+.. image:: plots/calibration_tt.png
+
+The figure shows the whole sequence of the function bench at tt in run S
+(extracted core, logic acting). en rises at 10 us, the search runs from
+21 us and settles at code 31, cal falls at 31.5 us and ready rises at 37.5 us.
+
+7 Behavioural model
+===================
+
+The Verilog-A model ``model/chertrim.va`` is continuous in time, so OpenVAF
+compiles it exactly. Its equations follow the circuit. The amplifier is a
+transconductance gm_ea, limited to i_max, with the folding-node pole f_p2,
+into ro_ea and c_eo at drv. The Miller capacitor c_m joins drv and vout. The
+input is fb - vref less the offset vos + lsb (code - 32), with the spare unit's
+half step added in calibration. The native follower puts drv less its drop
+v_sf on the pass gate with gain a_sf and pole f_sf. The pass device is a power
+law in source-gate voltage through its operating points at 0.5 and 5 mA (i_1,
+vsg_1, gm_1 and i_2, vsg_2, gm_2), with an output conductance that follows the
+current through gds_1 and gds_2. The pass stage adds c_out at vout, and the
+divider is k_div and r_div. In calibration the model opens the drv switch,
+pulls the gate to vin and gives cmp from eo against the trip level v_trip.
+
+The model bench of run S (``tools/model_bench.tcl``) simulates the amplifier
+with its pass stage, the amplifier's limits, the pass stage and the divider at
+each corner, with the pair and array extracted, then compiles the model, and
+runs the same load-step deck on the transistors and on the model. Its
+parameters are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gm_ea
+     - model_ea.sp
+     - 165.5 uS
+     - 138.8 uS
+     - 198.1 uS
+   * - ro_ea
+     - model_ea.sp
+     - 22.9 MOhm
+     - 30.0 MOhm
+     - 12.1 MOhm
+   * - open-loop gain gm_ea ro_ea
+     - model_ea.sp
+     - 71.6 dB
+     - 72.4 dB
+     - 67.6 dB
+   * - f_p2
+     - model_ea.sp
+     - 20.2 MHz
+     - 18.8 MHz
+     - 22.0 MHz
+   * - i_max
+     - model_ea_limits.sp
+     - 12.1 uA
+     - 8.9 uA
+     - 16.4 uA
+   * - vos at code 32
+     - model_ea.sp
+     - +0.245 mV
+     - +0.179 mV
+     - +0.343 mV
+   * - lsb
+     - model_ea.sp
+     - 0.527 mV
+     - 0.418 mV
+     - 0.631 mV
+   * - v_eo0, v_trip
+     - model_ea.sp, model_ea_limits.sp
+     - 0.896 V, 1.189 V
+     - 0.601 V, 0.982 V
+     - 1.264 V, 1.400 V
+   * - c_m
+     - model_pass.sp
+     - 20.0 pF
+     - 22.4 pF
+     - 17.7 pF
+   * - gm_1, gm_2
+     - model_pass.sp
+     - 7.68 mS, 55.4 mS
+     - 9.86 mS, 65.0 mS
+     - 6.39 mS, 47.5 mS
+   * - gds_1, gds_2
+     - model_pass.sp
+     - 0.93 mS, 6.93 mS
+     - 0.88 mS, 6.37 mS
+     - 1.12 mS, 8.29 mS
+   * - f_sf
+     - model_pass.sp
+     - 84 MHz
+     - 91 MHz
+     - 82 MHz
+   * - k_div, r_div
+     - model_divider.sp
+     - 0.3333, 270 kOhm
+     - 0.3333, 296 kOhm
+     - 0.3333, 240 kOhm
+
+The model's load-step undershoot is compared with the transistors' in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - Error
+   * - tt
+     - 27.48 mV
+     - 27.95 mV
+     - +1.71 %
+   * - ss_cold
+     - 24.59 mV
+     - 25.86 mV
+     - +5.14 %
+   * - ff_hot
+     - 28.62 mV
+     - 28.68 mV
+     - +0.21 %
+
+The planted fault miller_plates leaves four of the eleven plates of the Miller
+capacitor. In a model bench run at tt on that copy, c_m fell from 20.0 to
+7.27 pF, the undershoot from 27.5 to 16.1 mV, and the model still agreed
+within 4.9 %. The phase margin at ff_hot and 0.5 mA fell to 38.2 deg, which
+the phase-margin row catches.
+
+The model has no mismatch, no flags and no supply detector, and it holds the
+pass device's operating points of 1.35 V at the output. Its straight trim line
+fits the transistors within 0.17 LSB without mismatch, but within 1.77 LSB at
+the end codes on a mismatch sample (section 9.2).
+
+8 Typical curves
 ================
 
-The figures below are drawn by ``make plots`` from the runs named under each.
+The figures below are drawn by ``tools/plots.tcl`` from the data files of
+run S. Each carries the run in a footnote.
 
 .. image:: plots/startup_tt.png
 
-Power-up at tt and 5 mA from ``signoff sim`` of the startup bench at tt,
-with the locked rows only, on the sources of bfbfc06 (as ``make plots``
-runs it). The output ramps up from the fall of cal at 31.5 us, and ready
-rises 6 us later. The brief rise of ready near 2 us is the output buffer
-floating while the supply is below its threshold.
-
-.. image:: plots/loop_gain_tt.png
-
-Loop gain at tt, 0.5 and 5 mA, from the same kind of run of the loop bench.
+Power-up at tt and 5 mA. The output ramps up from the fall of cal at 31.5 us,
+and ready rises 6 us later. The brief rise of ready near 2 us is the output
+buffer floating while the supply is below its threshold.
 
 .. image:: plots/load_step_tt.png
 
-Load step at tt from the same kind of run of the load_step
-bench. The release of the load overshoots to 1.383 V for
-about 1 us, because the amplifier slews the pass gate back up.
+Load step at tt. The release of the load overshoots to 1.383 V for about
+1 us, because the amplifier slews the pass gate back up.
 
-6 Layout
-========
+.. image:: plots/loop_gain_tt.png
+
+Loop gain and phase at tt, 0.5 and 5 mA. The phase margin is 69.0 deg at
+0.5 mA and 83.7 deg at 5 mA, with unity gain near 0.37 MHz.
+
+.. image:: plots/psrr_tt.png
+
+Supply to output transfer at tt and 5 mA. The rejection is 31.1 dB at 10 kHz
+and 11.4 dB at 100 kHz.
+
+.. image:: plots/offset_seeds.png
+
+Offset in regulation after calibration, over the 20 seeds of each corner.
+
+9 Records outside CI
+====================
+
+The records below are too long for CI. Each was made by its own make target,
+and its log, run folders and data files stay under ``build/``.
+
+9.1 Calibration over input offset
+---------------------------------
+
+The power-up calibration was recorded through the behavioural model with the
+controller co-simulated (run R1). At each corner the model card of a model
+bench run at that corner had its amplifier offset vos replaced by input
+offsets from 33 LSB below to 33 LSB above the corner's own vos, in steps of
+0.09 LSB, 735 points a corner. Each point is a full power-up in an ngspice
+run of its own: the supply ramps to its corner value in 10 us, the testbench
+raises bias_ok and vin_ok at the end of the ramp because the model has no
+flags, and the controller (chertrim_cal in Icarus, through the logic buffers
+on the PDK's transistors) runs its search on the model's decisions. The
+output then regulates at 0.5 mA into 1 nF. The residue is k_div V(vout) -
+V(vref) over the last 3 us of a 45 us run, and the code is read at the end of
+the run. The Icarus co-simulation cannot be started twice in one ngspice
+session, so the points could not share one run.
+
+``make cal-record CAL_JOBS=5`` ran ``signoff sim signoff/chertrim.toml model
+--corner C --samples 0`` into ``build/signoff/rec_cal_model_C`` at tt,
+ss_cold and ff_hot, then the points into ``build/signoff/rec_cal_sweep_C``.
+The log is ``build/dev/rec_cal.log`` and the points are in
+``build/dev/rec_cal_C.dat``. Every point calibrated and asserted ready, no
+trim bit was left at X, and the code fell monotonically with the offset.
+
+The residue over the points inside the trim span is given in the table below,
+in LSB of the corner. The last two columns give the offsets, relative to the
+corner's vos, at which the search ended at an end code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vos, LSB
+     - Residue min to max
+     - Mean
+     - RMS
+     - Within ±0.5 LSB
+     - One code low
+     - Code 63
+     - Code 0
+   * - tt
+     - 0.245 mV, 0.527 mV
+     - -0.670 to +0.510
+     - -0.086
+     - 0.313
+     - 91.6 %
+     - 129 of 735
+     - -33.0 to -31.1 LSB
+     - +30.8 to +33.0 LSB
+   * - ss_cold
+     - 0.179 mV, 0.418 mV
+     - -0.755 to +0.555
+     - -0.153
+     - 0.343
+     - 84.4 %
+     - 173 of 735
+     - -33.0 to -31.1 LSB
+     - +30.8 to +33.0 LSB
+   * - ff_hot
+     - 0.343 mV, 0.631 mV
+     - -0.473 to +0.647
+     - +0.048
+     - 0.294
+     - 95.4 %
+     - 74 of 735
+     - -33.0 to -31.1 LSB
+     - +30.9 to +33.0 LSB
+
+Between the end codes the residue is spread evenly over about one LSB, with
+71 or 72 points in each 0.1 LSB bin, and the spread is shifted from zero. The
+search balances the amplifier where its free output crosses the decision
+inverter's trip (v_trip), while regulation holds it near the drive level
+v_eo0. Every decision therefore moves by (v_trip - v_eo0)/A0 at the input,
+0.15 LSB at tt, 0.22 LSB at ss_cold and 0.09 LSB at ff_hot, and regulation
+adds a term that is the same at every code. Every code that is not the
+nearest one is one code below it.
+
+Some codes accept a window of offsets wider than one LSB (13 points instead
+of 11 or 12): 14 codes at tt, 15 at ss_cold and none at ff_hot. A decision
+then depends on the path of the search, because the free output settles with
+ro_ea c_eo (1.2 us at tt) within the 2 us of a decision. Points 218 to 234 at
+tt, rerun with c_eo divided by ten, narrowed the window of code 44 from 13 to
+11 points. In the model c_eo includes the follower's gate, which the open
+switch removes from eo during calibration, so the model settles more slowly
+than the circuit. On the transistors the comparator_step row reads every
+decision right after a step from four codes away, with the output settled in
+0.72 and 1.10 us at ss_cold.
+
+9.2 Trim DAC transfer
+---------------------
+
+The transfer of the trim DAC is taken as the amplifier sees it, as an input
+offset at every one of the 64 codes. The amplifier and the trim are set up as
+in the open-loop bench, in regulation (cal low, spare unit dumped), with a
+servo that holds eo at 1.0 V, and the offset is fb - vref. The code is changed
+with ``alter`` inside one ngspice run, so a corner costs one run of about
+90 s. The steps are in end-point LSB, the span from code 0 to code 63 divided
+by 63. DNL is the step from a code to the next less one LSB, and INL is the
+distance from the line through codes 0 and 63, both in end-point LSB. The
+behavioural model's line passes through the offset at code 32 with the mean
+step from code 31 to 33, as lsb_mv of the open-loop bench is taken. Its error
+is the model less the transistors, divided by the end-point LSB.
+
+The record is run R2. ``make dac-transfer`` runs ``signoff sim
+build/dev/rec_dac.toml dac_transfer`` at tt, ss_cold and ff_hot with
+``--samples 0`` (no mismatch), and then at tt with ``--samples 5 -j 2`` (seeds
+1 to 5). The input pair and the trim unit array are simulated extracted, and
+the bias, folding stage and trim steering as schematics. The runs are kept in
+``build/signoff/rec_dac_tt``, ``rec_dac_ss_cold``, ``rec_dac_ff_hot`` and
+``rec_dac_seeds``, and a table of every code for each corner in
+``build/dev/rec_dac_CORNER.dat``.
+
+The results are given in the table below. A DNL code is the lower code of
+its step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - End-point LSB
+     - Model step
+     - Worst DNL (code)
+     - Worst INL (code)
+     - Model error at code 0
+     - Model error at code 63
+   * - tt
+     - 0.5292 mV
+     - 0.5268 mV
+     - +0.009 LSB (62)
+     - -0.062 LSB (49)
+     - +0.13 LSB
+     - -0.16 LSB
+   * - ss_cold
+     - 0.4198 mV
+     - 0.4178 mV
+     - +0.010 LSB (62)
+     - -0.068 LSB (49)
+     - +0.13 LSB
+     - -0.17 LSB
+   * - ff_hot
+     - 0.6336 mV
+     - 0.6308 mV
+     - +0.008 LSB (0)
+     - +0.051 LSB (14)
+     - +0.14 LSB
+     - -0.13 LSB
+   * - tt, seed 1
+     - 0.5359 mV
+     - 0.5657 mV
+     - +0.127 LSB (31)
+     - -0.128 LSB (49)
+     - -1.77 LSB
+     - +1.73 LSB
+   * - tt, seed 2
+     - 0.5427 mV
+     - 0.5138 mV
+     - -0.102 LSB (31)
+     - +0.099 LSB (14)
+     - +1.67 LSB
+     - -1.69 LSB
+   * - tt, seed 3
+     - 0.5303 mV
+     - 0.5201 mV
+     - -0.101 LSB (23)
+     - -0.184 LSB (43)
+     - +0.53 LSB
+     - -0.68 LSB
+   * - tt, seed 4
+     - 0.5427 mV
+     - 0.5584 mV
+     - +0.061 LSB (31)
+     - +0.054 LSB (20)
+     - -0.89 LSB
+     - +0.93 LSB
+   * - tt, seed 5
+     - 0.5030 mV
+     - 0.4911 mV
+     - +0.067 LSB (3)
+     - +0.093 LSB (20)
+     - +0.75 LSB
+     - -0.74 LSB
+
+Without mismatch the transfer is monotonic and nearly straight at every
+corner. The steps are up to 1 % wider at both ends than in the middle, so the
+INL is S-shaped and within ±0.07 LSB. The model's step is 0.43 to 0.48 %
+below the end-point LSB, which leaves the model within 0.17 LSB of the
+transistors at the end codes.
+
+Every seed stays monotonic, with no step below 0.88 LSB and its INL within
+±0.19 LSB. The model's line is the weak part under mismatch. Its step spans
+the major carry from code 31 to 32, whose DNL reaches +0.13 and -0.10 LSB, so
+it differs from the end-point LSB by -5.3 to +5.6 % over the five seeds. The
+model then misses the transistors by up to 1.77 LSB (0.95 mV on seed 1) at
+the end codes.
+
+9.3 Offset drift with the code held
+-----------------------------------
+
+The trim code is found once at power-up and then held, so a die that warms
+or cools after calibration keeps the code of its calibration temperature. In
+the drift mode of the offset bench each mismatch sample is calibrated as
+usual at the corner's temperature, and the code it finds is then held while
+the operating point in regulation is taken again at -40, 0, 27, 55 and 85 C,
+at 0.5 and 5 mA. Each temperature is a run of its own, with the ``.temp``
+line of a copy of the corner's header changed, and every run prints the
+temperature that ngspice applied. The same runs are repeated at code 32, so
+the change of the trim's own share of the offset can be told apart from the
+drift of the untrimmed offset. At 27 C the drift runs reproduced the
+ordinary bench's held offsets at both loads, and its untrimmed offset at
+0.5 mA, within 10 uV on every seed.
+
+The record is run R3. ``make drift`` runs ``signoff sim
+build/dev/rec_drift.toml drift --corner tt --samples 20 --at drift=1 -j 2``.
+The corner is tt (1.8 V, calibration at 27 C) with seeds 1 to 20, which are
+the seeds of the offset row. The input pair and the trim unit array are
+simulated extracted, and the bias, folding stage, trim steering, pass stage
+and divider as schematics. The runs are kept in ``build/signoff/rec_drift``.
+
+The offsets are given in the table below. Each seed contributes the larger
+of its two loads at each temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Least offset
+     - Greatest offset
+     - Seeds beyond ±1.0 mV
+   * - -40 C
+     - -0.654 mV (seed 12)
+     - +1.241 mV (seed 18)
+     - 1
+   * - 0 C
+     - -0.430 mV (seed 5)
+     - +0.557 mV (seed 18)
+     - 0
+   * - 27 C
+     - -0.398 mV (seed 15)
+     - +0.168 mV (seed 19)
+     - 0
+   * - 55 C
+     - -0.693 mV (seed 15)
+     - +0.373 mV (seed 19)
+     - 0
+   * - 85 C
+     - -0.989 mV (seed 15)
+     - +0.591 mV (seed 19)
+     - 0
+
+Seed 18 has the largest untrimmed offset of the run (+5.86 mV) and was
+calibrated to code 21. Held at -40 C its offset is +1.24 mV, outside the
+±1.0 mV that the specification sets for the offset after calibration. That
+row holds the code at the temperature where it was found, so this record
+gates nothing, but the miss stands. Seed 15 (code 25) comes to -0.99 mV at
+85 C.
+
+The drift comes from the trim and not from the amplifier. The input-referred
+weight of a trim code falls by about 19 % from 27 C to -40 C and rises by
+about 14 % to 85 C, as the mean over the 14 seeds at least two codes from 32.
+A held code far from 32 is therefore under-corrected when cold and
+over-corrected when hot. The change of the trim's share reaches +1.11 mV cold
+and -0.78 mV hot (both on seed 18), while the untrimmed offset moves by at
+most 0.15 mV cold and 0.17 mV hot on any seed.
+
+9.4 Decision noise
+------------------
+
+The noise of a calibration decision is an estimate from ``.noise``, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient. The decision_noise bench holds the input pair, the folding stage
+and the trim array in the calibration configuration at code 31, fed by the
+real bias block, and refers the noise at eo to the amplifier's input. The
+band runs from 0.1 Hz to 250 kHz, the noise bandwidth of a 2 us decision. The
+code keeps the low-frequency noise present during calibration, and that noise
+wanders while the regulator runs, so flicker noise far below the calibration
+rate counts against the offset. The split into flicker (1/f) and white noise
+adds up ngspice's own generator densities, which match the total density
+within 0.1 % at every frequency.
+
+The figures of the decision_noise bench in run S (pair and array extracted)
+are given in the table below, in uV rms except where marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 Hz to 250 kHz
+     - Flicker
+     - White
+     - 50 to 250 kHz
+     - Flicker corner
+     - 3 sigma
+   * - tt
+     - 41.4
+     - 39.5
+     - 12.3
+     - 22.6
+     - 504 kHz
+     - 124 uV
+   * - ss_cold
+     - 41.2
+     - 39.5
+     - 11.7
+     - 22.4
+     - 573 kHz
+     - 124 uV
+   * - ff_hot
+     - 40.6
+     - 38.7
+     - 12.2
+     - 22.2
+     - 488 kHz
+     - 122 uV
+
+The eight current sinks of the folding stage (nfet_01v8, W = 2 um, L = 2 um)
+give 97 % of the flicker power at every corner, about 12 % each, and the input
+pair 2.4 %. The same sinks give 62 to 68 % of the white power and the pair 19
+to 25 %. Flicker noise sets the figure, so every further decade below 0.1 Hz
+would add about 15.6 uV rms in quadrature at tt. The stretch row
+decision_noise (at most 20 uV) is missed at every corner, and the 3-sigma
+figure of 0.124 mV exceeds its line of 0.07 mV in the offset budget.
+
+9.5 Open-loop gain
+------------------
+
+``make open-loop`` (run O) gives the amplifier's open-loop gain at three
+levels of eo on the real reference. The gain is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - eo = 0.6 V
+     - eo = 1.0 V
+     - highest eo
+   * - tt
+     - 68.1 dB
+     - 71.1 dB
+     - 53.8 dB at 1.40 V
+   * - ss_cold
+     - 72.3 dB
+     - 72.0 dB
+     - 67.2 dB at 1.25 V
+   * - ff_hot
+     - 48.4 dB
+     - 69.5 dB
+     - 37.5 dB at 1.55 V
+
+At ff_hot the cascodes leave saturation near the ends of eo's range at the
+higher bias current, so the gain-error line of the offset budget is exceeded
+there (README section 1.1).
+
+10 Not met
+==========
+
+The items below are not met. Each stands in ``signoff/pending``, which CI
+prints.
+
+- Supply rejection at 100 kHz (stretch): 9.1 dB at ss_cold against 30 dB. The
+  loop gain at 100 kHz is about 5, and a faster loop is ruled out by the
+  output pole at 0.5 mA.
+- Decision noise (stretch): 41.4 uV rms at tt from 0.1 Hz to 250 kHz against
+  20 uV. The folding stage's current sinks give 97 % of the flicker power.
+  Longer sinks would lower it.
+- Offset drift with the code held: a die calibrated at 27 C and cooled to
+  -40 C reaches +1.24 mV on one seed of 20 (section 9.3). The specification's
+  offset row holds the code at the temperature where it was found, and is met.
+
+The folding stage, reference, pass stage and divider are not drawn, so their
+wiring is estimated. The specification's crossing corners were last run
+before the drawn core and the start-up repairs, as recorded in
+``doc/crossings.rst``.
+
+11 Layout
+=========
 
 The input pair and the trim unit array are drawn by the Magic scripts in
 ``layout/`` from the PDK's device generators, and are DRC clean in the PDK's
 KLayout deck and in Magic and match their schematics in netgen. Their figures
-from ``signoff run signoff/core.toml`` are given in the table below.
+from run C are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -268,12 +933,3 @@ in one n-well with its tap ring carrying the tail.
 The trim array as its 8 x 8 common-centroid map inside a ring of dummies. The
 map has one source, which both the netlist generator and the layout script
 read. Both pictures are written by ``make layout-plots``.
-
-7 Limitations
-=============
-
-The folding stage, reference, pass stage and divider are not drawn, so their
-wiring is estimated. The behavioural model for OpenVAF is not built. These
-items and the missed stretch rows stand in ``signoff/pending``. The
-specification's crossing corners were last run before the drawn core and the
-start-up repairs, as recorded in ``doc/crossings.rst``.

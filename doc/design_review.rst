@@ -179,9 +179,12 @@ found R17 and R18.
        freezes the low-frequency noise present at calibration, so flicker
        noise well below 1 Hz counts.
      - medium
-     - Not yet made. The bench now runs on the real reference block. The
-       band from 0.1 Hz comes with the behavioural model.
-     - pending ``decision_noise_band``
+     - The bench integrates from 0.1 Hz to 250 kHz on the real reference
+       block and splits flicker from white noise. The 3-sigma figure, 0.124 mV
+       at tt, is in the offset budget and exceeds its line, and the stretch
+       row is missed (41.4 uV rms).
+     - decision_noise bench of the sign-off run; pending
+       ``stretch_decision_noise``
    * - R17
      - ref_ok and vin_ok move in opposite directions when the reference
        arrives. If vin_ok falls a comparator delay after ref_ok rises, one

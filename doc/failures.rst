@@ -214,3 +214,26 @@ all the other block runs together. A floating drv node behind the open switch
 was tied down, which did not help. The trip point is now found by nine
 operating points in a bisection over 0.6 to 1.6 V (6.6 s for the whole limits
 run), and the bench refuses a result at either end of the search.
+
+26. One ngspice session could not calibrate twice
+=================================================
+
+The calibration record was first run as a loop of transients in one ngspice
+session, to load the PDK header once. After the first transient every later
+one reported mismatched XSPICE and co-simulator input counts (6 and 0) and
+calibrated nothing, with or without reset, and after remcirc and a fresh
+source. The Icarus co-simulation starts only once a process, so every point
+of ``make cal-record`` is an ngspice run of its own, several at a time.
+
+27. Held code drifts out of the offset limit when cold
+======================================================
+
+In ``make drift`` (tt, 20 seeds, code found at 27 C and held), seed 18, whose
+untrimmed offset is +5.86 mV and whose code is 21, reaches +1.24 mV at -40 C.
+The untrimmed offset moves by at most 0.15 mV over temperature, but the
+input-referred trim step falls by about 19 % from 27 C to -40 C and rises by
+about 14 % at 85 C, so a code far from 32 is under-corrected when cold. The
+step is the trim current over the pair's transconductance, and the two do not
+track over temperature. The design is not changed yet. A trim current that
+follows the pair's transconductance is the fix to try. The miss stands in the
+pending list.

@@ -384,7 +384,9 @@ proc plots::offset {run config output note} {
     }
     append block "EOD\n"
 
-    draw $output offset_seeds "[footnote "$note, [join $netlists {, }] netlist"]$block
+    # signoff labels a run schematic while any cell is undrawn, though the
+    # cells with a layout key are extracted in it
+    draw $output offset_seeds "[footnote "$note, netlist labelled [join $netlists {, }], drawn cells extracted"]$block
 set title 'Trimmed offset over seeds'
 set xlabel 'seed'
 set ylabel 'offset (mV)'
@@ -423,7 +425,7 @@ proc plots::main {run offset_run config output record command} {
         set data [$proc $run $output $note]
         lappend lines "$name.png: $run ($sources), from [join $data {, }]"
     }
-    set data [offset $offset_run $config $output "make plots: $offset_run"]
+    set data [offset $offset_run $config $output "make plots: $offset_run, $sources"]
     lappend lines "offset_seeds.png: $offset_run, from $data"
 
     file mkdir [file dirname $record]

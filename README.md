@@ -25,11 +25,12 @@ power-up, so the rail lands within a millivolt-class budget with no fuse.
 ## 1 Results
 
 The table below gives each row of the specification and of the project's own configurations. Every
-figure comes from `signoff run signoff/chertrim.toml` (SIGNOFF OPEN, only model_agreement open) and
-`signoff run signoff/core.toml` (SIGNOFF PASS), run on the sources of commit bfbfc06. The input pair
-and the trim unit array are drawn, so every bench simulates their extracted netlists (devices and wiring
-capacitance). The other blocks are schematics with junction areas and wire-load estimates. The worst
-value over the corners is given with the corner where it occurred.
+figure comes from `signoff run signoff/chertrim.toml` and `signoff run signoff/core.toml`, both SIGNOFF
+PASS, run on the sources of commit 00c534c. The missed stretch rows gate nothing and stand in
+`signoff/pending`. The input pair and the trim unit array are drawn, so every bench simulates their
+extracted netlists (devices and wiring capacitance). The other blocks are schematics with junction areas and wire-load estimates. The model's
+parameters come from block runs at each corner on the same netlists. The worst value over the corners is
+given with the corner where it occurred.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
@@ -42,7 +43,7 @@ value over the corners is given with the corner where it occurred.
 | phase_margin at 0.5 and 5 mA | at least 45 deg | 62.5 deg | ff_hot, 0.5 mA | extracted core |
 | startup_time, 10 us ramp to calibrated and in band | at most 40 us | 37.51 us | ss_cold | extracted core, logic acting |
 | ground_current at 0.5 mA | at most 160 uA | 114.3 uA | tt | extracted core |
-| model_agreement | within ±20 % | not measured | | model pending |
+| model_agreement, load-step undershoot of the model against the transistors | within ±20 % | +5.14 % | ss_cold | model from block runs on the extracted core, against the extracted core |
 | function_tt, every load and line state | 1.323 to 1.377 V | 1.3491 to 1.3493 V | tt | extracted core, logic acting |
 | regulation, settled VOUT after calibration | 1.323 to 1.377 V | 1.3491 V | ff_hot, 5 mA | extracted core, logic acting |
 | reference_startup, 1 us, 10 us and 1 ms ramps | at most 5 us | 2.46 us | ff_hot, 1 us ramp | schematic |
@@ -60,14 +61,16 @@ value over the corners is given with the corner where it occurred.
 | comparator_step (project) | 0 wrong decisions | 0 (settled in 0.72 and 1.10 us) | ss_cold | extracted core |
 | vout_accuracy (stretch), 20 seeds | within ±5 mV | +2.97 mV | tt, seed 14 | extracted core |
 | psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 9.1 dB, missed | ss_cold | extracted core |
-| decision_noise (stretch, estimate from .noise, 50 to 250 kHz) | at most 20 uV | 22.4 uV, missed | tt | extracted pair and array, real bias |
+| decision_noise (stretch, estimate from .noise, 0.1 Hz to 250 kHz) | at most 20 uV | 41.4 uV, missed | tt | extracted pair and array, real bias |
 | pair_offset (core), 20 seeds | within ±9 mV | -3.64 mV | ss_cold, seed 1 | extracted pair |
 | array_step (core), smallest code step, 20 seeds | above 0 LSB | 0.758 LSB | ss_cold, seed 1 | extracted array |
 | array_carry_dnl (core), 20 seeds | within ±0.5 LSB | 0.253 LSB | ss_cold, seed 18 | extracted array |
 | DRC (KLayout deck and Magic), netgen LVS of both cells | clean, matched | clean, matched | | drawn cells |
 
-The planted faults are caught: divider_tap by dropout, cmp_polarity by logic_bench, and the layout
-fault pair_drain_via (a drain via on the wrong track in the pair's second row) by LVS. What is not met or
+The planted faults are caught: divider_tap by dropout, miller_plates (four of the eleven plates of the
+Miller capacitor, which moves the model's c_m from 20.0 to 7.3 pF) by phase_margin at ff_hot,
+cmp_polarity by logic_bench, and the layout fault pair_drain_via (a drain via on the wrong track in the
+pair's second row) by LVS. What is not met or
 not built is listed in `signoff/pending`, which CI prints.
 
 ### 1.1 Offset budget
@@ -81,11 +84,11 @@ the open-loop run `make open-loop` is named.
 | quantization, LSB/2 with the half-LSB shift | 0.33 mV | LSB 0.40 to 0.65 mV over corners and seeds |
 | gain error, (eo in regulation - inverter trip) / A0 | 0.15 mV | mean trimmed offset over seeds +0.19 mV at ff_hot, -0.11 mV at tt, -0.09 mV at ss_cold |
 | comparator recovery, two cycles a decision | 0.05 mV | decisions settle in 1.10 us at ss_cold |
-| decision noise, 3 sigma of the 50 to 250 kHz estimate | 0.07 mV | 22.4 uV rms; the band from 0.1 Hz is pending (R16) |
+| decision noise, 3 sigma of the 0.1 Hz to 250 kHz estimate from .noise | 0.07 mV | 0.124 mV at tt, over its line: 41.4 uV rms (flicker 39.5 uV, white 12.3 uV, flicker corner 504 kHz), 97 % of the flicker from the folding stage's current sinks |
 | switch charge injection, leakage, DAC settling | 0.15 mV | not separated |
 | DAC steps at the major carries | 0.14 mV | carry DNL within ±0.33 LSB over seeds |
 | supply, found code held at 1.65 and 1.98 V | 0.15 mV | shift up to 0.35 mV at ff_hot, 0.13 mV on the nominal sample |
-| total of the lines | 1.04 mV | measured worst trimmed offset 0.581 mV |
+| total of the lines | 1.09 mV | measured worst trimmed offset 0.581 mV, 0.705 mV with the 3-sigma noise added |
 
 The gain-error line is exceeded at ff_hot. There eo sits at 1.26 to 1.52 V in regulation against an
 inverter trip of 1.40 V, and `make open-loop` gives an open-loop gain of only 48.4 dB at eo = 0.6 V and
@@ -93,8 +96,14 @@ inverter trip of 1.40 V, and `make open-loop` gives an open-loop gain of only 48
 range at the fast corner's higher bias current. The residues show it: their mean is positive at ff_hot (eo
 above the trip) and negative at tt and ss_cold (eo below it), and single seeds reach +0.93 LSB and
 -1.01 LSB, which is half an LSB plus this term and the carry steps. The lines are a worst-case sum,
-while the measured trimmed offset stays within 0.60 mV at every corner and seed. At tt the gain is 68.1, 71.1 and 53.8 dB at eo = 0.6, 1.0 and 1.40 V, and at ss_cold 72.3, 72.0
-and 67.2 dB at 0.6, 1.0 and 1.25 V.
+while the measured trimmed offset stays within 0.60 mV at every corner and seed. At tt the gain is 68.1,
+71.1 and 53.8 dB at eo = 0.6, 1.0 and 1.40 V, and at ss_cold 72.3, 72.0 and 67.2 dB at 0.6, 1.0 and 1.25 V.
+
+The decision-noise line is exceeded at every corner. The transient runs of the offset rows carry no
+device noise, so the noise adds to their figures. The band starts at 0.1 Hz because the code keeps the
+low-frequency noise present during calibration, which then wanders while the regulator runs, and every
+further decade below it would add about 15.6 uV rms in quadrature at tt. The figure is an estimate from
+`.noise` of the decision_noise bench in the same run. Longer folding sinks are the way to lower it.
 
 ## 2 Use
 
@@ -110,26 +119,39 @@ the pair and the trim array (`make layout`, written to `build/layout/`), and the
 
     make test
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. Longer targets run outside CI:
-`make crossings` runs the shortest bench of each block at the specification's crossing corners (the
-last run is recorded in `doc/crossings.rst`), `make open-loop` runs the amplifier's open-loop bench at
-the three corners, `make plots` redraws the datasheet's curves, which needs gnuplot, and
-`make layout-plots` draws the pictures of the drawn cells with KLayout.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. `make model` compiles the
+Verilog-A model with OpenVAF; the model bench of the sign-off run compiles its own copy at each corner.
+
+Longer targets run outside CI and write logs under `build/dev/`:
+
+| Target | What it runs |
+|---|---|
+| `make cal-record` | calibration through the model with the controller co-simulated, input offsets across the trim span at tt, ss_cold and ff_hot |
+| `make dac-transfer` | the trim DAC's 64 codes on the extracted array at the three corners, and five seeds at tt |
+| `make drift` | offset with the code found at 27 C held from -40 to 85 C, tt, 20 seeds |
+| `make open-loop` | the amplifier's open-loop gain at three levels of eo and three corners |
+| `make crossings` | the shortest bench of each block at the specification's crossing corners, recorded in `doc/crossings.rst` |
+| `make plots` | the datasheet's curves from fresh runs at tt (needs gnuplot); `make plots-signoff` draws them from the last sign-off run |
+| `make layout-plots` | pictures of the drawn cells, with KLayout |
+
+The results of the records are in section 9 of `doc/datasheet.rst`.
 
 ## 3 Tools
 
 The project needs `signoff`, the machine's tested sign-off command, with ngspice 45 (XSPICE d_cosim),
-Magic 8.3 and Netgen (through signoff), KLayout with its Python module, Icarus Verilog 13, OpenROAD with ORFS in `$FLOW_HOME`, Yosys, tclsh with tcltest, and the sky130A PDK in
-`$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OpenVAF (OpenVAF-reloaded, for the Verilog-A model), Magic 8.3 and Netgen (through signoff), KLayout with
+its Python module, Icarus Verilog 13, OpenROAD with ORFS in `$FLOW_HOME`, Yosys, tclsh with tcltest, and
+the sky130A PDK in `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 ## 4 CPU time
 
 The table below gives the CPU time of each bench at tt, as user and system time of
 `signoff sim build/dev/locked_rows.toml BENCH --corner tt` (the part of `signoff/chertrim.toml` before
-its project rows, as `make plots` writes it), on the sources of commit bfbfc06 on this machine, with
-one ngspice thread a run. The times include signoff's own start-up and netlist work, and all benches
-ran side by side.
+its project rows, as `make plots` writes it) on this machine, with one ngspice thread a run. The
+decision_noise and model rows were taken on the sources of commit 00c534c, the others on those of
+commit bfbfc06, whose benches are the same apart from added data files. The times include signoff's
+own start-up and netlist work, and the benches of each set ran side by side.
 
 | Bench | Runs at tt | CPU time | Per run |
 |---|---|---|---|
@@ -142,8 +164,9 @@ ran side by side.
 | ground | 1 | 25 s | 25 s |
 | psrr | 1 | 13 s | 13 s |
 | ref_startup | 3 (1 us, 10 us, 1 ms ramps) | 28 s | 9 s |
-| decision_noise | 1 | 13 s | 13 s |
+| decision_noise | 1 | 11 s | 11 s |
 | cmp_step | 1 | 58 s | 58 s |
+| model | 1 (four block runs, the OpenVAF build, two load steps) | 50 s | 50 s |
 | cal_bench | 1 | 1.7 s | 1.7 s |
 | cal_reset | 1 | 1.4 s | 1.4 s |
 | cal_flow | 1 | 173 s, 152 s of wall time | |
@@ -153,8 +176,9 @@ span after its calibration transient, which takes most of its time. The longest 
 slow-ramp cases: the start-up run at the slope of a 1 ms ramp from 1.0 V (404 us of supply ramp at
 ss_cold) and the offset bench's 10 mV/us ramp and late-reference runs.
 
-The whole `signoff run signoff/chertrim.toml` on the sources of commit bfbfc06 took 24 min 30 s of
-wall time and 160 CPU-minutes on 8 cores, while other runs shared the machine.
+The whole `signoff run signoff/chertrim.toml` on the sources of commit 00c534c took 27 min 3 s of wall
+time and 139 CPU-minutes on 8 cores, while the calibration record held five cores for its first 23
+minutes. `signoff run signoff/core.toml` took 43 s.
 
 ## 5 Contents
 
@@ -162,6 +186,7 @@ wall time and 160 CPU-minutes on 8 cores, while other runs shared the machine.
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
 | layout/ | Magic scripts of the drawn pair and trim array |
+| model/ | Verilog-A model of the regulator |
 | rtl/, tb/ | calibration controller and its Icarus benches |
 | benches/ | ngspice testbenches, with shared sources in benches/lib/ |
 | tools/ | Tcl measurement code, command benches, netlist generators and the array map, flow script, layout pictures |
