@@ -353,7 +353,7 @@ about 1.0 V.
 
 The figure shows the whole sequence of the function bench at tt in run S
 (extracted core, logic acting). en rises at 10 us, the search runs from
-21 us and settles at code 31, cal falls at 31.5 us and ready rises at 37.5 us.
+21.5 us and settles at code 31, cal falls at 31.5 us and ready rises at 37.5 us.
 
 7 Behavioural model
 ===================
@@ -475,10 +475,10 @@ table below.
      - +0.21 %
 
 The planted fault miller_plates leaves four of the eleven plates of the Miller
-capacitor. In a model bench run at tt on that copy, c_m fell from 20.0 to
-7.27 pF, the undershoot from 27.5 to 16.1 mV, and the model still agreed
-within 4.9 %. The phase margin at ff_hot and 0.5 mA fell to 38.2 deg, which
-the phase-margin row catches.
+capacitor. In a model bench run at tt on that copy, c_m fell from 20.0 to 7.27
+pF, the undershoot from 27.5 to 16.1 mV, and the model still agreed within 5 %
+(-4.9 %). The phase margin at ff_hot and 0.5 mA fell to 38.2 deg, which the
+phase-margin row catches.
 
 The model has no mismatch, no flags and no supply detector, and it holds the
 pass device's operating points of 1.35 V at the output. Its straight trim line
