@@ -50,10 +50,12 @@ xtrim    vin_trim 0 fold_a fold_b cal_trim trim5 trim4 trim3 trim2 trim1 trim0 n
 +        chertrim_trim
 
 * ---------------------------------------------------------------- drv load
-xsf      vin   drv   sf_out 0  sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 as=11.6 ad=11.6 ps=80.58 pd=80.58
-isf      sf_out 0    40u
-cm       drv   vout_ac  20p
-vvout    vout_ac  0  1.35
+* the regulator's own pass stage in regulation, with vout held and a supply
+* of its own, so its current does not move the bias block's supply
+vpass    pass_sup  0  {vdd}
+rpass    pass_sup  vin_pass  0.2
+xpass    vin_pass 0 drv vout_hold cal_ea nbias  chertrim_pass
+vhold    vout_hold  0  1.35
 
 * ---------------------------------------------------------------- fb servo
 * Clamped to 50 mV as in ea_open.sp. A code that drives the servo to its

@@ -159,12 +159,17 @@ on. The runs are listed in the first table.
    * - O
      - ``make open-loop`` on the sources of commit bfbfc06, whose amplifier
        and pass stage are those of 00c534c
-   * - R1, R2, R3
-     - ``make cal-record``, ``make dac-transfer`` and ``make drift`` (section
-       9) on the uncommitted sources that became commit 00c534c. Procedures
-       shared by the scripts were moved into ``tools/decks.tcl`` and
-       ``tools/measure.tcl`` after these runs; an offset run of two seeds
-       gave the same figures before and after the move.
+   * - R1, R3
+     - ``make cal-record`` and ``make drift`` (section 9) on the uncommitted
+       sources that became commit 00c534c. Procedures shared by the scripts
+       were moved into ``tools/decks.tcl`` and ``tools/measure.tcl`` after
+       these runs; an offset run of two seeds gave the same figures before
+       and after the move.
+   * - R2
+     - ``make dac-transfer`` (section 9) on the sources of commit c897977
+       with its deck's drv load changed to the pass stage, as committed
+       next. The earlier load, a follower copy of another size, gave offsets
+       within 3 uV of these.
 
 The table below holds the specification's rows and the project's own, with
 the worst value over the corners and 20 seeds where mismatch is run.
@@ -616,7 +621,8 @@ decision right after a step from four codes away, with the output settled in
 The transfer of the trim DAC is taken as the amplifier sees it, as an input
 offset at every one of the 64 codes. The amplifier and the trim are set up as
 in the open-loop bench, in regulation (cal low, spare unit dumped), with a
-servo that holds eo at 1.0 V, and the offset is fb - vref. The code is changed
+servo that holds eo at 1.0 V, and the offset is fb - vref. drv is loaded by
+the regulator's own pass stage with vout held at 1.35 V. The code is changed
 with ``alter`` inside one ngspice run, so a corner costs one run of about
 90 s. The steps are in end-point LSB, the span from code 0 to code 63 divided
 by 63. DNL is the step from a code to the next less one LSB, and INL is the
@@ -648,14 +654,14 @@ its step.
      - Model error at code 0
      - Model error at code 63
    * - tt
-     - 0.5292 mV
-     - 0.5268 mV
+     - 0.5293 mV
+     - 0.5269 mV
      - +0.009 LSB (62)
      - -0.062 LSB (49)
      - +0.13 LSB
      - -0.16 LSB
    * - ss_cold
-     - 0.4198 mV
+     - 0.4199 mV
      - 0.4178 mV
      - +0.010 LSB (62)
      - -0.068 LSB (49)
@@ -663,16 +669,16 @@ its step.
      - -0.17 LSB
    * - ff_hot
      - 0.6336 mV
-     - 0.6308 mV
+     - 0.6309 mV
      - +0.008 LSB (0)
      - +0.051 LSB (14)
      - +0.14 LSB
      - -0.13 LSB
    * - tt, seed 1
-     - 0.5359 mV
+     - 0.5360 mV
      - 0.5657 mV
      - +0.127 LSB (31)
-     - -0.128 LSB (49)
+     - -0.127 LSB (49)
      - -1.77 LSB
      - +1.73 LSB
    * - tt, seed 2
@@ -690,15 +696,15 @@ its step.
      - +0.53 LSB
      - -0.68 LSB
    * - tt, seed 4
-     - 0.5427 mV
+     - 0.5428 mV
      - 0.5584 mV
      - +0.061 LSB (31)
      - +0.054 LSB (20)
      - -0.89 LSB
      - +0.93 LSB
    * - tt, seed 5
-     - 0.5030 mV
-     - 0.4911 mV
+     - 0.5031 mV
+     - 0.4912 mV
      - +0.067 LSB (3)
      - +0.093 LSB (20)
      - +0.75 LSB

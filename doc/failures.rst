@@ -209,8 +209,9 @@ overdrive and for the limits of eo's swing.
 ===========================================================
 
 A DC sweep of the forced eo of the decision inverter's copy fell into gmin
-stepping at every point and took 33 s of CPU for 51 points at tt, more than
-all the other block runs together. A floating drv node behind the open switch
+stepping at every point and took 33 s of CPU for 51 points at tt (the deck
+run by ngspice alone on the tt header and the bench's cells), more than all
+the other block runs together. A floating drv node behind the open switch
 was tied down, which did not help. The trip point is now found by nine
 operating points in a bisection over 0.6 to 1.6 V (6.6 s for the whole limits
 run), and the bench refuses a result at either end of the search.

@@ -61,8 +61,9 @@ module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2
     parameter real r_div  = 270.03e3  from (0:inf);  // model_divider.sp, vsense to vss
 
     // ------------------------------------------------------------ fixed, not fitted
-    // Switches and logic thresholds only shape the calibration phases; they
-    // are set from the circuit's sizes, not from a block run.
+    // Switch conductances, clamps and logic thresholds are set from the
+    // circuit's sizes, not from a block run. The eo to drv switch stays in the
+    // loop in regulation, where its pole with c_eo lies near 3 GHz.
     localparam real w_logic = 0.02;      // logic input transition width
     localparam real w_dec   = 0.02;      // decision inverter transition width on eo
     localparam real g_sw    = 1e-3;      // eo to drv switch, lvt pair

@@ -88,7 +88,7 @@ the open-loop run `make open-loop` is named.
 | switch charge injection, leakage, DAC settling | 0.15 mV | not separated |
 | DAC steps at the major carries | 0.14 mV | carry DNL within ±0.33 LSB over seeds |
 | supply, found code held at 1.65 and 1.98 V | 0.15 mV | shift up to 0.35 mV at ff_hot, 0.13 mV on the nominal sample |
-| total of the lines | 1.09 mV | measured worst trimmed offset 0.581 mV, 0.705 mV with the 3-sigma noise added |
+| total of the lines | 1.04 mV | 1.09 mV with the noise line at its figure; measured worst trimmed offset 0.581 mV, 0.705 mV with the 3-sigma noise added |
 
 The gain-error line is exceeded at ff_hot. There eo sits at 1.26 to 1.52 V in regulation against an
 inverter trip of 1.40 V, and `make open-loop` gives an open-loop gain of only 48.4 dB at eo = 0.6 V and
