@@ -58,7 +58,8 @@ layout-plots: layout
 	$(PYTHON_EXE) tools/layout_plots.py doc/plots $(LAYOUT_CELLS)
 
 # ---------------------------------------------------------------- main job
-function: logic
+# The pair and the trim array are simulated from their layout
+function: logic layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # ---------------------------------------------------------------- tests
@@ -88,7 +89,7 @@ PLOTS_JOBS ?=
 PLOTS_SIM   = $(SIGNOFF) sim $(if $(PLOTS_JOBS),-j $(PLOTS_JOBS)) $(PLOTS_ROWS) \
               function startup loop load_step psrr --corner tt --samples 0 --out $(PLOTS_RUN)
 
-plots:
+plots: logic layout
 	@test -r $(OFFSET_RUN)/spec/values.csv || { \
 	    echo "plots: no $(OFFSET_RUN)/spec/values.csv; give OFFSET_RUN=FOLDER of a signoff run with the offset bench"; \
 	    exit 1; }
@@ -120,11 +121,23 @@ open-loop: logic layout
 	cat build/dev/open_loop_*.log; exit $$status
 
 # ---------------------------------------------------------------- crossing corners, outside CI
+# Every corner runs, and the target fails at the end if any row failed.
+CROSSINGS := slow_cold fast_hot_low ff_rc_high ss_rc_low
+
 crossings: logic layout
-	for corner in slow_cold fast_hot_low ff_rc_high ss_rc_low; do \
+	mkdir -p build/dev
+	{ $(RECORD_SOURCES); date -u; } > build/dev/crossings.log
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	    echo "---- $(SIGNOFF) sim crossings/crossings.toml ref_startup ea_open loop dropout startup --corner $$corner" \
+	        >> build/dev/crossings.log; \
 	    $(SIGNOFF) sim crossings/crossings.toml ref_startup ea_open loop dropout startup \
-	        --corner $$corner --out build/signoff/crossings_$$corner || exit 1; \
-	done
+	        --corner $$corner --out build/signoff/crossings_$$corner >> build/dev/crossings.log 2>&1 || status=1; \
+	done; \
+	echo "---- rows not met" >> build/dev/crossings.log; \
+	grep -h '^row .*not met' build/dev/crossings.log >> build/dev/crossings.log || true; \
+	echo "status: $$status" >> build/dev/crossings.log; \
+	cat build/dev/crossings.log; exit $$status
 
 # ---------------------------------------------------------------- records outside CI
 # Each record runs from its own copy of the configuration, so the drawn array
@@ -158,20 +171,26 @@ dac-transfer: logic layout
 	echo "status: $$status" >> build/dev/rec_dac.log; \
 	cat build/dev/rec_dac.log; exit $$status
 
-# Offset drift with the code found at 27 C held from -40 to 85 C, at tt over
-# the offset row's 20 seeds. The offset bench is copied under the name drift.
+# Offset drift with the code found at the corner's temperature held from -40
+# to 85 C, at tt, ss_cold and ff_hot over the offset row's 20 seeds. The offset
+# bench is copied under the name drift.
+DRIFT_CORNERS ?= tt ss_cold ff_hot
+DRIFT_JOBS    ?= 2
+
 drift: logic layout
 	mkdir -p build/dev
 	cp $(CONFIG) build/dev/rec_drift.toml
 	{ printf '\n[[bench]]\n'; sed -n '/^name = "offset"$$/,/^cell /p' $(CONFIG) | sed 's/"offset"/"drift"/'; } \
 	    >> build/dev/rec_drift.toml
 	{ $(RECORD_SOURCES); date -u; } > build/dev/rec_drift.log
-	echo "---- $(SIGNOFF) sim build/dev/rec_drift.toml drift --corner tt --samples 20 --at drift=1 -j 2" \
-	    >> build/dev/rec_drift.log
 	status=0; \
-	$(SIGNOFF) sim build/dev/rec_drift.toml drift --corner tt --samples 20 --at drift=1 -j 2 \
-	    --out build/signoff/rec_drift >> build/dev/rec_drift.log 2>&1 || status=1; \
-	for run in build/signoff/rec_drift/spec/drift/*/; do \
+	for corner in $(DRIFT_CORNERS); do \
+	    echo "---- $(SIGNOFF) sim build/dev/rec_drift.toml drift --corner $$corner --samples 20 --at drift=1 -j $(DRIFT_JOBS)" \
+	        >> build/dev/rec_drift.log; \
+	    $(SIGNOFF) sim build/dev/rec_drift.toml drift --corner $$corner --samples 20 --at drift=1 -j $(DRIFT_JOBS) \
+	        --out build/signoff/rec_drift_$$corner >> build/dev/rec_drift.log 2>&1 || status=1; \
+	done; \
+	for run in build/signoff/rec_drift_*/spec/drift/*/; do \
 	    echo "---- $$run"; cat $$run/command.log; \
 	done >> build/dev/rec_drift.log 2>&1 || status=1; \
 	echo "status: $$status" >> build/dev/rec_drift.log; \

@@ -1,4 +1,4 @@
-chertrim comparator step from four codes away
+chertrim comparator step onto the crossing
 * ------------------------------------------------------------------------------
 * cmp_step.sp    Decision after a code step in calibration
 * ------------------------------------------------------------------------------
@@ -19,7 +19,7 @@ chertrim comparator step from four codes away
 vsup     sup_src  0  {vdd}
 rsup     sup_src  vin  0.2
 * the real reference, so each corner sees its own bias currents
-xbias    vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
+xbias    vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 
 * ---------------------------------------------------------------- reference, fb and cal
 vrefsrc  refsrc  0    0.45
@@ -50,7 +50,7 @@ rt0      t0_src  trim0  1k
 
 * ---------------------------------------------------------------- amplifier, trim and drv load
 xea      vin 0 vref fb drv cmp cal nbias pbias fold_a fold_b  chertrim_ea
-xtrim    vin 0 fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 nbias  chertrim_trim
+xtrim    vin 0 fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 ntrim  chertrim_trim
 xsf      vin   drv   sf_out 0  sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 as=11.6 ad=11.6 ps=80.58 pd=80.58
 isf      sf_out 0    40u
 cm       drv   vout_ac  20p
@@ -77,12 +77,21 @@ end
 let k = $found
 echo "crossing_code = $found"
 
-* cases, each 4 codes beyond the code next to the crossing
+* cases, each 4 codes beyond the code next to the crossing, and the 16-code
+* step that the search makes after its first decision
 let wrong = 0
 let below = k - 4
 let above = k + 5
 let next_low = k
 let next_high = k + 1
+let below16 = k + 1 - 16
+let above16 = k + 16
+if below16 < 0
+  let below16 = 0
+end
+if above16 > 63
+  let above16 = 63
+end
 
 * down cross
 alterparam startcode = $&above
@@ -128,6 +137,32 @@ tran 5n 8u
 meas tran cmp_sample find v(cmp) at=3u
 let wrong = wrong + abs((cmp_sample gt half) - 1)
 echo "down_same_cmp_v = $&cmp_sample"
+destroy all
+
+* down cross, 16 codes
+alterparam startcode = $&above16
+alterparam endcode = $&next_low
+reset
+tran 5n 8u
+meas tran cmp_sample find v(cmp) at=3u
+let wrong = wrong + abs((cmp_sample gt half) - 0)
+echo "down_cross16_cmp_v = $&cmp_sample"
+meas tran t_decide when v(cmp)=half cross=last
+let settle_us = 1e6 * (t_decide - 1u)
+echo "settle_down_cross16_us = $&settle_us"
+destroy all
+
+* up cross, 16 codes
+alterparam startcode = $&below16
+alterparam endcode = $&next_high
+reset
+tran 5n 8u
+meas tran cmp_sample find v(cmp) at=3u
+let wrong = wrong + abs((cmp_sample gt half) - 1)
+echo "up_cross16_cmp_v = $&cmp_sample"
+meas tran t_decide when v(cmp)=half cross=last
+let settle_us = 1e6 * (t_decide - 1u)
+echo "settle_up_cross16_us = $&settle_us"
 destroy all
 
 echo "wrong = $&wrong"

@@ -26,7 +26,7 @@ chertrim decision noise in calibration configuration
 vsup     sup_src  0  {vdd}
 rsup     sup_src  vin  0.2
 * the real reference, so each corner sees its own bias currents and their noise
-xbias    vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
+xbias    vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 
 * ---------------------------------------------------------------- reference, cal and code
 vrefsrc  refsrc  0    0.45
@@ -50,7 +50,7 @@ rt0      t0_src  trim0  1k
 * ---------------------------------------------------------------- amplifier and trim
 xpair    tail gate_fb gate_ref fold_a fold_b  chertrim_pair
 xfold    vin 0 vref fb drv cmp cal nbias pbias tail gate_fb fold_a fold_b eo  chertrim_fold
-xtrim    vin 0 fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 nbias  chertrim_trim
+xtrim    vin 0 fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 ntrim  chertrim_trim
 * eo's estimate as in chertrim_ea; the drawn pair brings its own
 cweo     eo       0  10f
 xsf      vin   drv   sf_out 0  sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 as=11.6 ad=11.6 ps=80.58 pd=80.58

@@ -29,7 +29,7 @@ raux     aux_sup   vin       0.2
 
 * ---------------------------------------------------------------- bias
 * the real reference, so each corner sees its own bias currents
-xbias    vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
+xbias    vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 
 * ---------------------------------------------------------------- reference and controls
 vrefsrc  refsrc  0     0.45
@@ -53,7 +53,7 @@ rt0      t0_src  trim0  1k
 
 * ---------------------------------------------------------------- amplifier and trim
 xea      vin_ea 0 vref fb drv cmp cal_ea nbias pbias fold_a fold_b  chertrim_ea
-xtrim    vin_trim 0 fold_a fold_b cal_trim trim5 trim4 trim3 trim2 trim1 trim0 nbias
+xtrim    vin_trim 0 fold_a fold_b cal_trim trim5 trim4 trim3 trim2 trim1 trim0 ntrim
 +        chertrim_trim
 
 * ---------------------------------------------------------------- drv load

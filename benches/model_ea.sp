@@ -19,7 +19,7 @@ chertrim error amplifier for the model
 * ---------------------------------------------------------------- supplies and bias
 vsup     sup_src  0  {vdd}
 rsup     sup_src  vin  0.2
-xbias    vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
+xbias    vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 
 * ---------------------------------------------------------------- reference and controls
 vrefsrc  refsrc  0     0.45
@@ -43,7 +43,7 @@ rt0      t0_src  trim0  1k
 
 * ---------------------------------------------------------------- amplifier, trim and pass stage
 xea      vin 0 vref fb drv cmp cal_ea nbias pbias fold_a fold_b  chertrim_ea
-xtrim    vin 0 fold_a fold_b cal_trim trim5 trim4 trim3 trim2 trim1 trim0 nbias  chertrim_trim
+xtrim    vin 0 fold_a fold_b cal_trim trim5 trim4 trim3 trim2 trim1 trim0 ntrim  chertrim_trim
 xpass    vin 0 drv vout cal_ea nbias  chertrim_pass
 vhold    vout  0  1.35
 

@@ -20,7 +20,7 @@ chertrim error amplifier limits for the model
 * ---------------------------------------------------------------- supplies and bias
 vsup     sup_src  0  {vdd}
 rsup     sup_src  vin  0.2
-xbias    vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
+xbias    vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 
 * ---------------------------------------------------------------- reference and controls
 vrefsrc  refsrc  0     0.45
@@ -45,7 +45,7 @@ vfb      fb    vref  0
 vforce   drv_f 0     {vdrv}
 vmeter   drv_f drv   0
 xea      vin 0 vref fb drv cmp callo nbias pbias fold_a fold_b  chertrim_ea
-xtrim    vin 0 fold_a fold_b callo trim5 trim4 trim3 trim2 trim1 trim0 nbias  chertrim_trim
+xtrim    vin 0 fold_a fold_b callo trim5 trim4 trim3 trim2 trim1 trim0 ntrim  chertrim_trim
 
 * ---------------------------------------------------------------- trip point copy
 veo      eo_t  0  1.0

@@ -17,7 +17,7 @@ vsup     sup_src  0  {vdd}
 rsup     sup_src  vin  0.2
 vref_src refsrc   0    0.45
 rref     refsrc   vref 1k
-xbias    vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
+xbias    vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 
 * ---------------------------------------------------------------- pass stage
 vcal     cal_src  0    {calh * vdd}

@@ -11,7 +11,9 @@ xdut     vin 0 vref vout vout cal trim5 trim4 trim3 trim2 trim1 trim0 cmp bias_o
 
 .include $ROOT/benches/lib/chertrim_logic.sp
 .include $ROOT/benches/lib/logic_sources.sp
-.csparam tstop = {max(tramp, ref_start + 10u) + 35u + en_delay}
+* tend > 0 stops the run there instead, before the end of a slow ramp
+.param tend = 0
+.csparam tstop = {tend > 0 ? tend : max(tramp, ref_start + 10u) + 35u + en_delay}
 
 * one straight ramp unless the knee is moved
 .param tknee = {tramp / 2}

@@ -14,7 +14,7 @@ Rcal     calin   cal    1k
 Vout     vout    0      1.35
 
 * ------------------------------------------------------------------ devices
-XB  vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
+XB  vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 XP  vin 0 drv vout cal nbias               chertrim_pass
 Cnbias   nbias   0      10p
 

@@ -21,7 +21,7 @@ Vgrid    grid    0      PULSE(0 1 {tramp} 5n 5n 7.5n 25n)
 Rgrid    grid    0      1meg
 
 * ------------------------------------------------------------------ device
-X1  vin 0 vref nbias pbias bias_ok vin_ok  chertrim_bias
+X1  vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 
 * ------------------------------------------------------------------ bias line loads
 * nbias carries the amplifier sinks, the trim gate driver and their wiring

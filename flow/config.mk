@@ -24,7 +24,9 @@ export CORE_UTILIZATION   = 30
 export PLACE_DENSITY      = 0.60
 
 # ------------------------------------------------------------------ repair and run
-export HOLD_SLACK_MARGIN  = 0.1
+# The controller runs from vin up to 1.98 V, above the fast view's 1.95 V, so
+# hold is repaired to a wider margin than the flow's default.
+export HOLD_SLACK_MARGIN  = 0.5
 export TNS_END_PERCENT    = 100
 export OR_SEED            = 1
 export NUM_CORES          = 2

@@ -9,6 +9,12 @@ VVP         := vvp -n
 CAL_RTL     := rtl/chertrim_cal.sv
 CAL_BENCHES := chertrim_cal_tb chertrim_cal_reset_tb
 
+# RTL only: the upset bench forces the controller's phase and count registers,
+# which the routed netlist does not keep by name. The runt bench lists its
+# cases and fails only when its calibrations without a runt go wrong.
+CAL_UPSET_BENCHES := chertrim_cal_upset_tb
+CAL_RUNT_BENCH    := chertrim_cal_runt_tb
+
 .PHONY: logic test-logic flow
 
 # ------------------------------------------------------------------ co-simulation
@@ -26,8 +32,9 @@ $(LOGIC_BUILD)/%_tb.vvp: tb/%_tb.sv $(CAL_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $*_tb -o $@ $(CAL_RTL) $<
 
-test-logic: $(CAL_BENCHES:%=$(LOGIC_BUILD)/%.vvp)
-	@for bench in $(CAL_BENCHES); do \
+test-logic: $(CAL_BENCHES:%=$(LOGIC_BUILD)/%.vvp) $(CAL_UPSET_BENCHES:%=$(LOGIC_BUILD)/%.vvp) \
+            $(LOGIC_BUILD)/$(CAL_RUNT_BENCH).vvp
+	@for bench in $(CAL_BENCHES) $(CAL_UPSET_BENCHES); do \
 	    echo "$(VVP) $(LOGIC_BUILD)/$$bench.vvp"; \
 	    $(VVP) $(LOGIC_BUILD)/$$bench.vvp > $(LOGIC_BUILD)/$$bench.log 2>&1; \
 	    status=$$?; \
@@ -36,6 +43,15 @@ test-logic: $(CAL_BENCHES:%=$(LOGIC_BUILD)/%.vvp)
 	        exit 1; \
 	    fi; \
 	done
+	@bench=$(CAL_RUNT_BENCH); \
+	echo "$(VVP) $(LOGIC_BUILD)/$$bench.vvp"; \
+	$(VVP) $(LOGIC_BUILD)/$$bench.vvp > $(LOGIC_BUILD)/$$bench.log 2>&1; \
+	status=$$?; \
+	grep "^$$bench case:" $(LOGIC_BUILD)/$$bench.log; \
+	grep "^$$bench:" $(LOGIC_BUILD)/$$bench.log || echo "$$bench: no summary line"; \
+	if [ $$status -ne 0 ] || ! grep -q "^$$bench:.* failures = 0$$" $(LOGIC_BUILD)/$$bench.log; then \
+	    exit 1; \
+	fi
 
 # ------------------------------------------------------------------ OpenROAD flow
 

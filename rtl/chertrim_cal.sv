@@ -63,13 +63,42 @@ module chertrim_cal (
     // -------------------------------------------------------------------------
     // Sequencer and search register
     // -------------------------------------------------------------------------
+    //
+    // cal only falls and ready only rises, each cleared by the reset alone.
+    // Once cal is low the search is over: the code is kept whatever the phase
+    // and count registers read, and the close runs to ready. Once ready is
+    // high the controller stays in READY until the reset. trim is written only
+    // while cal is high and ready low. A phase or count that the legal
+    // sequence never holds while cal is high restarts the calibration from
+    // WAIT with trim at mid-scale, so no search continues from a wrong state.
 
+    // Kept as written: FSM extraction would drop the unused codes and the
+    // paths out of them, and might re-encode the register.
+    (* fsm_encoding = "none" *)
     phase_t     phase;
     logic [3:0] count;
     logic [2:0] bit_index;
+    logic [5:0] below_trial;
+    logic       trial_ok;
+    logic       calibrating_ok;
 
     // Two cycles per bit: the trial bit is set on one edge, decided two later
     assign bit_index = 3'd5 - 3'(count[3:1]);
+
+    // In the search the trial bit is set and every bit below it is clear, so a
+    // count that skipped or repeated a bit shows against trim.
+    assign below_trial = (6'd1 << bit_index) - 6'd1;
+    assign trial_ok    = count <= 4'(SEARCH_LAST) && trim[bit_index]
+                         && (trim & below_trial) == 6'd0;
+
+    always_comb begin
+        case (phase)
+            WAIT:    calibrating_ok = count <= 4'(QUALIFY_LAST) && trim == MID_SCALE;
+            SETTLE:  calibrating_ok = count <= 4'(SETTLE_LAST) && trim == MID_SCALE;
+            SEARCH:  calibrating_ok = trial_ok;
+            default: calibrating_ok = 1'b0;
+        endcase
+    end
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -78,6 +107,24 @@ module chertrim_cal (
             trim  <= MID_SCALE;
             cal   <= 1'b1;
             ready <= 1'b0;
+        end else if (ready) begin
+            // Left only by the reset
+            phase <= READY;
+            cal   <= 1'b0;
+        end else if (!cal) begin
+            // The close, whatever phase reads: ready waits for the soft start
+            // to bring vout into its band
+            if (count == 4'(CLOSE_LAST)) begin
+                phase <= READY;
+                ready <= 1'b1;
+            end else begin
+                phase <= CLOSE;
+                count <= count + 4'd1;
+            end
+        end else if (!calibrating_ok) begin
+            phase <= WAIT;
+            count <= '0;
+            trim  <= MID_SCALE;
         end else begin
             case (phase)
                 // vin_ok can still read high for a comparator delay after the
@@ -103,9 +150,13 @@ module chertrim_cal (
                     end
                 end
 
+                // The decision edge samples cmp directly. Near a zero residue
+                // eo rests at the inverter's trip, so the flop may sample a
+                // slowly moving level; either decision is then within the
+                // half-LSB residue, and the flop resolves long before the next
+                // edge one microsecond later. A synchroniser flop would cost a
+                // cycle of the comparator's recovery time at every decision.
                 SEARCH: begin
-                    // cmp is taken straight into trim at the decision edge.
-                    // It has been stable for over a cycle, so no synchroniser.
                     if (count[0]) begin
                         if (cmp)
                             trim[bit_index] <= 1'b0;
@@ -122,19 +173,9 @@ module chertrim_cal (
                     end
                 end
 
-                // ready waits for the soft start to bring vout into its band
-                CLOSE: begin
-                    if (count == 4'(CLOSE_LAST)) begin
-                        phase <= READY;
-                        ready <= 1'b1;
-                    end else begin
-                        count <= count + 4'd1;
-                    end
-                end
-
-                READY: ;
-
-                default: phase <= WAIT;
+                // Handled above: CLOSE and READY hold cal low, and any other
+                // value restarts the calibration
+                default: ;
             endcase
         end
     end

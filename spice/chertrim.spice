@@ -8,11 +8,11 @@
 + cmp bias_ok vin_ok
 
 * reference and supply detector
-xbias   vin vss vref nbias pbias bias_ok vin_ok  chertrim_bias
+xbias   vin vss vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 
 * error amplifier and trim
 xea     vin vss vref fb drv cmp cal nbias pbias fold_a fold_b  chertrim_ea
-xtrim   vin vss fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 nbias  chertrim_trim
+xtrim   vin vss fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 ntrim  chertrim_trim
 
 * pass stage and feedback
 xpass   vin vss drv vout cal nbias  chertrim_pass
@@ -25,6 +25,7 @@ cwfb    fb     vss  40f
 cwdrv   drv    vss  60f
 cwnb    nbias  vss  150f
 cwpb    pbias  vss  150f
+cwnt    ntrim  vss  100f
 cwfa    fold_a vss  20f
 cwfbb   fold_b vss  20f
 .ends chertrim

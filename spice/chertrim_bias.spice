@@ -2,7 +2,7 @@
 * chertrim_bias.spice    Beta-multiplier reference with start-up
 * ------------------------------------------------------------------------------
 
-.subckt chertrim_bias vin vss vref nbias pbias bias_ok vin_ok
+.subckt chertrim_bias vin vss vref nbias pbias ntrim bias_ok vin_ok
 
 * ------------------------------------------------------------------ reference core
 * Every NMOS of the core is a series pair of nbias units (w=2 l=2), so the
@@ -35,6 +35,37 @@ XMNPA pbias  nbias  np     vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 
 XMNPB np     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
 XMPPA pbias  pbias  pp     vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ pbias unit
 XMPPB pp     pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ pbias unit
+
+* ------------------------------------------------------------------ trim current
+* The trim step is Iu/gm1. gm1 follows 1/R through the beta multiplier, so most
+* of Iu is vref across a resistor of the core resistor's kind. A fixed share
+* of the tail alone would make the step follow the thermal voltage (+14 % at
+* 85 C, -19 % at -40 C). gm1 still rises about 4 % from -40 to 85 C, which a
+* sixth of the ntrim current taken from pbias makes up, and the step then
+* stays within 3 % of its value at the temperature of calibration.
+
+* amplifier, forces vref onto rtrim
+XMTT  ttail  pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ half a pbias unit, 2.5 uA
+XMTA  tmir   vref   ttail  vin  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt, inputs at 0.45 V, long for gain
+XMTB  tout   rtrim  ttail  vin  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches XMTA
+XMTC  tmir   tmir   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt, wide, level near the follower gate
+XMTD  tout   tmir   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches XMTC
+XCTC  tout   vss                sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                    $ 0.2 pF, dominant pole
+
+* follower and resistor, 3.6 uA at tt
+XMTF  tdrn   tout   rtrim  vss  sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ native, narrow so its gate sits near the mirror level
+XRTR1 rtrim  rtr1   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
+XRTR2 rtr1   rtr2   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
+XRTR3 rtr2   rtr3   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
+XRTR4 rtr3   rtr4   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
+XRTR5 rtr4   rtr5   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
+XRTR6 rtr5   vss    vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
+
+* sum into the ntrim diode
+XMTP  tdrn   tdrn   vin    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ lvt, follower drain clear of rtrim at ss cold
+XMTQ  ntrim  tdrn   vin    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ matches XMTP
+XMTS  ntrim  pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=2.3 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ a quarter of ntrim, 1.35 uA at tt
+XMTN  ntrim  ntrim  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ nbias unit
 
 * ------------------------------------------------------------------ bias_ok and start-up
 * sense falls once a copy of the undegenerated branch outruns a copy of the

@@ -5,15 +5,16 @@
 * feeds fold_b only while cal is high and is dumped to vss otherwise.
 
 .subckt chertrim_trim_steer vin vss fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0
-+ nbias gate b5 b4 b3 b2 b1 b0 half
++ ntrim gate b5 b4 b3 b2 b1 b0 half
 
 * ---------------------------------------------------------------- gate-line driver
-* One nbias unit into 106 replicas of the array unit sets Iu = 5 uA / 106,
-* which holds the LSB near 0.6 mV at ff, 85 C.
+* The ntrim line (5.2 uA at tt, from the bias block) into 106 replicas of the
+* array unit sets Iu near 49 nA, an LSB near 0.52 mV at tt and a span of
+* +/-16 mV.
 * The replicas are unit-sized because a 1 um wide pfet_01v8 carries about
 * three times the current per micron of a wide one, so a wide diode would
 * miss the ratio by 15 to 40 % and vary with corner.
-xgate_snk  gate  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ nbias unit, 5 uA
+xgate_snk  gate  ntrim vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ copies the ntrim diode
 * xgate_d1 to xgate_d106 are typed out by tools/gen_gate_replicas.tcl
 xgate_d1   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
 xgate_d2   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it

@@ -71,6 +71,76 @@ test summary-13 {unknown outputs counted} -body {
     list [dict get $values unknown_outputs] [dict get $values failures]
 } -result {9 4}
 
+# ------------------------------------------------------------------ upset bench
+
+set upset_names {cases corruptions trim_cal_low trim_ready cal_rises ready_falls stuck failures}
+
+test summary-14 {upset log, corrupted cases counted} -body {
+    set text [string cat \
+        "CORRUPT code 20, phase 5 after edge 28, set: trim 31 cal 0 ready 1\n" \
+        "chertrim_cal_upset_tb: cases = 1728 corruptions = 432 trim_cal_low = 432" \
+        " trim_ready = 216 cal_rises = 0 ready_falls = 0 stuck = 36 failures = 0\n" \
+        "FATAL: tb/chertrim_cal_upset_tb.sv:286: chertrim_cal_upset_tb failed\n"]
+    set values [summary $text chertrim_cal_upset_tb $upset_names]
+    list [dict get $values cases] [dict get $values corruptions] [dict get $values stuck]
+} -result {1728 432 36}
+
+test summary-15 {upset log without the stuck count fails} -body {
+    summary "chertrim_cal_upset_tb: cases = 1728 corruptions = 0 trim_cal_low = 0 trim_ready = 0 cal_rises = 0 ready_falls = 0 failures = 0\n" \
+        chertrim_cal_upset_tb $upset_names
+} -returnCodes error -match glob -result {*lacks stuck*}
+
+test agrees-6 {a corrupted upset case must set the status} -body {
+    set values {cases 9 corruptions 1 trim_cal_low 1 trim_ready 0 cal_rises 0 ready_falls 0 stuck 0 failures 0}
+    agrees $values 0 {corruptions stuck failures}
+} -returnCodes error -match glob -result {exit status 0*}
+
+# ------------------------------------------------------------------ runt bench
+
+set runt_text [string cat \
+    "chertrim_cal_runt_tb case: bit 3 offset -11.70 expected 20 found 24 cal_fall 21 ready 27\n" \
+    "chertrim_cal_runt_tb case: bit 0 offset 12.30 expected 44 found 44 cal_fall 21 ready 27\n" \
+    "chertrim_cal_runt_tb: cases = 2 wrong_codes = 1 failures = 0\n"]
+
+test runt_cases-1 {cases in order, with their codes} -body {
+    set values [summary $runt_text chertrim_cal_runt_tb {cases wrong_codes failures}]
+    set listed {}
+    foreach case [runt_cases $runt_text chertrim_cal_runt_tb $values] {
+        lappend listed [dict get $case bit] [dict get $case offset] \
+            [dict get $case expected] [dict get $case found] [dict get $case cal_fall]
+    }
+    set listed
+} -result {3 -11.70 20 24 21 0 12.30 44 44 21}
+
+test runt_cases-2 {a garbled case line fails} -body {
+    runt_cases "chertrim_cal_runt_tb case: bit 3 offset -11.70 expected 20 found x cal_fall 21 ready 27\n" \
+        chertrim_cal_runt_tb {cases 1 wrong_codes 1 failures 0}
+} -returnCodes error -match glob -result {garbled case line*}
+
+test runt_cases-3 {a bit outside the code fails} -body {
+    runt_cases "chertrim_cal_runt_tb case: bit 6 offset -11.70 expected 20 found 24 cal_fall 21 ready 27\n" \
+        chertrim_cal_runt_tb {cases 1 wrong_codes 1 failures 0}
+} -returnCodes error -match glob -result {garbled case line*}
+
+test runt_cases-4 {a code above 63 fails} -body {
+    runt_cases "chertrim_cal_runt_tb case: bit 3 offset -11.70 expected 20 found 64 cal_fall 21 ready 27\n" \
+        chertrim_cal_runt_tb {cases 1 wrong_codes 1 failures 0}
+} -returnCodes error -match glob -result {code 64 out of range*}
+
+test runt_cases-5 {missing case lines fail} -body {
+    runt_cases "chertrim_cal_runt_tb: cases = 2 wrong_codes = 1 failures = 0\n" \
+        chertrim_cal_runt_tb {cases 2 wrong_codes 1 failures 0}
+} -returnCodes error -match glob -result {0 case lines, the summary counts 2}
+
+test runt_cases-6 {wrong codes that disagree with the summary fail} -body {
+    runt_cases $runt_text chertrim_cal_runt_tb {cases 2 wrong_codes 0 failures 0}
+} -returnCodes error -match glob -result {1 wrong codes listed, the summary counts 0}
+
+test runt_cases-7 {another bench's case lines are not taken} -body {
+    runt_cases [string map {chertrim_cal_runt_tb chertrim_cal_tb} $runt_text] \
+        chertrim_cal_runt_tb {cases 2 wrong_codes 1 failures 0}
+} -returnCodes error -match glob -result {0 case lines*}
+
 # ------------------------------------------------------------------ exit status
 
 test agrees-1 {clean run, status 0} -body {

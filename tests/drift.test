@@ -32,6 +32,19 @@ test label-2 {a fractional temperature fails} -body {
     drift::label 27.5
 } -returnCodes error -result {temperature '27.5' is not a whole number}
 
+# ---------------------------------------------------------------- other ends
+test other_ends-1 {the typical temperature is held at both ends} -body {
+    drift::other_ends 27
+} -result {-40 85}
+
+test other_ends-2 {each end is held at the other one} -body {
+    list [drift::other_ends -40] [drift::other_ends 85]
+} -result {85 -40}
+
+test other_ends-3 {a garbled temperature fails} -body {
+    drift::other_ends 2x7
+} -returnCodes error -match glob -result {temperature '2x7'*}
+
 # ---------------------------------------------------------------- header
 test header-1 {the .temp line is replaced, nothing else} -body {
     set text [slurp [file join $cases drift_header_good.spice]]

@@ -189,6 +189,27 @@ test mean_between-2 {window outside the record fails} -body {
     mean_between {0 1 2} {0 1 2} 1 5
 } -returnCodes error -match glob -result {*cover*}
 
+test gain_error-1 {60 dB and 0.1 V above the trip give 0.1 mV} -body {
+    format %.6f [expr {1e3 * [gain_error 1.5 1.4 60.0]}]
+} -result 0.100000
+
+test gain_error-2 {eo below the trip gives a negative shift, twice as large at 6 dB less} -body {
+    list [format %.6f [expr {1e3 * [gain_error 1.2 1.4 60.0]}]] \
+         [format %.4f [expr {1e3 * [gain_error 1.2 1.4 53.9794]}]]
+} -result {-0.200000 -0.4000}
+
+test gain_error-3 {garbled gain fails} -body {
+    gain_error 1.0 1.1 nan
+} -returnCodes error -match glob -result {gain_error: a0_db is 'nan'*}
+
+test gain_error-4 {missing trip fails} -body {
+    gain_error 1.0 {} 60.0
+} -returnCodes error -match glob -result {gain_error: trip is ''*}
+
+test gain_error-5 {a gain of 0 dB or less fails} -body {
+    gain_error 1.0 1.1 -3.0
+} -returnCodes error -match glob -result {*no amplifier}
+
 test worst_abs-1 {negative worst, both orders} -body {
     list [worst_abs {0.3 -0.7}] [worst_abs {-0.7 0.3}]
 } -result {-0.7 -0.7}

@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide chertrim::cal_logic 1.0
 
 namespace eval chertrim::cal_logic {
-    namespace export summary agrees read_log simulate bench \
+    namespace export summary agrees read_log simulate bench runt_cases \
         report_sections worst_path route_violations
     variable build build/logic
     variable rtl   rtl/chertrim_cal.sv
@@ -64,6 +64,44 @@ proc chertrim::cal_logic::agrees {values status counters} {
     if {$failed != ($status != 0)} {
         error "exit status $status does not match the summary [dict get $values]"
     }
+}
+
+# The runt bench prints one line a case before its summary:
+#   TAG case: bit B offset O expected E found F cal_fall C ready R
+# Returns a list of dicts, in the order printed, checked against the summary's
+# case and wrong-code counts.
+proc chertrim::cal_logic::runt_cases {text tag values} {
+    set pattern [string cat {^} $tag { case: bit ([0-5]) offset (-?[0-9]+\.[0-9]+)}  \
+                     { expected ([0-9]+) found ([0-9]+) cal_fall ([0-9]+) ready ([0-9]+)$}]
+    set cases {}
+    set wrong 0
+    foreach line [split $text "\n"] {
+        set line [string trimright $line "\r"]
+        if {![string match "$tag case:*" $line]} {
+            continue
+        }
+        if {![regexp $pattern $line - bit offset expected found cal_fall ready]} {
+            error "garbled case line: $line"
+        }
+        foreach code [list $expected $found] {
+            if {[scan $code %d] > 63} {
+                error "code $code out of range: $line"
+            }
+        }
+        set case [dict create bit $bit offset $offset expected [scan $expected %d] \
+                      found [scan $found %d] cal_fall [scan $cal_fall %d] ready [scan $ready %d]]
+        if {[dict get $case found] != [dict get $case expected]} {
+            incr wrong
+        }
+        lappend cases $case
+    }
+    if {[llength $cases] != [dict get $values cases]} {
+        error "[llength $cases] case lines, the summary counts [dict get $values cases]"
+    }
+    if {$wrong != [dict get $values wrong_codes]} {
+        error "$wrong wrong codes listed, the summary counts [dict get $values wrong_codes]"
+    }
+    return $cases
 }
 
 # ------------------------------------------------------------------ running

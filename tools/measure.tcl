@@ -8,7 +8,7 @@ package provide chertrim::measure 1.0
 namespace eval chertrim::measure {
     namespace export read_table column loop_gain unwrap_phase phase_margin t_ready \
         logic_levels last_rise peak_after time_out_of_band worst_abs mean_between \
-        figure read_figures finite
+        figure read_figures finite gain_error
 }
 
 # ------------------------------------------------------------------ tables
@@ -307,6 +307,20 @@ proc chertrim::measure::worst_abs {values} {
         }
     }
     return $worst
+}
+
+# Input-referred shift, in V, between the decision at the inverter's trip and
+# regulation with eo elsewhere, for an open-loop gain a0_db at that eo.
+proc chertrim::measure::gain_error {eo trip a0_db} {
+    foreach {name value} [list eo $eo trip $trip a0_db $a0_db] {
+        if {![finite $value]} {
+            error "gain_error: $name is '$value', not a number"
+        }
+    }
+    if {$a0_db <= 0.0} {
+        error "gain_error: gain of $a0_db dB is no amplifier"
+    }
+    return [expr {($eo - $trip) / 10.0 ** ($a0_db / 20.0)}]
 }
 
 # A finite number. Tcl takes nan and inf as doubles, and ngspice prints both.

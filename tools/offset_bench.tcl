@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] decks.tcl]
+source [file join [file dirname [file normalize [info script]]] offset_drift.tcl]
 namespace import ::chertrim::measure::*
 
 set root    [pwd]
@@ -28,7 +29,8 @@ proc held {code} {
     }
     set figures [run_deck hold_$code [file join $root benches offset_hold.sp] \
         {vos_0m5_mv vos_5m_mv vout_error_0m5_mv vout_error_5m_mv eo_0m5_v eo_5m_v
-         vos_low_0m5_mv vos_low_5m_mv vos_high_0m5_mv vos_high_5m_mv reset_drift_uv} \
+         a0_0m5_db a0_5m_db vos_low_0m5_mv vos_low_5m_mv vos_high_0m5_mv vos_high_5m_mv
+         reset_drift_uv} \
         [list {.param code  = 32} ".param code  = $code" corner_vdd $env(SIGNOFF_VDD)]]
     if {abs([dict get $figures reset_drift_uv]) > 1.0} {
         error "reset moved the held offset by [dict get $figures reset_drift_uv] uV"
@@ -62,15 +64,20 @@ cd $dir
 
 # A slow supply ramp with en tied high calibrates while the supply is still
 # rising. The supply reaches 1.40 V, below vin_ok's threshold, in 10 us and
-# then rises at 10 mV/us, so the 12 us search spans 0.12 V where the range
-# allows it. The fast first part only shortens the run.
+# then rises at the slope of a 1 ms ramp to the corner's supply. The run stops
+# 50 us after the supply passes 1.60 V, once the code is found and the loop
+# has closed, so the supply is still rising at its end. The fast first part
+# only shortens the run.
 set tied {{.param en_tied = 0} {.param en_tied = 1}}
 if {[flag ramp_slow]} {
-    set slow_ramp [format %.6g [expr {10e-6 + ($env(SIGNOFF_VDD) - 1.40) * 100e-6}]]
+    set slope [expr {$env(SIGNOFF_VDD) / 1e-3}]
+    set slow_ramp [format %.6g [expr {10e-6 + ($env(SIGNOFF_VDD) - 1.40) / $slope}]]
+    set slow_stop [format %.6g [expr {10e-6 + (1.60 - 1.40) / $slope + 50e-6}]]
     set calibration [calibrate calibration_slow [concat $tied [list \
         {.param tramp = 10u} ".param tramp = $slow_ramp" \
         {.param tknee = {tramp / 2}} {.param tknee = 10u} \
-        {.param vknee = {vdd / 2}} {.param vknee = 1.40}]]]
+        {.param vknee = {vdd / 2}} {.param vknee = 1.40} \
+        {.param tend = 0} ".param tend = $slow_stop"]]]
 } else {
     set calibration [calibrate calibration]
 }
@@ -95,6 +102,37 @@ foreach load {0m5 5m} {
 set vos_untrimmed [dict get $carry carry_vos_32]
 set vout_error [worst_abs [list [dict get $trimmed vout_error_0m5_mv] [dict get $trimmed vout_error_5m_mv]]]
 
+# The search balances the amplifier where eo crosses the decision inverter's
+# trip, and regulation holds eo elsewhere.
+set trip [dict get [run_deck trip [file join $root benches offset_trip.sp] {trip_v}] trip_v]
+set gain_errors {}
+foreach load {0m5 5m} {
+    set shift [gain_error [dict get $trimmed eo_${load}_v] $trip [dict get $trimmed a0_${load}_db]]
+    lappend gain_errors [expr {$shift * 1e3}]
+}
+
+# The code found here held at the other ends of the temperature range. Each
+# temperature is a run of its own, with the .temp line of a copy of the
+# corner's header changed, so the models see the temperature as a corner of
+# that temperature would set it.
+set corner_header $header
+set temperature_held {}
+foreach temperature [drift::other_ends $env(SIGNOFF_TEMP)] {
+    set label [drift::label $temperature]
+    set header [file join $dir header_$label.spice]
+    drift::write_header $corner_header $header $temperature
+    set run [run_deck held_$label [file join $root benches offset_drift.sp] \
+        {drift_temp_c drift_held_0m5_mv drift_held_5m_mv} \
+        [list {.param code  = 32} ".param code  = $code"]]
+    if {abs([dict get $run drift_temp_c] - $temperature) > 0.01} {
+        error "run meant for $temperature C ran at [dict get $run drift_temp_c] C"
+    }
+    set held [worst_abs [list [dict get $run drift_held_0m5_mv] [dict get $run drift_held_5m_mv]]]
+    puts [figure vos_temp_${label}_mv $held]
+    lappend temperature_held $held
+}
+set header $corner_header
+
 # trim steps in units of the mean step over the whole span
 set full_scale [expr {[dict get $carry carry_vos_63] - [dict get $carry carry_vos_0]}]
 set lsb [expr {$full_scale / 63.0}]
@@ -109,9 +147,11 @@ foreach low {15 31 47} {
     lappend carry_dnl [expr {$step - 1.0}]
 }
 
-# the transient's settled offset and the held operating point see one sample
+# The transient's settled offset and the held operating point see one sample.
+# The slow ramp's run ends with the supply still rising, so it has no settled
+# point at the corner's supply to compare.
 set agreement [expr {[dict get $calibration vos_run_mv] - [dict get $trimmed vos_0m5_mv]}]
-if {abs($agreement) > 0.1} {
+if {![flag ramp_slow] && abs($agreement) > 0.1} {
     error "calibration run and held operating point disagree by $agreement mV"
 }
 
@@ -156,6 +196,11 @@ puts [figure residue_lsb [expr {$vos_trimmed / abs($lsb)}]]
 puts [figure dnl_carry_lsb [worst_abs $carry_dnl]]
 puts [figure eo_0m5_v [dict get $trimmed eo_0m5_v]]
 puts [figure eo_5m_v [dict get $trimmed eo_5m_v]]
+puts [figure a0_0m5_db [dict get $trimmed a0_0m5_db]]
+puts [figure a0_5m_db [dict get $trimmed a0_5m_db]]
+puts [figure trip_v $trip]
+puts [figure gain_error_mv [worst_abs $gain_errors]]
+puts [figure vos_temp_held_mv [worst_abs $temperature_held]]
 puts [figure vos_low_0m5_mv [dict get $trimmed vos_low_0m5_mv]]
 puts [figure vos_high_0m5_mv [dict get $trimmed vos_high_0m5_mv]]
 puts [figure run_agreement_mv $agreement]
@@ -166,7 +211,6 @@ puts [figure run_agreement_mv $agreement]
 # its own, with the .temp line of a copy of the corner's header changed, so the
 # models see the temperature as a corner of that temperature would set it.
 if {[flag drift]} {
-    source [file join $root tools offset_drift.tcl]
     if {[lsearch -exact $drift::temperatures $env(SIGNOFF_TEMP)] < 0} {
         error "corner temperature $env(SIGNOFF_TEMP) C is not among $drift::temperatures"
     }

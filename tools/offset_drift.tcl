@@ -10,6 +10,14 @@ namespace eval drift {
     variable loads        {0m5 5m}
 }
 
+# Ends of the temperature range other than the one a corner calibrates at
+proc drift::other_ends {temperature} {
+    variable temperatures
+    label $temperature
+    set ends [list [lindex $temperatures 0] [lindex $temperatures end]]
+    return [lsearch -all -inline -exact -not $ends $temperature]
+}
+
 # Figure names take m40 for -40
 proc drift::label {temperature} {
     if {![string is integer -strict $temperature]} {

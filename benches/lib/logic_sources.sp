@@ -1,8 +1,10 @@
 * ------------------------------------------------------------------------------
 * logic_sources.sp    Clock and enable for runs with the controller
 * ------------------------------------------------------------------------------
-* en_tied = 1 ties en to the ramping supply, as a power-up with en already
-* high. Otherwise en rises 50 ns after the end of the ramp, or en_delay later.
+* en_tied = 1 ties en to the supply source (supsrc in every deck that holds
+* this file), as a power-up with en already high, so en follows every knee of
+* the ramp. Otherwise en rises 50 ns after the end of the ramp, or en_delay
+* later.
 
 .param tramp = 10u
 .param en_tied = 0
@@ -14,7 +16,8 @@ rclk    clksrc  clk  200
 cclk    clk     0    10f
 
 * enable
-ven     ensrc   0  pwl(0 0 {1n + (tramp + en_delay - 1n)*(1 - en_tied)} 0 {tramp + en_delay + 50n} {vdd})
+een     ensrc   enpwl  supsrc  0  {en_tied}
+ven     enpwl   0  pwl(0 0 {tramp + en_delay} 0 {tramp + en_delay + 50n} {vdd * (1 - en_tied)})
 ren     ensrc   en   1k
 cen     en      0    10f
 
