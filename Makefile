@@ -108,13 +108,16 @@ plots-signoff:
 
 # ---------------------------------------------------------------- open-loop gain, outside CI
 # The amplifier's open-loop bench has no row, so it runs from a copy of the
-# configuration with the bench added, at the three corners side by side.
+# configuration with the bench added, at the three corners side by side, each
+# at -40, 27 and 85 C for the trim step's temperature coefficient.
+OPEN_LOOP_TEMPS ?= -40,27,85
+
 open-loop: logic layout
 	mkdir -p build/dev
 	cp $(CONFIG) build/dev/open_loop.toml
 	printf '\n[[bench]]\nname = "ea_open"\ndeck = "benches/ea_open.sp"\n' >> build/dev/open_loop.toml
 	for corner in tt ss_cold ff_hot; do \
-	    $(SIGNOFF) sim build/dev/open_loop.toml ea_open --corner $$corner --samples 0 \
+	    $(SIGNOFF) sim build/dev/open_loop.toml ea_open --corner $$corner --samples 0 --at temp=$(OPEN_LOOP_TEMPS) \
 	        --out build/signoff/open_loop_$$corner > build/dev/open_loop_$$corner.log 2>&1 & \
 	done; \
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \

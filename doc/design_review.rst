@@ -230,3 +230,93 @@ handled as follows.
   (failure note 22). With l = 16 units the carry DNL over seeds stays within
   ±0.33 LSB in the regulator and ±0.25 LSB in the array's own row, and the
   worst single residue is -1.01 LSB at ss_cold (seed 5, -0.401 mV).
+
+The regulator with its pair and trim array drawn and extracted, its model and
+its datasheet was reviewed once more. Its netlists, controller, benches,
+layout scripts and records were read, the controller was run in Icarus with
+its state forced, and the regulator was run in power-up, supply and load cases
+that no row covered. This found R19 to R26. R19 to R21, R25 and R26 are
+repaired here. R22 to R24 (fast load edges, supply steps and light load) and
+the power-good output are listed in ``signoff/pending`` until the pass stage
+is reworked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The code held only at the temperature where it was found. The trim
+       unit current was a fixed share of the tail, so the step followed the
+       thermal voltage, 19 % lower at -40 C than at 27 C. tt, seed 18
+       (code 21), calibrated at 27 C and cooled to -40 C: +1.241 mV.
+     - high
+     - The trim gate line is fed from a new ntrim line of the bias block.
+       Three quarters of it are vref across six res_high_po units of the core
+       resistor's kind, whose current follows 1/R as gm1 does, and a quarter
+       comes from pbias to make up gm1's slight rise with temperature
+       (failure notes 28 to 30).
+     - row ``offset_temperature_held`` (every seed and corner, the code held
+       at the other ends of -40 to 85 C); ``make drift`` at tt, ss_cold and
+       ff_hot
+   * - R20
+     - The controller's unused states ran a search with the loop closed.
+       Phase forced from READY to 101 once in Icarus: code 20 became 31 and
+       code 32 became 63, with ready high until the next power-up.
+     - medium
+     - cal only falls and ready only rises, each cleared by the reset alone.
+       With cal low the controller closes and keeps its code whatever the
+       phase and count registers read. trim is written only while cal is
+       high and ready low, and an illegal phase, count or trial pattern with
+       cal high restarts the calibration.
+     - row ``logic_upset`` (``tb/chertrim_cal_upset_tb.sv``: every phase and
+       count value forced for one cycle in each cycle of close and ready)
+   * - R21
+     - The gain-error line of the offset budget was exceeded at ff_hot. The
+       open-loop gain fell to 48.4 dB at eo = 0.6 V and 37.5 dB at 1.55 V,
+       and eo sat up to 0.3 V from the inverter's trip in regulation.
+     - medium
+     - See the folding stage's note below this table.
+     - row ``gain_error`` (every seed and corner, both loads), with the gain
+       measured in regulation by the offset bench
+   * - R22
+     - The load release overshot the band at the specified step (30.6 to
+       31.7 mV, to 1.381 to 1.383 V), and 100 ns edges gave 116 to 143 mV
+       over and 130 to 173 mV under.
+     - medium
+     - Not repaired yet: the pass stage is reworked next.
+     - pending ``load_step_overshoot`` and ``fast_load_step``
+   * - R23
+     - Supply steps and recovery from a dip overshot by 111 to 165 mV and up
+       to 0.31 V, and the supply rejection at 100 kHz is 9.1 to 13.6 dB.
+     - medium
+     - Not repaired yet: the pass stage is reworked next.
+     - pending ``line_step``, ``dropout_recovery`` and ``stretch_psrr``
+   * - R24
+     - Below 0.5 mA the loop is near oscillation (12.1 deg at 10 uA, tt) and
+       at ff_hot the output floats to 1.4254 V on the pass device's leakage.
+     - medium
+     - Not repaired yet: the pass stage is reworked next.
+     - pending ``phase_margin_light`` and ``regulation_light``
+   * - R25
+     - The slow-ramp offset row searched at 1.63 to 1.77 V, while a 1 ms
+       ramp searches at 1.57 to 1.60 V.
+     - low
+     - The row ramps at the slope of a 1 ms ramp from 1.40 V, below the
+       supply detector's threshold, and stops once the code is found.
+     - row ``slow_ramp_offset`` at every corner (code held at 1.65 and
+       1.98 V)
+   * - R26
+     - One runt clock pulse during the search shifts the count, and the next
+       bit is decided 1.0 us after its trial against the 1.10 us that the
+       free output needs at ss_cold.
+     - low
+     - Minimum high and low times of clk are given in the datasheet. A final
+       one-code check would cost two of the start-up row's 2.5 us of margin
+       and was not added.
+     - stretch row ``logic_runt`` (``tb/chertrim_cal_runt_tb.sv``, one runt
+       at each bit of five offsets), missed and listed

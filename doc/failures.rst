@@ -238,3 +238,42 @@ step is the trim current over the pair's transconductance, and the two do not
 track over temperature. The design is not changed yet. A trim current that
 follows the pair's transconductance is the fix to try. The miss stands in the
 pending list.
+
+28. Trim current from vref alone drifted the other way
+======================================================
+
+The trim current of note 27 was replaced by vref across a res_high_po string
+of the core resistor's kind. gm1 does not follow 1/R exactly, because the
+pair runs in moderate inversion at a current density that differs from the
+beta multiplier's devices, and it rises by 1 to 4 % from -40 to 85 C while
+the resistor's current falls by about 5 %. With 15 % of the ntrim current
+taken from pbias the step still fell by 5.4 % from -40 to 85 C at ss_cold
+(``signoff sim`` of a trimmed copy of the open-loop bench at tt, ss_cold and
+ff_hot, each at -40, 27 and 85 C, after the fix of note 29). With a quarter
+from pbias the step stays within 2.7 % of its value at the temperature of
+calibration at every corner. A stack of five pbias units in place of the
+single narrow device gave -1.8 and -2.9 % but a span of only +/-15.2 mV, and
+was not kept.
+
+29. Trim resistor merged with the supply detector's divider
+===========================================================
+
+The first string of the trim resistor in the bias block named its taps rt1,
+rt2 and rt3, which the supply detector's divider already used. The two
+strings were one net, so vin_ok never rose in the reference bench (at every
+ramp at ff_hot) and every temperature run of the trim step taken before was
+wrong. The taps are now rtr1 to rtr5, and the runs of note 28 were made again
+after the change.
+
+30. Offset of the amplifier that forces vref on the trim resistor
+=================================================================
+
+With a native follower of w = 10 um its gate sat at 0.2 to 0.38 V while the
+amplifier's NMOS mirror diode sat at 0.64 V, and at ff, 85 C the mirror's
+output device (nfet_01v8_lvt, w = 2, l = 8, strong inversion) left
+saturation. The resistor then saw vref plus 24 mV at 85 C and 4 mV at -40 C,
+which alone moved the trim step by 4 % (``signoff sim`` of an operating-point
+deck of the bias block at tt, ss_cold and ff_hot). The mirror is now a wide
+lvt pair (8/2, weak inversion) and the follower a narrow native device
+(1/0.5), whose gate sits near the mirror level, and the resistor sits
+within 3.5 mV of vref at every corner and temperature.

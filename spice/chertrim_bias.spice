@@ -37,12 +37,11 @@ XMPPA pbias  pbias  pp     vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 
 XMPPB pp     pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ pbias unit
 
 * ------------------------------------------------------------------ trim current
-* The trim step is Iu/gm1. gm1 follows 1/R through the beta multiplier, so most
-* of Iu is vref across a resistor of the core resistor's kind. A fixed share
-* of the tail alone would make the step follow the thermal voltage (+14 % at
-* 85 C, -19 % at -40 C). gm1 still rises about 4 % from -40 to 85 C, which a
-* sixth of the ntrim current taken from pbias makes up, and the step then
-* stays within 3 % of its value at the temperature of calibration.
+* The trim step is Iu/gm1, and gm1 follows 1/R through the beta multiplier, so
+* three quarters of ntrim are vref across a resistor of the core resistor's
+* kind. A share of the tail alone would make the step follow the thermal
+* voltage. gm1 still rises slightly with temperature while the resistor's
+* current falls, which the quarter taken from pbias makes up.
 
 * amplifier, forces vref onto rtrim
 XMTT  ttail  pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ half a pbias unit, 2.5 uA
