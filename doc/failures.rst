@@ -277,3 +277,47 @@ deck of the bias block at tt, ss_cold and ff_hot). The mirror is now a wide
 lvt pair (8/2, weak inversion) and the follower a narrow native device
 (1/0.5), whose gate sits near the mirror level, and the resistor sits
 within 3.5 mV of vref at every corner and temperature.
+
+31. Decision noise set by short folding sinks
+=============================================
+
+The folding sinks were nbias units (nfet_01v8, w = 2, l = 2), four a side.
+Their flicker noise, referred to the input through the ratio of their
+transconductance to the pair's, gave 97 % of the flicker power of a decision
+and 41.4 uV rms from 0.1 Hz at tt, against the offset budget's 20 uV line.
+Flicker density falls with gate area, so each sink is now 8/8 in two
+fingers, sixteen times the area. The decision_noise bench gave 17.2 uV at tt,
+16.9 uV at ss_cold and 16.9 uV at ff_hot (``signoff sim`` of the bench at each
+corner on the new folding stage, before the full run).
+
+32. Long sinks on the nbias unit's gate mirror wrongly
+======================================================
+
+A long sink on the 2/2 nbias diode's gate does not carry the current its
+size gives: an 8/8 device with its drain at 0.3 V carried 1.24 times the
+diode's 5 uA at ff, 85 C, 1.33 times at tt and 1.48 times at ss, -40 C
+(ngspice operating points on the kit's corner models, run alone). The sinks
+would then have taken more than the pair and the trim give the folding
+nodes at ss_cold. They mirror a long diode of their own (8/17, fed by two
+stacked pbias units as the pbias diode is), and carry 2.05 to 2.06 times its
+current at the same three points.
+
+33. Gain lost at the ends of eo's range at ff_hot
+=================================================
+
+At ff, 85 C the open-loop gain fell to 48.4 dB at eo = 0.6 V and 37.5 dB at
+1.55 V, while in regulation eo sat about 0.3 V from the decision inverter's
+fixed trip near 1.0 V, so (eo - trip) / A0 reached 0.39 mV against the gain
+error line of 0.15 mV. Two causes added up. The narrow lvt loads (4/2) and
+their triode bias needed a large Vsd at the higher bias current, and the PMOS
+cascodes left saturation with eo high; and the trip did not follow the level
+at which regulation holds eo, which follows the pass device's gate. The
+loads are now wide (32/2, two fingers) at a low Vsd, the cascodes wider with
+shared drains, and the decision stage is a pfet_01v8 of the pass device's
+kind against an nbias unit, so its trip is 1.00 V at tt, 0.67 V at ss_cold
+and 1.36 V at ff_hot while eo sits at 0.90 to 1.09, 0.61 to 0.77 and 1.26 to
+1.50 V at 5 and 0.5 mA. The open-loop bench then gave 65.5 dB at
+eo = 1.55 V and 67.7 dB at 0.6 V at ff_hot (``signoff sim`` of a copy of the
+configuration with the ea_open bench). The wider devices on eo slowed the
+free output's recovery from a rail at ss_cold from 1.26 to 1.55 us, within
+the 2 us of a decision (row comparator_step).

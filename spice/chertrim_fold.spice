@@ -21,9 +21,10 @@ xtail5    tail  pbias vin  vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 
 
 * ---------------------------------------------------------------- folding sinks
 * The sinks set the flicker noise of a decision, so they are long. An 8/8
-* device does not track the 2/2 nbias unit (its threshold is 30 mV lower,
-* which moves the ratio from 1.24 to 1.71 over the corners), so the sinks
-* mirror a long diode of their own, fed from pbias like the tail.
+* device on the 2/2 nbias unit's gate carries 1.24 to 1.48 times the unit's
+* current (tt 27 C, ss -40 C, ff 85 C; the long device's threshold is lower),
+* so the sinks mirror a long diode of their own, fed from pbias like the
+* tail. An 8/8 sink carries 2.05 to 2.06 times the 8/17 diode's current.
 * 4 units a side, 20 uA
 xsink_a1  fold_a nsink vss vss  sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58                  $ long L for flicker, shared drain
 xsink_a2  fold_a nsink vss vss  sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58                  $ long L for flicker, shared drain

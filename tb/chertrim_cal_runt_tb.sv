@@ -2,7 +2,7 @@
 // chertrim_cal_runt_tb.sv    One runt clock pulse during the search
 // -----------------------------------------------------------------------------
 
-// The comparator model follows the code 1.10 us late, as the free amplifier
+// The comparator model follows the code 1.55 us late, as the free amplifier
 // output recovers at ss_cold. Wrong codes are printed, not failed; only a
 // calibration without a runt that goes wrong fails the bench.
 
@@ -11,7 +11,7 @@
 module chertrim_cal_runt_tb;
 
     localparam realtime PERIOD        = 1000ns;
-    localparam realtime RECOVERY      = 1100ns;
+    localparam realtime RECOVERY      = 1550ns;
     localparam realtime RUNT_AT       = 750ns;
     localparam realtime RUNT_WIDTH    = 20ns;
     localparam int      SEARCH_EDGE   = 10;
@@ -55,7 +55,7 @@ module chertrim_cal_runt_tb;
     // Comparator model
     // -------------------------------------------------------------------------
 
-    // Transport delay: every change of the code reaches cmp 1.10 us later,
+    // Transport delay: every change of the code reaches cmp 1.55 us later,
     // however close the changes follow each other. With cal low the decision
     // inverter is held and cmp reads 0.
     logic decision;
