@@ -139,6 +139,30 @@ high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
      - 1
      -
      - MHz
+   * - clk period
+     - 0.9
+     - 1
+     - 1.09
+     - us
+   * - clk high time and low time, each
+     - 0.45
+     - 0.5
+     -
+     - us
+
+The start-up rows are run with a 1 MHz clock only. A bit is decided two
+rising edges after its trial is set, and the amplifier's free output needs
+up to 1.55 us after a step of the code to settle at ss_cold (run S,
+comparator_step), so two periods must exceed that with some margin. The
+close phase of six cycles must also outlast the 5.1 us that the output takes
+to enter its band after the fall of cal at ss_cold and 5 mA (run S, read from
+the start-up bench's data file), which 0.9 us periods just give. A high or
+low pulse shorter than 0.45 us counts as a runt: one runt during the search
+adds an edge, and the next bit is then read before the free output has
+settled (section 6). A longer period lengthens the start-up, which at
+37.51 us of its 40 us row (ss_cold, run S) leaves room for about 2.5 us over
+the 25 or so cycles from the end of the supply ramp, so a period above about
+1.09 us would miss that row; this was worked out, not run.
 
 5 Electrical characteristics
 ============================
@@ -152,24 +176,27 @@ on. The runs are listed in the first table.
    * - Run
      - Command and sources
    * - S
-     - ``signoff run signoff/chertrim.toml`` on the sources of commit 00c534c
-       (SIGNOFF PASS, every row met, two stretch rows missed)
+     - ``signoff run signoff/chertrim.toml`` on the sources of commit 94eec2f
+       with the changes of commit 761ea69 in the work tree (comments,
+       failure notes, and the runt bench's comparator delay, which gave the
+       same count with the old and the new delay); SIGNOFF PASS, every row
+       met, the psrr and logic_runt stretch rows missed
    * - C
-     - ``signoff run signoff/core.toml`` on the same sources (SIGNOFF PASS)
+     - ``signoff run signoff/core.toml`` on the sources of commit 761ea69
+       (SIGNOFF PASS)
+   * - F
+     - ``signoff sim signoff/chertrim.toml model --corner tt`` on a copy of
+       commit 761ea69 with ``tests/faults/miller_plates.patch`` applied
    * - O
-     - ``make open-loop`` on the sources of commit bfbfc06, whose amplifier
-       and pass stage are those of 00c534c
-   * - R1, R3
-     - ``make cal-record`` and ``make drift`` (section 9) on the uncommitted
-       sources that became commit 00c534c. Procedures shared by the scripts
-       were moved into ``tools/decks.tcl`` and ``tools/measure.tcl`` after
-       these runs; an offset run of two seeds gave the same figures before
-       and after the move.
-   * - R2
-     - ``make dac-transfer`` (section 9) on the sources of commit c897977
-       with its deck's drv load changed to the pass stage, as committed
-       next. The earlier load, a follower copy of another size, gave offsets
-       within 3 uV of these.
+     - ``make open-loop`` on the sources of commit 761ea69
+   * - R1, R2
+     - ``make cal-record`` and ``make dac-transfer`` (section 9) on earlier
+       sources, before the trim current and the folding stage of commit
+       94eec2f: R1 on the uncommitted sources that became commit 00c534c,
+       R2 on those of commit c897977 with its deck's drv load changed to the
+       pass stage, as committed next. They were not run again.
+   * - R3
+     - ``make drift`` (section 9.3) on the sources of commit 761ea69
 
 The table below holds the specification's rows and the project's own, with
 the worst value over the corners and 20 seeds where mismatch is run.
@@ -188,49 +215,61 @@ the other blocks are schematics.
    * - Offset after calibration
      - 20 seeds at each corner, 0.5 and 5 mA, code held at the corner where it was found
      - within ±1.0 mV
-     - +0.581 mV
-     - ff_hot, seed 16
+     - -0.356 mV
+     - ss_cold, seed 10
      - S, extracted core
    * - Offset before calibration
      - 20 seeds at each corner
      - reported
-     - -2.37 to +6.01 mV
-     - all
+     - -4.23 to +2.66 mV
+     - ss_cold
      - S, extracted core
    * - Offset with the code held at 1.65 and 1.98 V
      - 20 seeds at each corner, 0.5 and 5 mA
      - within ±1.0 mV
-     - +0.581 mV
+     - -0.393 mV
+     - ss_cold, seed 10
+     - S, extracted core
+   * - Offset with the code held over -40 to 85 C
+     - 20 seeds at each corner, 0.5 and 5 mA, code found at the corner's temperature, taken at the other ends of the range
+     - within ±1.0 mV
+     - +0.516 mV
+     - ss_cold at 85 C, seed 15
+     - S, extracted core
+   * - Gain error, (eo - trip) / A0
+     - 20 seeds at each corner, 0.5 and 5 mA
+     - within ±0.15 mV
+     - +0.078 mV
      - ff_hot, seed 16
      - S, extracted core
    * - Output error from 1.35 V
      - 20 seeds, divider included
      - within ±5 mV (stretch)
-     - +2.97 mV
-     - tt, seed 14
+     - -2.71 mV
+     - tt, seed 2
      - S, extracted core
    * - Output at dropout
      - vin 1.65 V, 5 mA
      - at least 1.33 V
      - 1.3505 V
-     - ss_cold
+     - ff_hot
      - S, extracted core
    * - Load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - at most 200 mV
-     - 28.6 mV
+     - 27.8 mV
      - ff_hot
      - S, extracted core
    * - Model against transistors, load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - within ±20 %
-     - +5.14 %
+     - +5.04 %
      - ss_cold
      - S, model from block runs on the extracted core
    * - Phase margin
      - 0.5 and 5 mA
      - at least 45 deg
-     - 62.5 deg
+     - 61.3 deg
      - ff_hot, 0.5 mA
      - S, extracted core
    * - Ramp start to calibrated and in band
@@ -242,43 +281,49 @@ the other blocks are schematics.
    * - Ground current
      - 0.5 mA
      - at most 160 uA
-     - 114.3 uA
+     - 126.9 uA
      - tt
      - S, extracted core
    * - Output in every load and line state
      - logic acting
      - 1.323 to 1.377 V
-     - 1.3491 to 1.3493 V
+     - 1.3506 to 1.3507 V
      - tt
      - S, extracted core
    * - Reference settling
      - 1 us, 10 us and 1 ms ramps
      - at most 5 us
-     - 2.46 us
+     - 2.45 us
      - ff_hot, 1 us ramp
      - S, schematic
    * - Supply rejection
      - 100 kHz, 5 mA
      - at least 30 dB (stretch)
-     - 9.1 dB, missed
+     - 9.3 dB, missed
      - ss_cold
      - S, extracted core
    * - Decision noise, estimate from .noise
      - 0.1 Hz to 250 kHz, input-referred
      - at most 20 uV rms (stretch)
-     - 41.4 uV rms, missed
+     - 17.2 uV rms
      - tt
      - S, extracted pair and array, real bias
+   * - Comparator after a step of 4 or 16 codes
+     - decisions read at the sampling edge, onto either side of the crossing
+     - no wrong decision
+     - none; settled in 0.46 and 1.55 us
+     - ss_cold
+     - S, extracted core
    * - Peak output at the end of calibration
      - from the fall of cal, 0.5 and 5 mA
      - at most 1.377 V
-     - 1.3541 V
+     - 1.3561 V
      - ff_hot, 0.5 mA
      - S, extracted core
    * - Peak supply current above the load
      - from the fall of cal, 0.5 and 5 mA
      - at most 10 mA
-     - 8.12 mA
+     - 8.07 mA
      - ff_hot, 5 mA
      - S, extracted core
    * - Code with the reference 10 us late
@@ -287,12 +332,24 @@ the other blocks are schematics.
      - 0
      - every corner
      - S, extracted core
-   * - Offset, code found on a 10 mV/us ramp
+   * - Offset, code found at the slope of a 1 ms ramp from 1.40 V
      - held at 1.65 and 1.98 V
      - within ±1.0 mV
-     - -0.318 mV
-     - ff_hot
+     - +0.248 mV
+     - ss_cold
      - S, extracted core
+   * - Controller upsets, trim moved with the loop closed
+     - phase and count forced, 1728 cases
+     - none
+     - none
+     - Icarus
+     - S, RTL
+   * - Controller with one runt clock pulse in the search
+     - 30 cases
+     - no wrong code (stretch)
+     - 15 wrong codes, missed
+     - Icarus
+     - S, RTL
 
 The loop gain at 100 kHz is about 5, so the supply rejection there stays near
 10 to 14 dB. The unity-gain frequency is kept near 0.4 MHz because the output
@@ -343,14 +400,53 @@ high a spare trim unit, worth half an LSB at the input, is steered into one
 folding node, so a search that truncates gives the nearest code. The search
 balances the amplifier where its free output crosses the decision inverter's
 trip, while in regulation the output sits at the level that the load needs.
-The difference, divided by the open-loop gain, shifts the residue by 0.09 to
-0.22 LSB (section 9.1).
+The decision stage is a pfet_01v8 of the pass device's kind against an nbias
+unit, so its trip follows the level at which regulation holds eo: 1.00 V at
+tt, 0.67 V at ss_cold and 1.36 V at ff_hot, against eo at 0.88 to 1.11 V,
+0.59 to 0.77 V and 1.25 to 1.52 V in regulation over the loads and seeds of
+run S. The difference, divided by the open-loop gain at that eo (66.8 dB or
+more), shifts the offset by -0.036 to +0.078 mV over the corners and seeds of
+run S (row gain_error, at most 0.15 LSB).
+
+Near a zero residue eo rests close to the trip when the bit is read, and the
+flop that samples cmp may take a slowly moving level. It has a whole clock
+cycle to resolve before the next edge uses it, and either value leaves the
+code within one of the nearest code, so no synchroniser is added, which
+would cost a cycle of the comparator's recovery at every decision.
+
+The controller keeps its code once the loop is closed. cal only falls and
+ready only rises, each set back by the reset alone; trim is written only while
+cal is high and ready low; with cal low the controller closes and keeps its
+code whatever its phase and count registers read, and an unused phase, count
+or trial pattern with cal high restarts the calibration from the wait state
+with trim at 32. In Icarus every phase and count value forced for one cycle
+in each cycle of close and ready (codes 20, 32 and 44, 1728 cases, row
+logic_upset in run S) moved trim with the loop closed in no case; the
+controller before this change did so in 432. An upset of the count during
+close can make ready rise earlier than its sixth cycle, as early as the cycle
+after the fall of cal, before the output is in its band; that case is not
+counted by the row.
+
+One runt clock pulse during the search adds an edge, so the next bit is read
+before the free output has settled. The Icarus bench of row logic_runt (a
+20 ns runt in the first cycle of each bit's trial, five offsets, a comparator
+model 1.55 us late) gave a wrong code in 15 of its 30 cases in run S; the row
+is a stretch row and is listed as missed. A final one-code check would cost
+two cycles of the 2.5 us left in the start-up row, and was not added.
+
+The controller's timing is signed off by the flow at its own slow corner and
+at its fast corner, whose cell library is characterised at 1.95 V, while vin
+reaches 1.98 V; no timing run at 1.98 V was made. The flow's hold repair
+works to a margin of 0.5 ns (HOLD_SLACK_MARGIN in ``flow/config.mk``), and
+the routed controller has a setup slack of 796.15 ns and a hold slack of
+0.50 ns with no violations (run S).
 
 The close is a soft start. drv is held near vin - Vt during calibration, close
 to the pass device's threshold, so when cal falls the amplifier slews drv
-through the Miller capacitor and the output ramps at 0.34 to 0.86 V/us. In the
+through the Miller capacitor and the output ramps at 0.29 to 0.84 V/us (20 to
+80 % of 1.35 V, run S). In the
 start-up runs of run S, the output enters its band 1.5 us (ff_hot, 0.5 mA) to
-4.6 us (ss_cold, 5 mA) after cal falls, and ready rises 6 us after it. ready
+5.1 us (ss_cold, 5 mA) after cal falls, and ready rises 6 us after it. ready
 is a CMOS output of the vin domain and is defined only once vin is above
 about 1.0 V.
 
@@ -392,44 +488,44 @@ parameters are given in the table below.
      - ff_hot
    * - gm_ea
      - model_ea.sp
-     - 165.5 uS
-     - 138.8 uS
-     - 198.1 uS
+     - 170.3 uS
+     - 142.1 uS
+     - 206.2 uS
    * - ro_ea
      - model_ea.sp
-     - 22.9 MOhm
      - 30.0 MOhm
-     - 12.1 MOhm
+     - 34.1 MOhm
+     - 21.4 MOhm
    * - open-loop gain gm_ea ro_ea
      - model_ea.sp
-     - 71.6 dB
-     - 72.4 dB
-     - 67.6 dB
+     - 74.2 dB
+     - 73.7 dB
+     - 72.9 dB
    * - f_p2
      - model_ea.sp
-     - 20.2 MHz
-     - 18.8 MHz
-     - 22.0 MHz
+     - 19.9 MHz
+     - 16.9 MHz
+     - 22.5 MHz
    * - i_max
      - model_ea_limits.sp
-     - 12.1 uA
-     - 8.9 uA
-     - 16.4 uA
+     - 10.7 uA
+     - 7.9 uA
+     - 16.0 uA
    * - vos at code 32
      - model_ea.sp
-     - +0.245 mV
-     - +0.179 mV
-     - +0.343 mV
+     - +0.201 mV
+     - +0.210 mV
+     - +0.182 mV
    * - lsb
      - model_ea.sp
-     - 0.527 mV
-     - 0.418 mV
-     - 0.631 mV
+     - 0.537 mV
+     - 0.542 mV
+     - 0.533 mV
    * - v_eo0, v_trip
      - model_ea.sp, model_ea_limits.sp
-     - 0.896 V, 1.189 V
-     - 0.601 V, 0.982 V
-     - 1.264 V, 1.400 V
+     - 0.895 V, 1.003 V
+     - 0.601 V, 0.671 V
+     - 1.264 V, 1.361 V
    * - c_m
      - model_pass.sp
      - 20.0 pF
@@ -438,8 +534,8 @@ parameters are given in the table below.
    * - gm_1, gm_2
      - model_pass.sp
      - 7.68 mS, 55.4 mS
-     - 9.86 mS, 65.0 mS
-     - 6.39 mS, 47.5 mS
+     - 9.86 mS, 64.9 mS
+     - 6.43 mS, 47.5 mS
    * - gds_1, gds_2
      - model_pass.sp
      - 0.93 mS, 6.93 mS
@@ -467,23 +563,24 @@ table below.
      - Model
      - Error
    * - tt
-     - 27.48 mV
-     - 27.95 mV
-     - +1.71 %
+     - 27.06 mV
+     - 27.51 mV
+     - +1.64 %
    * - ss_cold
-     - 24.59 mV
-     - 25.86 mV
-     - +5.14 %
+     - 24.31 mV
+     - 25.53 mV
+     - +5.04 %
    * - ff_hot
-     - 28.62 mV
-     - 28.68 mV
-     - +0.21 %
+     - 27.80 mV
+     - 27.86 mV
+     - +0.22 %
 
-The planted fault miller_plates leaves four of the eleven plates of the Miller
-capacitor. In a model bench run at tt on that copy, c_m fell from 20.0 to 7.27
-pF, the undershoot from 27.5 to 16.1 mV, and the model still agreed within 5 %
-(-4.9 %). The phase margin at ff_hot and 0.5 mA fell to 38.2 deg, which the
-phase-margin row catches.
+The planted fault miller_plates removes seven of the eleven plates of the
+Miller capacitor and keeps four. In run F, the model bench at tt on a copy
+with the fault applied, c_m fell from 20.0 to 7.27 pF, the transistors'
+undershoot from 27.1 to 15.9 mV, and the model still agreed within 5.1 %
+(-5.05 %). In run S the fault's copy gave a phase margin of 36.5 deg at ff_hot
+and 0.5 mA, which the phase-margin row catches.
 
 The model has no mismatch, no flags and no supply detector, and it holds the
 pass device's operating points of 1.35 V at the output. Its straight trim line
@@ -735,62 +832,84 @@ at 0.5 and 5 mA. Each temperature is a run of its own, with the ``.temp``
 line of a copy of the corner's header changed, and every run prints the
 temperature that ngspice applied. The same runs are repeated at code 32, so
 the change of the trim's own share of the offset can be told apart from the
-drift of the untrimmed offset. At 27 C the drift runs reproduced the
-ordinary bench's held offsets at both loads, and its untrimmed offset at
-0.5 mA, within 10 uV on every seed.
+drift of the untrimmed offset. The offset rows take the same held
+operating points at the other ends of the range alone (row
+offset_temperature_held); this record adds 0, 27 and 55 C and the split.
 
 The record is run R3. ``make drift`` runs ``signoff sim
-build/dev/rec_drift.toml drift --corner tt --samples 20 --at drift=1 -j 2``.
-The corner is tt (1.8 V, calibration at 27 C) with seeds 1 to 20, which are
-the seeds of the offset row. The input pair and the trim unit array are
-simulated extracted, and the bias, folding stage, trim steering, pass stage
-and divider as schematics. The runs are kept in ``build/signoff/rec_drift``.
+build/dev/rec_drift.toml drift --corner C --samples 20 --at drift=1 -j 6``
+(``DRIFT_JOBS=6``) at tt, ss_cold and ff_hot, each calibrating at the corner's
+own temperature (27, -40 and 85 C), with seeds 1 to 20, which are the seeds
+of the offset rows. The input pair and the trim unit array are simulated
+extracted, and the bias, folding stage, trim steering, pass stage and divider
+as schematics. The runs are kept in ``build/signoff/rec_drift_C``.
 
-The offsets are given in the table below. Each seed contributes the larger
-of its two loads at each temperature.
+The offsets are given in the table below, as the least and greatest over the
+20 seeds of each corner; each seed contributes the larger of its two loads at
+each temperature. No seed leaves ±1.0 mV at any temperature of any corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature
-     - Least offset
-     - Greatest offset
-     - Seeds beyond ±1.0 mV
+     - tt (found at 27 C)
+     - ss_cold (found at -40 C)
+     - ff_hot (found at 85 C)
    * - -40 C
-     - -0.654 mV (seed 12)
-     - +1.241 mV (seed 18)
-     - 1
+     - -0.453 (seed 15) to +0.251 mV (seed 20)
+     - -0.356 (seed 10) to +0.296 mV (seed 20)
+     - -0.418 (seed 15) to +0.307 mV (seed 8)
    * - 0 C
-     - -0.430 mV (seed 5)
-     - +0.557 mV (seed 18)
-     - 0
+     - -0.348 (seed 10) to +0.290 mV (seed 20)
+     - -0.339 (seed 14) to +0.390 mV (seed 15)
+     - -0.338 (seed 15) to +0.287 mV (seed 11)
    * - 27 C
-     - -0.398 mV (seed 15)
-     - +0.168 mV (seed 19)
-     - 0
+     - -0.336 (seed 10) to +0.299 mV (seed 20)
+     - -0.339 (seed 14) to +0.448 mV (seed 15)
+     - -0.302 (seed 15) to +0.291 mV (seed 11)
    * - 55 C
-     - -0.693 mV (seed 15)
-     - +0.373 mV (seed 19)
-     - 0
+     - -0.339 (seed 10) to +0.296 mV (seed 20)
+     - -0.335 (seed 14) to +0.488 mV (seed 15)
+     - -0.277 (seed 15) to +0.289 mV (seed 11)
    * - 85 C
-     - -0.989 mV (seed 15)
-     - +0.591 mV (seed 19)
-     - 0
+     - -0.355 (seed 10) to +0.286 mV (seed 20)
+     - -0.341 (seed 10) to +0.516 mV (seed 15)
+     - -0.289 (seed 20) to +0.281 mV (seed 11)
 
-Seed 18 has the largest untrimmed offset of the run (+5.86 mV) and was
-calibrated to code 21. Held at -40 C its offset is +1.24 mV, outside the
-±1.0 mV that the specification sets for the offset after calibration. That
-row holds the code at the temperature where it was found, so this record
-gates nothing, but the miss stands. Seed 15 (code 25) comes to -0.99 mV at
-85 C.
+At 27 C the tt runs reproduce the offset bench's held offsets exactly. The
+change of the held offset from the temperature of calibration to the far end
+of the range, and the trim's part of it (the change less that of the
+untrimmed offset at code 32), are given below as the worst over the seeds.
 
-The drift comes from the trim and not from the amplifier. The input-referred
-weight of a trim code falls by about 19 % from 27 C to -40 C and rises by
-about 14 % to 85 C, as the mean over the 14 seeds at least two codes from 32.
-A held code far from 32 is therefore under-corrected when cold and
-over-corrected when hot. The change of the trim's share reaches +1.11 mV cold
-and -0.78 mV hot (both on seed 18), while the untrimmed offset moves by at
-most 0.15 mV cold and 0.17 mV hot on any seed.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, end
+     - Change of the held offset
+     - Trim's part
+   * - tt, to -40 C
+     - -0.188 mV (seed 15, code 30)
+     - -0.107 mV (seed 12, code 39)
+   * - tt, to 85 C
+     - -0.134 mV (seed 19, code 39)
+     - -0.127 mV (seed 19, code 39)
+   * - ss_cold, to 85 C
+     - -0.397 mV (seed 19, code 39)
+     - -0.357 mV (seed 19, code 39)
+   * - ff_hot, to -40 C
+     - -0.191 mV (seed 12, code 39)
+     - -0.152 mV (seed 12, code 39)
+
+The trim current now follows the pair's transconductance (section 2.1), and
+without mismatch its step moves by at most 2.7 % over the range. On a
+mismatch sample the step can move more: seed 19 at ss_cold has a step 17 %
+above the nominal one (0.636 against 0.542 mV), and its correction of seven
+codes falls by 8 % from -40 to 85 C while its untrimmed offset moves by
+0.02 mV. The trim units run in weak inversion, where a threshold mismatch
+gives a current error of exp(dVt / n U_T), which shrinks as U_T grows; this
+is the likely cause, from that reasoning and not from a run that isolates it.
+The held offset stays within ±1.0 mV, but the offset budget's temperature
+line of 0.10 mV is exceeded at every corner (README section 1.1).
 
 9.4 Decision noise
 ------------------
@@ -821,34 +940,39 @@ are given in the table below, in uV rms except where marked.
      - Flicker corner
      - 3 sigma
    * - tt
-     - 41.4
-     - 39.5
-     - 12.3
-     - 22.6
-     - 504 kHz
-     - 124 uV
-   * - ss_cold
-     - 41.2
-     - 39.5
+     - 17.2
      - 11.7
-     - 22.4
-     - 573 kHz
-     - 124 uV
-   * - ff_hot
-     - 40.6
-     - 38.7
+     - 12.6
+     - 12.6
+     - 25.8 kHz
+     - 51.7 uV
+   * - ss_cold
+     - 16.9
+     - 11.9
+     - 12.0
      - 12.2
-     - 22.2
-     - 488 kHz
-     - 122 uV
+     - 29.8 kHz
+     - 50.7 uV
+   * - ff_hot
+     - 16.9
+     - 11.4
+     - 12.4
+     - 12.4
+     - 24.9 kHz
+     - 50.6 uV
 
-The eight current sinks of the folding stage (nfet_01v8, W = 2 um, L = 2 um)
-give 97 % of the flicker power at every corner, about 12 % each, and the input
-pair 2.4 %. The same sinks give 62 to 68 % of the white power and the pair 19
-to 25 %. Flicker noise sets the figure, so every further decade below 0.1 Hz
-would add about 15.6 uV rms in quadrature at tt. The stretch row
-decision_noise (at most 20 uV) is missed at every corner, and the 3-sigma
-figure of 0.124 mV exceeds its line of 0.07 mV in the offset budget.
+The folding sinks are 8/8 devices in two fingers on a long diode of their
+own (failure notes 31 and 32). The split prints its three largest
+contributors, which are three of the eight sinks at 8.4 to 8.7 % of the
+flicker power and 7.3 to 8.2 % of the white power each; the eight sinks are
+alike in size and current. Before this change the sinks were 2/2 units and
+gave 97 % of the flicker power, and the figure was 41.4 uV at tt. The stretch
+row decision_noise (at most 20 uV) is now met at every corner, and the
+3-sigma figure of 0.052 mV is within its budget line of 0.06 mV. The servo
+holds eo at 1.0 V, while a decision is taken at the decision stage's trip
+(0.67 V at ss_cold and 1.36 V at ff_hot); the bench run with the servo at
+those levels (``signoff sim signoff/chertrim.toml decision_noise --at
+eotarget=...`` on the sources of commit 761ea69) gave 16.9 uV at both.
 
 9.5 Open-loop gain
 ------------------

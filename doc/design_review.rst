@@ -235,10 +235,11 @@ The regulator with its pair and trim array drawn and extracted, its model and
 its datasheet was reviewed once more. Its netlists, controller, benches,
 layout scripts and records were read, the controller was run in Icarus with
 its state forced, and the regulator was run in power-up, supply and load cases
-that no row covered. This found R19 to R26. R19 to R21, R25 and R26 are
-repaired here. R22 to R24 (fast load edges, supply steps and light load) and
-the power-good output are listed in ``signoff/pending`` until the pass stage
-is reworked.
+that no row covered. This found R19 to R26. R19 to R21 and R25 are
+repaired; R26 is answered with the clock's limits and its case stays listed
+as missed. R22 to R24 (fast load edges, supply steps and light load) and the
+power-good output are listed in ``signoff/pending`` until the pass stage is
+reworked.
 
 .. list-table::
    :header-rows: 1
@@ -280,9 +281,17 @@ is reworked.
        open-loop gain fell to 48.4 dB at eo = 0.6 V and 37.5 dB at 1.55 V,
        and eo sat up to 0.3 V from the inverter's trip in regulation.
      - medium
-     - See the folding stage's note below this table.
+     - The folding stage's loads are wide lvt devices (32/2) at a low Vsd
+       and its cascodes wider with shared drains, so the gain holds over
+       eo's range (65.5 dB or more at eo = 0.6 and 1.55 V, ff_hot). The
+       decision stage is a pfet_01v8 of the pass device's kind against an
+       nbias unit, so its trip follows eo's level in regulation (failure
+       note 33). The same rework gave the folding stage long sinks (8/8) on
+       a diode of their own, which brings the decision noise to 17.2 uV
+       (failure notes 31 and 32).
      - row ``gain_error`` (every seed and corner, both loads), with the gain
-       measured in regulation by the offset bench
+       measured in regulation by the offset bench; stretch row
+       ``decision_noise``; row ``comparator_step`` for the recovery
    * - R22
      - The load release overshot the band at the specified step (30.6 to
        31.7 mV, to 1.381 to 1.383 V), and 100 ns edges gave 116 to 143 mV
@@ -313,10 +322,24 @@ is reworked.
    * - R26
      - One runt clock pulse during the search shifts the count, and the next
        bit is decided 1.0 us after its trial against the 1.10 us that the
-       free output needs at ss_cold.
+       free output needed at ss_cold (1.55 us after the folding stage's
+       rework).
      - low
-     - Minimum high and low times of clk are given in the datasheet. A final
-       one-code check would cost two of the start-up row's 2.5 us of margin
-       and was not added.
+     - The clock's minimum period (0.9 us) and high and low times (0.45 us)
+       are given in the datasheet, from comparator_step's recovery at
+       ss_cold (1.55 us) and the close phase. A final one-code check would
+       cost two of the start-up row's 2.5 us of margin and was not added.
      - stretch row ``logic_runt`` (``tb/chertrim_cal_runt_tb.sv``, one runt
        at each bit of five offsets), missed and listed
+
+The same review's smaller findings were handled as follows. The controller's
+comment on sampling cmp near a zero residue now says what happens there, and
+the datasheet's calibration section repeats it; no synchroniser was added.
+The comparator_step row adds the 16-code step of the search. ``en_tied`` now
+ties en to the supply source through the same knee. The flow's fast corner
+(1.95 V against the 1.98 V of vin) is stated in the datasheet, and the hold
+repair works to a 0.5 ns margin (0.50 ns of hold slack in run S). ``make
+crossings`` runs every corner and reports every failure, and was run again
+(``doc/crossings.rst``). The README's wording on the miller_plates fault was
+corrected. ready still floats near half the supply below about 1.0 V, which
+the power-good output is to answer.

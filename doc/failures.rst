@@ -321,3 +321,22 @@ eo = 1.55 V and 67.7 dB at 0.6 V at ff_hot (``signoff sim`` of a copy of the
 configuration with the ea_open bench). The wider devices on eo slowed the
 free output's recovery from a rail at ss_cold from 1.26 to 1.55 us, within
 the 2 us of a decision (row comparator_step).
+
+34. Offset budget lines missed through the spread of the trim step
+==================================================================
+
+With the held code within ±1.0 mV at every seed, corner and temperature
+(``make drift``, run R3 of the datasheet), four lines of the offset budget
+are still exceeded: quantization (LSB/2 up to 0.366 mV against 0.30 mV),
+the carries (0.190 mV against 0.10 mV), temperature (a change of the held
+offset of up to 0.397 mV from -40 to 85 C against 0.10 mV) and supply
+(0.123 mV against 0.10 mV, ss_cold). Without mismatch the step is 0.533 to
+0.542 mV and moves by at most 2.7 % over temperature, but over the seeds of
+ss_cold it runs from 0.458 to 0.733 mV, and seed 19, whose step is 17 % above
+the nominal one, loses 8 % of its seven-code correction from -40 to 85 C. The
+trim units carry about 0.1 uA each and run in weak inversion, where a
+threshold mismatch sets a current error of exp(dVt / n U_T): large, and
+shrinking as U_T grows with temperature. This cause is reasoned from the
+figures and not yet isolated by a run. Units in stronger inversion (shorter
+and narrower, or degenerated) in a redrawn array are the fix to try, with
+the array's own rows and the span kept. The lines stand in the pending list.
