@@ -123,6 +123,22 @@ open-loop: logic layout
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	cat build/dev/open_loop_*.log; exit $$status
 
+# ---------------------------------------------------------------- bias spread, outside CI
+# The bias block alone over 20 seeds at each corner: the spread of the pbias
+# and ntrim currents, whose ratio sets the trim step's spread.
+bias-mismatch:
+	mkdir -p build/dev
+	cp $(CONFIG) build/dev/bias_mismatch.toml
+	printf '\n[[bench]]\nname = "bias_mismatch"\ndeck = "benches/bias_mismatch.sp"\n' >> build/dev/bias_mismatch.toml
+	{ $(RECORD_SOURCES); date -u; } > build/dev/bias_mismatch.log
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim build/dev/bias_mismatch.toml bias_mismatch --corner $$corner --samples 20 \
+	        --out build/signoff/bias_mismatch_$$corner >> build/dev/bias_mismatch.log 2>&1 || status=1; \
+	done; \
+	echo "status: $$status" >> build/dev/bias_mismatch.log; \
+	cat build/dev/bias_mismatch.log; exit $$status
+
 # ---------------------------------------------------------------- crossing corners, outside CI
 # Every corner runs, and the target fails at the end if any row failed.
 CROSSINGS := slow_cold fast_hot_low ff_rc_high ss_rc_low
@@ -148,7 +164,7 @@ crossings: logic layout
 # is kept when a run fails.
 RECORD_SOURCES = echo "sources: $$(git rev-parse --short HEAD)$$(git status --porcelain | grep -q . && echo ' with work-tree changes')"
 
-.PHONY: dac-transfer drift
+.PHONY: dac-transfer drift bias-mismatch
 
 # Trim DAC transfer at every code: nominal at three corners, then five seeds at tt
 dac-transfer: logic layout

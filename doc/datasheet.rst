@@ -46,6 +46,50 @@ S_iso are the calibration switches.
                     chertrim_cal (SAR) <---+ <-- clk 1 MHz, en, bias_ok, vin_ok, ref_ok
                         +--> cal, ready
 
+2.1 Trim step over temperature
+------------------------------
+
+The trim's input-referred step is the unit current over the pair's
+transconductance, Iu / gm1. The pair's tail comes from the beta multiplier,
+so gm1 follows 1 / R of its res_high_po resistor. Three quarters of the trim
+line ntrim are the 0.45 V reference across a resistor of the same kind, so
+they also follow 1 / R, and the step is set by a ratio of like resistors. The
+remaining quarter is a copy of the pbias current, which rises slightly with
+temperature and makes up for gm1's small rise against the resistor's current.
+A unit current taken as a share of the tail alone would make the step follow
+the thermal voltage, 19 % lower at -40 C than at 27 C.
+
+The step without mismatch, from ``make open-loop`` (run O), is given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - -40 C
+     - 27 C
+     - 85 C
+     - largest change from 27 C
+   * - tt, 1.80 V
+     - 0.529 mV
+     - 0.537 mV
+     - 0.530 mV
+     - -1.5 %
+   * - ss, 1.65 V
+     - 0.542 mV
+     - 0.542 mV
+     - 0.529 mV
+     - -2.4 %
+   * - ff, 1.98 V
+     - 0.520 mV
+     - 0.535 mV
+     - 0.534 mV
+     - -2.7 %
+
+Over -40 to 85 C the step moves by at most 2.7 %, so a seven-code
+correction moves by about 0.1 mV. On a mismatch sample the step spreads
+more (section 9.3 and README section 1.1).
+
 3 Pins
 ======
 
@@ -188,7 +232,8 @@ on. The runs are listed in the first table.
      - ``signoff sim signoff/chertrim.toml model --corner tt`` on a copy of
        commit 761ea69 with ``tests/faults/miller_plates.patch`` applied
    * - O
-     - ``make open-loop`` on the sources of commit 761ea69
+     - ``make open-loop`` on the sources of commit 43e50ba, whose circuits
+       are those of commit 761ea69
    * - R1, R2
      - ``make cal-record`` and ``make dac-transfer`` (section 9) on earlier
        sources, before the trim current and the folding stage of commit
@@ -978,7 +1023,10 @@ eotarget=...`` on the sources of commit 761ea69) gave 16.9 uV at both.
 ------------------
 
 ``make open-loop`` (run O) gives the amplifier's open-loop gain at three
-levels of eo on the real reference. The gain is given in the table below.
+levels of eo on the real reference, at each corner's process and supply and
+at -40, 27 and 85 C. The gain at the corner's own temperature is given in the
+table below, with the decision stage's trip, near which eo sits in
+regulation.
 
 .. list-table::
    :header-rows: 1
@@ -987,43 +1035,64 @@ levels of eo on the real reference. The gain is given in the table below.
      - eo = 0.6 V
      - eo = 1.0 V
      - highest eo
-   * - tt
-     - 68.1 dB
-     - 71.1 dB
-     - 53.8 dB at 1.40 V
-   * - ss_cold
-     - 72.3 dB
-     - 72.0 dB
-     - 67.2 dB at 1.25 V
-   * - ff_hot
-     - 48.4 dB
-     - 69.5 dB
-     - 37.5 dB at 1.55 V
+     - trip
+   * - tt, 27 C
+     - 72.4 dB
+     - 74.1 dB
+     - 70.0 dB at 1.40 V
+     - 1.003 V
+   * - ss_cold, -40 C
+     - 73.6 dB
+     - 74.3 dB
+     - 72.9 dB at 1.25 V
+     - 0.672 V
+   * - ff_hot, 85 C
+     - 67.7 dB
+     - 73.3 dB
+     - 65.5 dB at 1.55 V
+     - 1.361 V
 
-At ff_hot the cascodes leave saturation near the ends of eo's range at the
-higher bias current, so the gain-error line of the offset budget is exceeded
-there (README section 1.1).
+The lowest gain of the nine runs is 65.5 dB, at 1.40 V (tt, 85 C) and at
+1.55 V (ff_hot, 85 C). With eo within 0.19 V of the trip in regulation, the
+gain error is at most 0.19 V / 10^(65.5/20) = 0.10 mV even there; the row
+gain_error, on the offset bench with mismatch, gives +0.078 mV at worst
+(ff_hot, seed 16, run S). Before the folding stage of commit 94eec2f the
+gain at ff_hot was 48.4 dB at 0.6 V and 37.5 dB at 1.55 V (failure note 33).
 
 10 Not met
 ==========
 
-The items below are not met. Each stands in ``signoff/pending``, which CI
-prints.
+The items below are not met or not built. Each stands in ``signoff/pending``,
+which CI prints.
 
-- Supply rejection at 100 kHz (stretch): 9.1 dB at ss_cold against 30 dB. The
-  loop gain at 100 kHz is about 5, and a faster loop is ruled out by the
-  output pole at 0.5 mA.
-- Decision noise (stretch): 41.4 uV rms at tt from 0.1 Hz to 250 kHz against
-  20 uV. The folding stage's current sinks give 97 % of the flicker power.
-  Longer sinks would lower it.
-- Offset drift with the code held: a die calibrated at 27 C and cooled to
-  -40 C reaches +1.24 mV on one seed of 20 (section 9.3). The specification's
-  offset row holds the code at the temperature where it was found, and is met.
+- Supply rejection at 100 kHz (stretch row psrr): 9.27 dB at ss_cold, best
+  13.9 dB at ff_hot, against 30 dB (run S). The pass gate follows the output
+  through the Miller capacitor rather than the supply, and the loop gain at
+  100 kHz is about 5.
+- A runt clock pulse during the search (stretch row logic_runt): 15 wrong
+  codes in 30 cases (run S). A runt adds a clock edge, so the next bit is
+  read 1.0 us after its trial while the free output needs up to 1.55 us at
+  ss_cold. Section 4 gives the clock's minimum period and high and low times
+  that keep the search clear of this.
+- Four lines of the offset budget (README section 1.1): quantization, the
+  carries, temperature and supply, all at ss_cold, while every offset row is
+  met. The trim step spreads over the seeds from 0.458 to 0.733 mV at
+  ss_cold (failure note 34).
+- Not built: a fast pull-up and pull-down of the pass gate for the load
+  release and 100 ns load edges, a pass-gate drive that follows the supply
+  for line steps and the return from a dip, stability and regulation below
+  0.5 mA down to no load, and a power-good output (design review R22 to
+  R24). The load release at the specified 5 us step overshoots to 1.381 to 1.383 V
+  against the band's 1.377 V at every corner, as measured at the design
+  review (the locked load_step row, whose limit is on the undershoot, is
+  met).
+- Not built: the folding stage, trim steering, bias and reference, pass stage
+  with its Miller array, and divider are simulated from their schematics
+  with wire-load estimates; only the input pair and the trim unit array are
+  drawn and extracted.
 
-The folding stage, reference, pass stage and divider are not drawn, so their
-wiring is estimated. The specification's crossing corners were last run
-before the drawn core and the start-up repairs, as recorded in
-``doc/crossings.rst``.
+The specification's crossing corners were run again on the sources of
+commit 43e50ba (``make crossings``, ``doc/crossings.rst``).
 
 11 Layout
 =========

@@ -7,16 +7,23 @@
 * ------------------------------------------------------------------ reference core
 * Every NMOS of the core is a series pair of nbias units (w=2 l=2), so the
 * 2.5 uA branch runs at the density of a 5 uA unit and nbias fits the consumers.
+* The core runs near weak inversion, where its current is the resistor's
+* voltage n U_T ln(K) over R, and a threshold mismatch between its two sides
+* adds straight to that voltage. The pair's gm1 follows this current while the
+* trim current follows vref / R, so the trim step spreads with it. K = 8 (not
+* 4) raises the voltage by half, and a long mirror shrinks its share of the
+* mismatch; together they take the spread of the tail current at ss_cold from
+* about 17 % to about 6 % (sigma over 20 seeds).
 
 * lvt mirror
-XMPD  pgate  pgate  vin    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ lvt, 0.87 V at ss cold
-XMPM  nbias  pgate  vin    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ matches XMPD
+XMPD  pgate  pgate  vin    vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ lvt for headroom at ss cold; 16x the area of 4/2 for matching, no longer so the reference settles in time
+XMPM  nbias  pgate  vin    vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ matches XMPD
 
 * nbias diode
 XMN1A nbias  nbias  n1     vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
 XMN1B n1     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
 
-* degenerated side, K = 4
+* degenerated side, K = 8
 XMN2A pgate  nbias  n2a    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
 XMN2B n2a    nbias  core   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
 XMN2C pgate  nbias  n2c    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
@@ -25,10 +32,21 @@ XMN2E pgate  nbias  n2e    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 
 XMN2F n2e    nbias  core   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
 XMN2G pgate  nbias  n2g    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
 XMN2H n2g    nbias  core   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
+XMN2I pgate  nbias  n2i    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
+XMN2J n2i    nbias  core   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
+XMN2K pgate  nbias  n2k    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
+XMN2L n2k    nbias  core   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
+XMN2M pgate  nbias  n2m    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
+XMN2N n2m    nbias  core   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
+XMN2O pgate  nbias  n2o    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
+XMN2P n2o    nbias  core   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
 
 * core resistor
-XRC1  core   rcore  vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ 5.0 uA unit at tt
-XRC2  rcore  vss    vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ 5.0 uA unit at tt
+* 2.6 units for K = 8, set so the pbias unit carries what it did with K = 4
+* and two units (4.76 against 4.73 uA at tt)
+XRC1  core   rcore  vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ unit
+XRC2  rcore  rc2    vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ unit
+XRC3  rc2    vss    vss         sky130_fd_pr__res_high_po w=0.35 l=12.5                                 $ the remaining 0.6 unit
 
 * ------------------------------------------------------------------ pbias line
 XMNPA pbias  nbias  np     vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
@@ -61,10 +79,10 @@ XRTR5 rtr4   rtr5   vss         sky130_fd_pr__res_high_po w=0.35 l=20           
 XRTR6 rtr5   vss    vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
 
 * sum into the ntrim diode
-XMTP  tdrn   tdrn   vin    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ lvt, follower drain clear of rtrim at ss cold
-XMTQ  ntrim  tdrn   vin    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ matches XMTP
+XMTP  tdrn   tdrn   vin    vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ lvt, follower drain clear of rtrim at ss cold; 16x area, as XMPD, for matching
+XMTQ  ntrim  tdrn   vin    vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ matches XMTP
 XMTS  ntrim  pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=2.3 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ a quarter of ntrim, 1.35 uA at tt
-XMTN  ntrim  ntrim  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ nbias unit
+XMTN  ntrim  ntrim  vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ long, matched to xgate_snk of the trim steering
 
 * ------------------------------------------------------------------ bias_ok and start-up
 * sense falls once a copy of the undegenerated branch outruns a copy of the
@@ -73,10 +91,10 @@ XMTN  ntrim  ntrim  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 
 * state can never settle. Once sense is low both are off and the start-up
 * draws nothing.
 
-* degenerated side copy, a third of XMPD
-XMPS1 sense  pgate  ps1    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ matches XMPD
-XMPS2 ps1    pgate  ps2    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ matches XMPD
-XMPS3 ps2    pgate  vin    vin  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ matches XMPD
+* degenerated side copy, a third of XMPD: one device of a third of its width
+* at its length, since three in series of its size would triple the gate
+* load on pgate and slow the reference's settling beyond its 5 us
+XMPS  sense  pgate  vin    vin  sky130_fd_pr__pfet_01v8_lvt w=5.33 l=8 as=1.55 ad=1.55 ps=11.24 pd=11.24   $ a third of XMPD's width
 
 * undegenerated side copy, half of XMN1A and XMN1B
 XMNS1 sense  nbias  ns1    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
