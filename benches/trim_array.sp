@@ -3,8 +3,11 @@ chertrim trim array bit currents
 * trim_array.sp    Bit currents of the trim DAC unit array
 * ------------------------------------------------------------------------------
 * Every output sits at the folding-node level through its own ammeter. The
-* gate line is biased as chertrim_trim_steer biases it, a 5 uA nbias sink into
-* 106 replica diodes. tools/trim_array_post.tcl turns the currents into steps.
+* gate line is biased as chertrim_trim_steer biases it, a sink of about 5 uA
+* into 106 replica diodes; the sink here is an nbias 2/2 pair, the steering's
+* an 8/8 copy of the ntrim diode at about the same current, and the gate level
+* is set by the current and the replicas. tools/trim_array_post.tcl turns the
+* currents into steps.
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 

@@ -71,24 +71,27 @@ table below.
      - 85 C
      - largest change from 27 C
    * - tt, 1.80 V
-     - 0.529 mV
-     - 0.537 mV
-     - 0.530 mV
+     - 0.525 mV
+     - 0.532 mV
+     - 0.524 mV
      - -1.5 %
    * - ss, 1.65 V
-     - 0.542 mV
-     - 0.542 mV
-     - 0.529 mV
+     - 0.532 mV
+     - 0.533 mV
+     - 0.521 mV
      - -2.4 %
    * - ff, 1.98 V
      - 0.520 mV
-     - 0.535 mV
-     - 0.534 mV
-     - -2.7 %
+     - 0.533 mV
+     - 0.531 mV
+     - -2.5 %
 
-Over -40 to 85 C the step moves by at most 2.7 %, so a seven-code
-correction moves by about 0.1 mV. On a mismatch sample the step spreads
-more (section 9.3 and README section 1.1).
+Over -40 to 85 C the step moves by at most 2.5 %, so a seven-code
+correction moves by less than 0.1 mV. On a mismatch sample the step also
+follows the spread of the pair's tail current. The bias core is built to
+keep that spread small: the tail current's sigma over 20 seeds at ss_cold is
+5.9 % of its mean (``make bias-mismatch``, run B), and the step over the
+20 seeds of the offset row runs from 0.494 to 0.570 mV at ss_cold (run T).
 
 3 Pins
 ======
@@ -196,15 +199,16 @@ high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 The start-up rows are run with a 1 MHz clock only. A bit is decided two
 rising edges after its trial is set, and the amplifier's free output needs
-up to 1.55 us after a step of the code to settle at ss_cold (run S,
-comparator_step), so two periods must exceed that with some margin. The
-close phase of six cycles must also outlast the 5.1 us that the output takes
-to enter its band after the fall of cal at ss_cold and 5 mA (run S, read from
-the start-up bench's data file), which 0.9 us periods just give. A high or
+up to 1.49 us after a step of the code to settle at ss_cold (run T,
+comparator_step; 1.55 us in run S), so two periods must exceed that with
+some margin. The close phase of six cycles must also outlast the 4.85 us
+that the output takes to enter its band after the fall of cal at ss_cold and
+5 mA (run T, read from the start-up bench's data file; 5.1 us in run S),
+which 0.9 us periods give. A high or
 low pulse shorter than 0.45 us counts as a runt: one runt during the search
 adds an edge, and the next bit is then read before the free output has
 settled (section 6). A longer period lengthens the start-up, which at
-37.51 us of its 40 us row (ss_cold, run S) leaves room for about 2.5 us over
+37.51 us of its 40 us row (ss_cold, run T) leaves room for about 2.5 us over
 the 25 or so cycles from the end of the supply ramp, so a period above about
 1.09 us would miss that row; this was worked out, not run.
 
@@ -219,29 +223,34 @@ on. The runs are listed in the first table.
 
    * - Run
      - Command and sources
+   * - T
+     - ``make signoff`` (``signoff run signoff/core.toml``, then ``signoff
+       run signoff/chertrim.toml``) on the sources of commit e5718f5, with the
+       bias core of K = 8; both SIGNOFF PASS, every row met, the psrr and
+       logic_runt stretch rows missed; 8 min 10 s of wall time
    * - S
      - ``signoff run signoff/chertrim.toml`` on the sources of commit 94eec2f
-       with the changes of commit 761ea69 in the work tree (comments,
-       failure notes, and the runt bench's comparator delay, which gave the
-       same count with the old and the new delay); SIGNOFF PASS, every row
-       met, the psrr and logic_runt stretch rows missed
-   * - C
-     - ``signoff run signoff/core.toml`` on the sources of commit 761ea69
-       (SIGNOFF PASS)
+       with the changes of commit 761ea69 in the work tree, before the bias
+       core of K = 8 (SIGNOFF PASS); kept where a figure of the earlier
+       circuit is compared
+   * - B
+     - ``make bias-mismatch`` on the sources of commit e5718f5: the bias
+       block alone, 20 seeds at tt, ss_cold and ff_hot
    * - F
      - ``signoff sim signoff/chertrim.toml model --corner tt`` on a copy of
-       commit 761ea69 with ``tests/faults/miller_plates.patch`` applied
+       commit e5718f5 with ``tests/faults/miller_plates.patch`` applied
    * - O
-     - ``make open-loop`` on the sources of commit 43e50ba, whose circuits
-       are those of commit 761ea69
-   * - R1, R2
-     - ``make cal-record`` and ``make dac-transfer`` (section 9) on earlier
-       sources, before the trim current and the folding stage of commit
-       94eec2f: R1 on the uncommitted sources that became commit 00c534c,
-       R2 on those of commit c897977 with its deck's drv load changed to the
-       pass stage, as committed next. They were not run again.
+     - ``make open-loop`` on the sources of commit e5718f5
+   * - R1
+     - ``make cal-record`` (section 9.1) on earlier sources, before the trim
+       current and the folding stage of commit 94eec2f: the uncommitted
+       sources that became commit 00c534c. It was not run again.
+   * - R2
+     - ``make dac-transfer`` (section 9.2) on the sources of commit e5718f5,
+       with changes to documents only in the work tree
    * - R3
-     - ``make drift`` (section 9.3) on the sources of commit 761ea69
+     - ``make drift DRIFT_JOBS=4`` (section 9.3) on the sources of commit
+       e5718f5
 
 The table below holds the specification's rows and the project's own, with
 the worst value over the corners and 20 seeds where mismatch is run.
@@ -260,141 +269,141 @@ the other blocks are schematics.
    * - Offset after calibration
      - 20 seeds at each corner, 0.5 and 5 mA, code held at the corner where it was found
      - within ±1.0 mV
-     - -0.356 mV
+     - +0.297 mV
      - ss_cold, seed 10
-     - S, extracted core
+     - T, extracted core
    * - Offset before calibration
      - 20 seeds at each corner
      - reported
-     - -4.23 to +2.66 mV
+     - -1.88 to +1.83 mV
      - ss_cold
-     - S, extracted core
+     - T, extracted core
    * - Offset with the code held at 1.65 and 1.98 V
      - 20 seeds at each corner, 0.5 and 5 mA
      - within ±1.0 mV
-     - -0.393 mV
-     - ss_cold, seed 10
-     - S, extracted core
+     - -0.308 mV
+     - ff_hot, seed 8
+     - T, extracted core
    * - Offset with the code held over -40 to 85 C
      - 20 seeds at each corner, 0.5 and 5 mA, code found at the corner's temperature, taken at the other ends of the range
      - within ±1.0 mV
-     - +0.516 mV
-     - ss_cold at 85 C, seed 15
-     - S, extracted core
+     - -0.350 mV
+     - ss_cold at 85 C, seed 8
+     - T, extracted core
    * - Gain error, (eo - trip) / A0
      - 20 seeds at each corner, 0.5 and 5 mA
      - within ±0.15 mV
-     - +0.078 mV
-     - ff_hot, seed 16
-     - S, extracted core
+     - +0.059 mV
+     - ff_hot, seed 11
+     - T, extracted core
    * - Output error from 1.35 V
      - 20 seeds, divider included
      - within ±5 mV (stretch)
-     - -2.71 mV
-     - tt, seed 2
-     - S, extracted core
+     - +1.70 mV
+     - tt, seed 20
+     - T, extracted core
    * - Output at dropout
      - vin 1.65 V, 5 mA
      - at least 1.33 V
      - 1.3505 V
      - ff_hot
-     - S, extracted core
+     - T, extracted core
    * - Load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - at most 200 mV
-     - 27.8 mV
+     - 28.2 mV
      - ff_hot
-     - S, extracted core
+     - T, extracted core
    * - Model against transistors, load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - within ±20 %
-     - +5.04 %
+     - +4.82 %
      - ss_cold
-     - S, model from block runs on the extracted core
+     - T, model from block runs on the extracted core
    * - Phase margin
      - 0.5 and 5 mA
      - at least 45 deg
-     - 61.3 deg
+     - 61.8 deg
      - ff_hot, 0.5 mA
-     - S, extracted core
+     - T, extracted core
    * - Ramp start to calibrated and in band
      - 10 us supply ramp, logic acting
      - at most 40 us
      - 37.51 us
      - ss_cold
-     - S, extracted core
+     - T, extracted core
    * - Ground current
      - 0.5 mA
      - at most 160 uA
-     - 126.9 uA
+     - 127.7 uA
      - tt
-     - S, extracted core
+     - T, extracted core
    * - Output in every load and line state
      - logic acting
      - 1.323 to 1.377 V
      - 1.3506 to 1.3507 V
      - tt
-     - S, extracted core
+     - T, extracted core
    * - Reference settling
      - 1 us, 10 us and 1 ms ramps
      - at most 5 us
-     - 2.45 us
+     - 2.99 us
      - ff_hot, 1 us ramp
-     - S, schematic
+     - T, schematic
    * - Supply rejection
      - 100 kHz, 5 mA
      - at least 30 dB (stretch)
-     - 9.3 dB, missed
+     - 9.7 dB, missed
      - ss_cold
-     - S, extracted core
+     - T, extracted core
    * - Decision noise, estimate from .noise
      - 0.1 Hz to 250 kHz, input-referred
      - at most 20 uV rms (stretch)
      - 17.2 uV rms
      - tt
-     - S, extracted pair and array, real bias
+     - T, extracted pair and array, real bias
    * - Comparator after a step of 4 or 16 codes
      - decisions read at the sampling edge, onto either side of the crossing
      - no wrong decision
-     - none; settled in 0.46 and 1.55 us
+     - none; settled in 0.45 and 1.49 us
      - ss_cold
-     - S, extracted core
+     - T, extracted core
    * - Peak output at the end of calibration
      - from the fall of cal, 0.5 and 5 mA
      - at most 1.377 V
-     - 1.3561 V
+     - 1.3556 V
      - ff_hot, 0.5 mA
-     - S, extracted core
+     - T, extracted core
    * - Peak supply current above the load
      - from the fall of cal, 0.5 and 5 mA
      - at most 10 mA
-     - 8.07 mA
+     - 8.02 mA
      - ff_hot, 5 mA
-     - S, extracted core
+     - T, extracted core
    * - Code with the reference 10 us late
      - en tied high, 20 us ramp
      - within 1 code
      - 0
      - every corner
-     - S, extracted core
+     - T, extracted core
    * - Offset, code found at the slope of a 1 ms ramp from 1.40 V
      - held at 1.65 and 1.98 V
      - within ±1.0 mV
-     - +0.248 mV
+     - +0.246 mV
      - ss_cold
-     - S, extracted core
+     - T, extracted core
    * - Controller upsets, trim moved with the loop closed
      - phase and count forced, 1728 cases
      - none
      - none
      - Icarus
-     - S, RTL
+     - T, RTL
    * - Controller with one runt clock pulse in the search
      - 30 cases
      - no wrong code (stretch)
      - 15 wrong codes, missed
      - Icarus
-     - S, RTL
+     - T, RTL
 
 The loop gain at 100 kHz is about 5, so the supply rejection there stays near
 10 to 14 dB. The unity-gain frequency is kept near 0.4 MHz because the output
@@ -447,11 +456,11 @@ balances the amplifier where its free output crosses the decision inverter's
 trip, while in regulation the output sits at the level that the load needs.
 The decision stage is a pfet_01v8 of the pass device's kind against an nbias
 unit, so its trip follows the level at which regulation holds eo: 1.00 V at
-tt, 0.67 V at ss_cold and 1.36 V at ff_hot, against eo at 0.88 to 1.11 V,
-0.59 to 0.77 V and 1.25 to 1.52 V in regulation over the loads and seeds of
-run S. The difference, divided by the open-loop gain at that eo (66.8 dB or
-more), shifts the offset by -0.036 to +0.078 mV over the corners and seeds of
-run S (row gain_error, at most 0.15 LSB).
+tt, 0.67 V at ss_cold and 1.36 V at ff_hot without mismatch, against eo at
+0.89 to 1.10 V, 0.59 to 0.76 V and 1.25 to 1.50 V in regulation over the
+loads and seeds of run T. The difference, divided by the open-loop gain at
+that eo (68.3 dB or more), shifts the offset by -0.025 to +0.059 mV over the
+corners and seeds of run T (row gain_error, within ±0.15 mV).
 
 Near a zero residue eo rests close to the trip when the bit is read, and the
 flop that samples cmp may take a slowly moving level. It has a whole clock
@@ -466,7 +475,7 @@ code whatever its phase and count registers read, and an unused phase, count
 or trial pattern with cal high restarts the calibration from the wait state
 with trim at 32. In Icarus every phase and count value forced for one cycle
 in each cycle of close and ready (codes 20, 32 and 44, 1728 cases, row
-logic_upset in run S) moved trim with the loop closed in no case; the
+logic_upset in run T) moved trim with the loop closed in no case; the
 controller before this change did so in 432. An upset of the count during
 close can make ready rise earlier than its sixth cycle, as early as the cycle
 after the fall of cal, before the output is in its band; that case is not
@@ -475,7 +484,7 @@ counted by the row.
 One runt clock pulse during the search adds an edge, so the next bit is read
 before the free output has settled. The Icarus bench of row logic_runt (a
 20 ns runt in the first cycle of each bit's trial, five offsets, a comparator
-model 1.55 us late) gave a wrong code in 15 of its 30 cases in run S; the row
+model 1.55 us late) gave a wrong code in 15 of its 30 cases in run T; the row
 is a stretch row and is listed as missed. A final one-code check would cost
 two cycles of the 2.5 us left in the start-up row, and was not added.
 
@@ -484,22 +493,22 @@ at its fast corner, whose cell library is characterised at 1.95 V, while vin
 reaches 1.98 V; no timing run at 1.98 V was made. The flow's hold repair
 works to a margin of 0.5 ns (HOLD_SLACK_MARGIN in ``flow/config.mk``), and
 the routed controller has a setup slack of 796.15 ns and a hold slack of
-0.50 ns with no violations (run S).
+0.50 ns with no violations (run T).
 
 The close is a soft start. drv is held near vin - Vt during calibration, close
 to the pass device's threshold, so when cal falls the amplifier slews drv
-through the Miller capacitor and the output ramps at 0.29 to 0.84 V/us (20 to
-80 % of 1.35 V, run S). In the
-start-up runs of run S, the output enters its band 1.5 us (ff_hot, 0.5 mA) to
-5.1 us (ss_cold, 5 mA) after cal falls, and ready rises 6 us after it. ready
+through the Miller capacitor and the output ramps at 0.31 to 0.81 V/us (20 to
+80 % of 1.35 V, read from the start-up bench's data files of run T). In those
+runs the output enters its band 1.5 us (ff_hot, 0.5 mA) to 4.9 us (ss_cold,
+5 mA) after cal falls, and ready rises 6 us after it. ready
 is a CMOS output of the vin domain and is defined only once vin is above
 about 1.0 V.
 
 .. image:: plots/calibration_tt.png
 
-The figure shows the whole sequence of the function bench at tt in run S
+The figure shows the whole sequence of the function bench at tt in run T
 (extracted core, logic acting). en rises at 10 us, the search runs from
-21.5 us and settles at code 31, cal falls at 31.5 us and ready rises at 37.5 us.
+21.5 us and settles at code 32, cal falls at 31.5 us and ready rises at 37.5 us.
 
 7 Behavioural model
 ===================
@@ -517,7 +526,7 @@ current through gds_1 and gds_2. The pass stage adds c_out at vout, and the
 divider is k_div and r_div. In calibration the model opens the drv switch,
 pulls the gate to vin and gives cmp from eo against the trip level v_trip.
 
-The model bench of run S (``tools/model_bench.tcl``) simulates the amplifier
+The model bench of run T (``tools/model_bench.tcl``) simulates the amplifier
 with its pass stage, the amplifier's limits, the pass stage and the divider at
 each corner, with the pair and array extracted, then compiles the model, and
 runs the same load-step deck on the transistors and on the model. Its
@@ -533,44 +542,44 @@ parameters are given in the table below.
      - ff_hot
    * - gm_ea
      - model_ea.sp
-     - 170.3 uS
-     - 142.1 uS
-     - 206.2 uS
+     - 171.3 uS
+     - 148.6 uS
+     - 201.3 uS
    * - ro_ea
      - model_ea.sp
-     - 30.0 MOhm
-     - 34.1 MOhm
-     - 21.4 MOhm
+     - 29.8 MOhm
+     - 33.0 MOhm
+     - 21.9 MOhm
    * - open-loop gain gm_ea ro_ea
      - model_ea.sp
      - 74.2 dB
-     - 73.7 dB
+     - 73.8 dB
      - 72.9 dB
    * - f_p2
      - model_ea.sp
-     - 19.9 MHz
-     - 16.9 MHz
-     - 22.5 MHz
+     - 20.0 MHz
+     - 17.6 MHz
+     - 22.0 MHz
    * - i_max
      - model_ea_limits.sp
-     - 10.7 uA
-     - 7.9 uA
-     - 16.0 uA
+     - 10.8 uA
+     - 8.3 uA
+     - 15.6 uA
    * - vos at code 32
      - model_ea.sp
-     - +0.201 mV
-     - +0.210 mV
-     - +0.182 mV
+     - +0.199 mV
+     - +0.207 mV
+     - +0.179 mV
    * - lsb
      - model_ea.sp
-     - 0.537 mV
-     - 0.542 mV
-     - 0.533 mV
+     - 0.532 mV
+     - 0.532 mV
+     - 0.531 mV
    * - v_eo0, v_trip
      - model_ea.sp, model_ea_limits.sp
-     - 0.895 V, 1.003 V
-     - 0.601 V, 0.671 V
-     - 1.264 V, 1.361 V
+     - 0.896 V, 1.001 V
+     - 0.603 V, 0.665 V
+     - 1.261 V, 1.365 V
    * - c_m
      - model_pass.sp
      - 20.0 pF
@@ -578,9 +587,9 @@ parameters are given in the table below.
      - 17.7 pF
    * - gm_1, gm_2
      - model_pass.sp
-     - 7.68 mS, 55.4 mS
-     - 9.86 mS, 64.9 mS
-     - 6.43 mS, 47.5 mS
+     - 7.63 mS, 55.4 mS
+     - 9.86 mS, 65.0 mS
+     - 6.42 mS, 47.5 mS
    * - gds_1, gds_2
      - model_pass.sp
      - 0.93 mS, 6.93 mS
@@ -588,9 +597,9 @@ parameters are given in the table below.
      - 1.12 mS, 8.29 mS
    * - f_sf
      - model_pass.sp
-     - 84 MHz
-     - 91 MHz
-     - 82 MHz
+     - 85 MHz
+     - 94 MHz
+     - 81 MHz
    * - k_div, r_div
      - model_divider.sp
      - 0.3333, 270 kOhm
@@ -608,35 +617,35 @@ table below.
      - Model
      - Error
    * - tt
-     - 27.06 mV
-     - 27.51 mV
-     - +1.64 %
+     - 26.98 mV
+     - 27.56 mV
+     - +2.13 %
    * - ss_cold
-     - 24.31 mV
-     - 25.53 mV
-     - +5.04 %
+     - 23.72 mV
+     - 24.87 mV
+     - +4.82 %
    * - ff_hot
-     - 27.80 mV
-     - 27.86 mV
-     - +0.22 %
+     - 28.16 mV
+     - 28.26 mV
+     - +0.35 %
 
 The planted fault miller_plates removes seven of the eleven plates of the
 Miller capacitor and keeps four. In run F, the model bench at tt on a copy
 with the fault applied, c_m fell from 20.0 to 7.27 pF, the transistors'
-undershoot from 27.1 to 15.9 mV, and the model still agreed within 5.1 %
-(-5.05 %). In run S the fault's copy gave a phase margin of 36.5 deg at ff_hot
+undershoot from 27.0 to 15.8 mV, and the model still agreed within 4.6 %
+(-4.54 %). In run T the fault's copy gave a phase margin of 37.1 deg at ff_hot
 and 0.5 mA, which the phase-margin row catches.
 
 The model has no mismatch, no flags and no supply detector, and it holds the
 pass device's operating points of 1.35 V at the output. Its straight trim line
-fits the transistors within 0.17 LSB without mismatch, but within 1.77 LSB at
+fits the transistors within 0.26 LSB without mismatch, but within 2.17 LSB at
 the end codes on a mismatch sample (section 9.2).
 
 8 Typical curves
 ================
 
-The figures below are drawn by ``tools/plots.tcl`` from the data files of
-run S. Each carries the run in a footnote.
+The figures below are drawn by ``tools/plots.tcl`` (``make plots-signoff``)
+from the data files of run T. Each carries the run in a footnote.
 
 .. image:: plots/startup_tt.png
 
@@ -646,22 +655,24 @@ buffer floating while the supply is below its threshold.
 
 .. image:: plots/load_step_tt.png
 
-Load step at tt. The release of the load overshoots to 1.383 V for about
-1 us, because the amplifier slews the pass gate back up.
+Load step at tt. The undershoot is 27.0 mV. The release of the load
+overshoots by 30.9 mV, to 1.381 V, above the 2 % band's 1.377 V for about
+1 us, because the amplifier slews the pass gate back up (design review R22).
 
 .. image:: plots/loop_gain_tt.png
 
-Loop gain and phase at tt, 0.5 and 5 mA. The phase margin is 69.0 deg at
-0.5 mA and 83.7 deg at 5 mA, with unity gain near 0.37 MHz.
+Loop gain and phase at tt, 0.5 and 5 mA. The phase margin is 68.4 deg at
+0.5 mA and 83.5 deg at 5 mA, with unity gain at 0.38 and 0.40 MHz.
 
 .. image:: plots/psrr_tt.png
 
-Supply to output transfer at tt and 5 mA. The rejection is 31.1 dB at 10 kHz
-and 11.4 dB at 100 kHz.
+Supply to output transfer at tt and 5 mA. The rejection is 31.5 dB at 10 kHz
+and 11.7 dB at 100 kHz.
 
 .. image:: plots/offset_seeds.png
 
-Offset in regulation after calibration, over the 20 seeds of each corner.
+Offset in regulation after calibration, over the 20 seeds of each corner
+(figure vos_trimmed_mv of the rows offset_trimmed and offset_trimmed_corners).
 
 9 Records outside CI
 ====================
@@ -753,9 +764,15 @@ ro_ea c_eo (1.2 us at tt) within the 2 us of a decision. Points 218 to 234 at
 tt, rerun with c_eo divided by ten, narrowed the window of code 44 from 13 to
 11 points. In the model c_eo includes the follower's gate, which the open
 switch removes from eo during calibration, so the model settles more slowly
-than the circuit. On the transistors the comparator_step row reads every
-decision right after a step from four codes away, with the output settled in
-0.72 and 1.10 us at ss_cold.
+than the circuit. On the transistors of that time the comparator_step row
+read every decision right after a step from four codes away, with the output
+settled in 0.72 and 1.10 us at ss_cold (0.45 and 1.49 us in run T).
+
+Run R1 predates the trim current from vref over a resistor, the folding and
+decision stages of commit 94eec2f and the bias core of K = 8, so its model
+card has the earlier trip, drive level and step (section 9.2 gives the
+earlier steps). It was not run again; the calibration of the present
+circuit is checked by the offset rows of run T on the transistors.
 
 9.2 Trim DAC transfer
 ---------------------
@@ -796,74 +813,75 @@ its step.
      - Model error at code 0
      - Model error at code 63
    * - tt
-     - 0.5293 mV
-     - 0.5269 mV
+     - 0.5348 mV
+     - 0.5323 mV
      - +0.009 LSB (62)
      - -0.062 LSB (49)
      - +0.13 LSB
      - -0.16 LSB
    * - ss_cold
-     - 0.4199 mV
-     - 0.4178 mV
-     - +0.010 LSB (62)
-     - -0.068 LSB (49)
-     - +0.13 LSB
-     - -0.17 LSB
+     - 0.5365 mV
+     - 0.5324 mV
+     - +0.016 LSB (62)
+     - -0.104 LSB (49)
+     - +0.22 LSB
+     - -0.26 LSB
    * - ff_hot
-     - 0.6336 mV
-     - 0.6309 mV
-     - +0.008 LSB (0)
-     - +0.051 LSB (14)
-     - +0.14 LSB
-     - -0.13 LSB
+     - 0.5325 mV
+     - 0.5309 mV
+     - +0.006 LSB (62)
+     - -0.036 LSB (50)
+     - +0.10 LSB
+     - -0.10 LSB
    * - tt, seed 1
-     - 0.5360 mV
-     - 0.5657 mV
-     - +0.127 LSB (31)
-     - -0.127 LSB (49)
-     - -1.77 LSB
-     - +1.73 LSB
+     - 0.5381 mV
+     - 0.5016 mV
+     - +0.132 LSB (55)
+     - -0.163 LSB (39)
+     - +2.11 LSB
+     - -2.17 LSB
    * - tt, seed 2
-     - 0.5427 mV
-     - 0.5138 mV
-     - -0.102 LSB (31)
-     - +0.099 LSB (14)
-     - +1.67 LSB
-     - -1.69 LSB
+     - 0.5052 mV
+     - 0.5267 mV
+     - -0.112 LSB (23)
+     - -0.104 LSB (27)
+     - -1.34 LSB
+     - +1.33 LSB
    * - tt, seed 3
-     - 0.5303 mV
-     - 0.5201 mV
-     - -0.101 LSB (23)
-     - -0.184 LSB (43)
-     - +0.53 LSB
-     - -0.68 LSB
+     - 0.5275 mV
+     - 0.5172 mV
+     - -0.053 LSB (31)
+     - -0.108 LSB (38)
+     - +0.57 LSB
+     - -0.66 LSB
    * - tt, seed 4
-     - 0.5428 mV
-     - 0.5584 mV
-     - +0.061 LSB (31)
-     - +0.054 LSB (20)
-     - -0.89 LSB
-     - +0.93 LSB
+     - 0.5238 mV
+     - 0.5206 mV
+     - +0.205 LSB (47)
+     - -0.174 LSB (46)
+     - +0.17 LSB
+     - -0.21 LSB
    * - tt, seed 5
-     - 0.5031 mV
-     - 0.4912 mV
-     - +0.067 LSB (3)
-     - +0.093 LSB (20)
-     - +0.75 LSB
-     - -0.74 LSB
+     - 0.5485 mV
+     - 0.5721 mV
+     - -0.221 LSB (15)
+     - +0.154 LSB (13)
+     - -1.34 LSB
+     - +1.37 LSB
 
 Without mismatch the transfer is monotonic and nearly straight at every
-corner. The steps are up to 1 % wider at both ends than in the middle, so the
-INL is S-shaped and within ±0.07 LSB. The model's step is 0.43 to 0.48 %
-below the end-point LSB, which leaves the model within 0.17 LSB of the
-transistors at the end codes.
+corner, with the same step of 0.53 mV at all three now that the trim current
+follows the pair's transconductance (before, 0.42 mV at ss_cold and 0.63 mV
+at ff_hot). The steps are up to 1.6 % wider at both ends than in the middle,
+so the INL is S-shaped and within ±0.11 LSB. The model's step is 0.31 to
+0.77 % below the end-point LSB, which leaves the model within 0.26 LSB of
+the transistors at the end codes.
 
-Every seed stays monotonic, with no step below 0.88 LSB and its INL within
-±0.19 LSB. The model's line is the weak part under mismatch. Its step spans
-the major carry from code 31 to 32, whose DNL reaches +0.13 and -0.10 LSB, so
-it differs from the end-point LSB by -5.3 to +5.6 % over the five seeds. The
-model then misses the transistors by up to 1.77 LSB (0.95 mV on seed 1) at
-the end codes.
+Every seed stays monotonic, with no step below 0.77 LSB and its INL within
+±0.18 LSB. The model's line is the weak part under mismatch. Its step spans
+the major carry from code 31 to 32, so it differs from the end-point LSB by
+-6.8 to +4.3 % over the five seeds. The model then misses the transistors by
+up to 2.17 LSB (1.17 mV on seed 1) at the end codes.
 
 9.3 Offset drift with the code held
 -----------------------------------
@@ -882,8 +900,8 @@ operating points at the other ends of the range alone (row
 offset_temperature_held); this record adds 0, 27 and 55 C and the split.
 
 The record is run R3. ``make drift`` runs ``signoff sim
-build/dev/rec_drift.toml drift --corner C --samples 20 --at drift=1 -j 6``
-(``DRIFT_JOBS=6``) at tt, ss_cold and ff_hot, each calibrating at the corner's
+build/dev/rec_drift.toml drift --corner C --samples 20 --at drift=1 -j 4``
+(``DRIFT_JOBS=4``) at tt, ss_cold and ff_hot, each calibrating at the corner's
 own temperature (27, -40 and 85 C), with seeds 1 to 20, which are the seeds
 of the offset rows. The input pair and the trim unit array are simulated
 extracted, and the bias, folding stage, trim steering, pass stage and divider
@@ -901,25 +919,25 @@ each temperature. No seed leaves ±1.0 mV at any temperature of any corner.
      - ss_cold (found at -40 C)
      - ff_hot (found at 85 C)
    * - -40 C
-     - -0.453 (seed 15) to +0.251 mV (seed 20)
-     - -0.356 (seed 10) to +0.296 mV (seed 20)
-     - -0.418 (seed 15) to +0.307 mV (seed 8)
+     - -0.217 (seed 17) to +0.282 mV (seed 10)
+     - -0.230 (seed 17) to +0.297 mV (seed 10)
+     - -0.213 (seed 6) to +0.279 mV (seed 10)
    * - 0 C
-     - -0.348 (seed 10) to +0.290 mV (seed 20)
-     - -0.339 (seed 14) to +0.390 mV (seed 15)
-     - -0.338 (seed 15) to +0.287 mV (seed 11)
+     - -0.217 (seed 8) to +0.292 mV (seed 10)
+     - -0.240 (seed 8) to +0.291 mV (seed 10)
+     - -0.194 (seed 17) to +0.304 mV (seed 10)
    * - 27 C
-     - -0.336 (seed 10) to +0.299 mV (seed 20)
-     - -0.339 (seed 14) to +0.448 mV (seed 15)
-     - -0.302 (seed 15) to +0.291 mV (seed 11)
+     - -0.246 (seed 8) to +0.285 mV (seed 10)
+     - -0.274 (seed 8) to +0.282 mV (seed 7)
+     - -0.209 (seed 8) to +0.308 mV (seed 10)
    * - 55 C
-     - -0.339 (seed 10) to +0.296 mV (seed 20)
-     - -0.335 (seed 14) to +0.488 mV (seed 15)
-     - -0.277 (seed 15) to +0.289 mV (seed 11)
+     - -0.278 (seed 8) to +0.282 mV (seed 7)
+     - -0.311 (seed 8) to +0.305 mV (seed 7)
+     - -0.240 (seed 8) to +0.305 mV (seed 10)
    * - 85 C
-     - -0.355 (seed 10) to +0.286 mV (seed 20)
-     - -0.341 (seed 10) to +0.516 mV (seed 15)
-     - -0.289 (seed 20) to +0.281 mV (seed 11)
+     - -0.316 (seed 8) to +0.302 mV (seed 7)
+     - -0.350 (seed 8) to +0.328 mV (seed 7)
+     - -0.284 (seed 8) to +0.294 mV (seed 10)
 
 At 27 C the tt runs reproduce the offset bench's held offsets exactly. The
 change of the held offset from the temperature of calibration to the far end
@@ -933,28 +951,31 @@ untrimmed offset at code 32), are given below as the worst over the seeds.
      - Change of the held offset
      - Trim's part
    * - tt, to -40 C
-     - -0.188 mV (seed 15, code 30)
-     - -0.107 mV (seed 12, code 39)
+     - +0.092 mV (seed 16, code 29)
+     - -0.054 mV (seed 4, code 36)
    * - tt, to 85 C
-     - -0.134 mV (seed 19, code 39)
-     - -0.127 mV (seed 19, code 39)
+     - -0.088 mV (seed 11, code 35)
+     - +0.038 mV (seed 17, code 31)
    * - ss_cold, to 85 C
-     - -0.397 mV (seed 19, code 39)
-     - -0.357 mV (seed 19, code 39)
+     - -0.186 mV (seed 11, code 35)
+     - +0.094 mV (seed 17, code 31)
    * - ff_hot, to -40 C
-     - -0.191 mV (seed 12, code 39)
-     - -0.152 mV (seed 12, code 39)
+     - +0.162 mV (seed 16, code 29)
+     - -0.077 mV (seed 4, code 36)
 
-The trim current now follows the pair's transconductance (section 2.1), and
-without mismatch its step moves by at most 2.7 % over the range. On a
-mismatch sample the step can move more: seed 19 at ss_cold has a step 17 %
-above the nominal one (0.636 against 0.542 mV), and its correction of seven
-codes falls by 8 % from -40 to 85 C while its untrimmed offset moves by
-0.02 mV. The trim units run in weak inversion, where a threshold mismatch
-gives a current error of exp(dVt / n U_T), which shrinks as U_T grows; this
-is the likely cause, from that reasoning and not from a run that isolates it.
-The held offset stays within ±1.0 mV, but the offset budget's temperature
-line of 0.10 mV is exceeded at every corner (README section 1.1).
+The trim current follows the pair's transconductance (section 2.1), and
+without mismatch its step moves by at most 2.5 % over the range. With the
+bias core of K = 8 the step also spreads less over seeds (failure note 34),
+and the trim's part of the change stays within 0.10 mV at every corner. The
+larger changes at ss_cold and ff_hot are mostly the untrimmed offset's own
+drift over the 125 C span, which the trim does not correct: of seed 11's
+-0.186 mV at ss_cold the trim's part is -0.065 mV, and of seed 16's
++0.162 mV at ff_hot it is +0.049 mV. The held offset
+stays within ±1.0 mV, and the offset budget's temperature line of 0.10 mV is
+met at tt and exceeded at ss_cold and ff_hot (README section 1.1). In the
+record before the bias core of K = 8 (sources of commit 761ea69, other
+seeds' dies) the worst change was -0.397 mV, of which the trim's part was
+-0.357 mV (ss_cold, seed 19).
 
 9.4 Decision noise
 ------------------
@@ -971,7 +992,7 @@ rate counts against the offset. The split into flicker (1/f) and white noise
 adds up ngspice's own generator densities, which match the total density
 within 0.1 % at every frequency.
 
-The figures of the decision_noise bench in run S (pair and array extracted)
+The figures of the decision_noise bench in run T (pair and array extracted)
 are given in the table below, in uV rms except where marked.
 
 .. list-table::
@@ -989,31 +1010,31 @@ are given in the table below, in uV rms except where marked.
      - 11.7
      - 12.6
      - 12.6
-     - 25.8 kHz
-     - 51.7 uV
+     - 25.9 kHz
+     - 51.5 uV
    * - ss_cold
-     - 16.9
-     - 11.9
+     - 16.6
+     - 11.8
+     - 11.7
      - 12.0
-     - 12.2
-     - 29.8 kHz
-     - 50.7 uV
+     - 30.8 kHz
+     - 49.8 uV
    * - ff_hot
-     - 16.9
+     - 17.0
      - 11.4
-     - 12.4
-     - 12.4
-     - 24.9 kHz
-     - 50.6 uV
+     - 12.6
+     - 12.6
+     - 24.2 kHz
+     - 51.0 uV
 
 The folding sinks are 8/8 devices in two fingers on a long diode of their
 own (failure notes 31 and 32). The split prints its three largest
 contributors, which are three of the eight sinks at 8.4 to 8.7 % of the
-flicker power and 7.3 to 8.2 % of the white power each; the eight sinks are
+flicker power and 7.4 to 8.2 % of the white power each (run T); the eight sinks are
 alike in size and current. Before this change the sinks were 2/2 units and
 gave 97 % of the flicker power, and the figure was 41.4 uV at tt. The stretch
 row decision_noise (at most 20 uV) is now met at every corner, and the
-3-sigma figure of 0.052 mV is within its budget line of 0.06 mV. The servo
+3-sigma figure of 0.052 mV (tt) is within its budget line of 0.06 mV. The servo
 holds eo at 1.0 V, while a decision is taken at the decision stage's trip
 (0.67 V at ss_cold and 1.36 V at ff_hot); the bench run with the servo at
 those levels (``signoff sim signoff/chertrim.toml decision_noise --at
@@ -1037,27 +1058,27 @@ regulation.
      - highest eo
      - trip
    * - tt, 27 C
-     - 72.4 dB
+     - 72.3 dB
      - 74.1 dB
      - 70.0 dB at 1.40 V
      - 1.003 V
    * - ss_cold, -40 C
-     - 73.6 dB
-     - 74.3 dB
-     - 72.9 dB at 1.25 V
-     - 0.672 V
+     - 73.7 dB
+     - 74.4 dB
+     - 73.0 dB at 1.25 V
+     - 0.668 V
    * - ff_hot, 85 C
-     - 67.7 dB
-     - 73.3 dB
-     - 65.5 dB at 1.55 V
-     - 1.361 V
+     - 68.0 dB
+     - 73.2 dB
+     - 65.8 dB at 1.55 V
+     - 1.365 V
 
-The lowest gain of the nine runs is 65.5 dB, at 1.40 V (tt, 85 C) and at
-1.55 V (ff_hot, 85 C). With eo within 0.19 V of the trip in regulation, the
-gain error is at most 0.19 V / 10^(65.5/20) = 0.10 mV even there; the row
-gain_error, on the offset bench with mismatch, gives +0.078 mV at worst
-(ff_hot, seed 16, run S). Before the folding stage of commit 94eec2f the
-gain at ff_hot was 48.4 dB at 0.6 V and 37.5 dB at 1.55 V (failure note 33).
+The lowest gain of the nine runs is 65.5 dB, at 1.40 V (tt, 85 C). With eo
+within 0.16 V of the trip in regulation (every seed and corner, run T), the
+gain error is at most 0.16 V / 10^(65.5/20) = 0.09 mV even there; the row gain_error, on the
+offset bench with mismatch, gives +0.059 mV at worst (ff_hot, seed 11, run
+T). Before the folding stage of commit 94eec2f the gain at ff_hot was
+48.4 dB at 0.6 V and 37.5 dB at 1.55 V (failure note 33).
 
 10 Not met
 ==========
@@ -1065,19 +1086,20 @@ gain at ff_hot was 48.4 dB at 0.6 V and 37.5 dB at 1.55 V (failure note 33).
 The items below are not met or not built. Each stands in ``signoff/pending``,
 which CI prints.
 
-- Supply rejection at 100 kHz (stretch row psrr): 9.27 dB at ss_cold, best
-  13.9 dB at ff_hot, against 30 dB (run S). The pass gate follows the output
+- Supply rejection at 100 kHz (stretch row psrr): 9.7 dB at ss_cold, best
+  13.7 dB at ff_hot, against 30 dB (run T). The pass gate follows the output
   through the Miller capacitor rather than the supply, and the loop gain at
   100 kHz is about 5.
 - A runt clock pulse during the search (stretch row logic_runt): 15 wrong
-  codes in 30 cases (run S). A runt adds a clock edge, so the next bit is
-  read 1.0 us after its trial while the free output needs up to 1.55 us at
+  codes in 30 cases (run T). A runt adds a clock edge, so the next bit is
+  read 1.0 us after its trial while the free output needs up to 1.49 us at
   ss_cold. Section 4 gives the clock's minimum period and high and low times
   that keep the search clear of this.
-- Four lines of the offset budget (README section 1.1): quantization, the
-  carries, temperature and supply, all at ss_cold, while every offset row is
-  met. The trim step spreads over the seeds from 0.458 to 0.733 mV at
-  ss_cold (failure note 34).
+- Two lines of the offset budget (README section 1.1), while every offset
+  row is met: the carries (0.218 mV against 0.10 mV, ss_cold), from the trim
+  array's unit mismatch, and temperature (0.186 mV at ss_cold and 0.162 mV
+  at ff_hot against 0.10 mV, section 9.3), mostly the untrimmed offset's own
+  drift (failure note 34).
 - Not built: a fast pull-up and pull-down of the pass gate for the load
   release and 100 ns load edges, a pass-gate drive that follows the supply
   for line steps and the return from a dip, stability and regulation below
@@ -1092,7 +1114,8 @@ which CI prints.
   drawn and extracted.
 
 The specification's crossing corners were run again on the sources of
-commit 43e50ba (``make crossings``, ``doc/crossings.rst``).
+commit e5718f5 (``make crossings``, ``doc/crossings.rst``), and every row
+was met.
 
 11 Layout
 =========

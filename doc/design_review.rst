@@ -283,10 +283,10 @@ reworked.
      - medium
      - The folding stage's loads are wide lvt devices (32/2) at a low Vsd
        and its cascodes wider with shared drains, so the gain holds over
-       eo's range (65.5 dB or more at eo = 0.6 and 1.55 V, ff_hot). The
-       decision stage is a pfet_01v8 of the pass device's kind against an
-       nbias unit, so its trip follows eo's level in regulation (failure
-       note 33). The same rework gave the folding stage long sinks (8/8) on
+       eo's range (65.8 dB or more at eo = 0.6 and 1.55 V, ff_hot, run O of
+       the datasheet). The decision stage is a pfet_01v8 of the pass
+       device's kind against an nbias unit, so its trip follows eo's level
+       in regulation (failure note 33). The same rework gave the folding stage long sinks (8/8) on
        a diode of their own, which brings the decision noise to 17.2 uV
        (failure notes 31 and 32).
      - row ``gain_error`` (every seed and corner, both loads), with the gain
@@ -323,11 +323,11 @@ reworked.
      - One runt clock pulse during the search shifts the count, and the next
        bit is decided 1.0 us after its trial against the 1.10 us that the
        free output needed at ss_cold (1.55 us after the folding stage's
-       rework).
+       rework, 1.49 us in run T of the datasheet).
      - low
      - The clock's minimum period (0.9 us) and high and low times (0.45 us)
        are given in the datasheet, from comparator_step's recovery at
-       ss_cold (1.55 us) and the close phase. A final one-code check would
+       ss_cold (1.55 us in run S, 1.49 us in run T) and the close phase. A final one-code check would
        cost two of the start-up row's 2.5 us of margin and was not added.
      - stretch row ``logic_runt`` (``tb/chertrim_cal_runt_tb.sv``, one runt
        at each bit of five offsets), missed and listed
@@ -338,8 +338,15 @@ the datasheet's calibration section repeats it; no synchroniser was added.
 The comparator_step row adds the 16-code step of the search. ``en_tied`` now
 ties en to the supply source through the same knee. The flow's fast corner
 (1.95 V against the 1.98 V of vin) is stated in the datasheet, and the hold
-repair works to a 0.5 ns margin (0.50 ns of hold slack in run S). ``make
+repair works to a 0.5 ns margin (0.50 ns of hold slack in run T). ``make
 crossings`` runs every corner and reports every failure, and was run again
-(``doc/crossings.rst``). The README's wording on the miller_plates fault was
-corrected. ready still floats near half the supply below about 1.0 V, which
-the power-good output is to answer.
+on the sources of commit e5718f5 (``doc/crossings.rst``). The README's
+wording on the miller_plates fault was corrected. ready still floats near
+half the supply below about 1.0 V, which the power-good output is to answer.
+
+The offset budget's lines were then checked one by one (README section 1.1).
+The trim step spread over seeds with the pair's tail current, because the
+beta multiplier's mismatch moved gm1 while the trim current since R19 follows
+vref / R; the bias core was reworked (K = 8, long mirrors, failure note 34),
+which meets the quantization and supply lines. The carries line stays
+exceeded, from the array's unit mismatch, and stands in ``signoff/pending``.

@@ -326,17 +326,53 @@ the 2 us of a decision (row comparator_step).
 ==================================================================
 
 With the held code within ±1.0 mV at every seed, corner and temperature
-(``make drift``, run R3 of the datasheet), four lines of the offset budget
-are still exceeded: quantization (LSB/2 up to 0.366 mV against 0.30 mV),
-the carries (0.190 mV against 0.10 mV), temperature (a change of the held
-offset of up to 0.397 mV from -40 to 85 C against 0.10 mV) and supply
-(0.123 mV against 0.10 mV, ss_cold). Without mismatch the step is 0.533 to
-0.542 mV and moves by at most 2.7 % over temperature, but over the seeds of
-ss_cold it runs from 0.458 to 0.733 mV, and seed 19, whose step is 17 % above
-the nominal one, loses 8 % of its seven-code correction from -40 to 85 C. The
-trim units carry about 0.1 uA each and run in weak inversion, where a
-threshold mismatch sets a current error of exp(dVt / n U_T): large, and
-shrinking as U_T grows with temperature. This cause is reasoned from the
-figures and not yet isolated by a run. Units in stronger inversion (shorter
-and narrower, or degenerated) in a redrawn array are the fix to try, with
-the array's own rows and the span kept. The lines stand in the pending list.
+(``make drift`` on the sources of commit 761ea69), four lines of the offset
+budget were still exceeded in run S: quantization (LSB/2 up to 0.366 mV
+against 0.30 mV), the carries (0.190 mV against 0.10 mV), temperature (a
+change of the held offset of up to 0.397 mV from -40 to 85 C against
+0.10 mV) and supply (0.123 mV against 0.10 mV), all worst at ss_cold.
+Without mismatch the step was 0.533 to 0.542 mV, but over the seeds of
+ss_cold it ran from 0.458 to 0.733 mV.
+
+The first reading blamed the trim units' mismatch. The open-loop bench over
+the 20 seeds of ss_cold (``signoff sim`` of a copy of the configuration with
+the ea_open bench, ``--samples 20``) showed otherwise: the trim current
+varied by 5 % (sigma over mean), but the pair's gm1 ran from 97.5 to
+173.9 uS with the amplifier's supply current, and the step followed 1/gm1
+seed by seed. The bias block alone (``benches/bias_mismatch.sp``, now ``make
+bias-mismatch``) gave a pbias unit current of 2.26 to 4.10 uA at ss_cold,
+17 % sigma over mean. The beta multiplier runs near weak inversion, where its
+current is n U_T ln(K) / R (about 36 mV over R at -40 C with K = 4, an
+estimate with n = 1.3), and a
+threshold mismatch between its two sides, including its 4/2 lvt mirror, adds
+straight to that voltage. Since R19 the trim current follows vref / R and no
+longer shares the tail's error, so the step took the tail's whole spread. The
+same error shrinks against n U_T as the temperature rises, which also moved
+the step of a seed over temperature.
+
+The bias core now has K = 8 on 2.6 resistor units (the pbias current at tt
+within 0.6 % of the old one), a 16/8 lvt mirror in place of 4/2, a single
+start-up copy of a third of the mirror's width in place of three in series,
+whose gate load would have slowed the reference past its 5 us (a 32/16
+mirror with three 32/16 copies settled in 12.5 us at ss_cold), and the
+ntrim diode and the trim steering's gate-line sink at 8/8 in place of 2/2.
+``make bias-mismatch`` (run B) gives a pbias unit current of 3.06 to
+3.81 uA at ss_cold (5.9 %) and a ratio of pbias to ntrim within 4.4 %
+sigma over mean (it was 13.6 %). In run T the step over the 20 seeds of
+ss_cold runs from 0.494 to 0.570 mV, so the quantization line is met
+(0.285 mV at worst, ss_cold, seed 18), and so is the supply line (0.047 mV,
+ss_cold, seed 9). The carries line is still exceeded (0.218 mV, ss_cold,
+seed 17): it comes from the array's own unit mismatch, which this change does
+not touch. In the drift record
+(``make drift`` on the sources of commit e5718f5) the trim's part of the
+change of the held offset from -40 to 85 C is within 0.10 mV at every
+corner (0.094 mV at worst, ss_cold, seed 17), against 0.357 mV before; the
+whole change is 0.092 mV at tt but 0.186 mV at ss_cold and 0.162 mV at
+ff_hot, mostly the untrimmed offset's own drift, so the temperature line
+stays exceeded at those two corners.
+
+The seeds of run T are not the dies of run S: every seed's untrimmed offset
+changed with the bias block, likely because a block with more devices draws
+a different sequence of mismatch values. The narrower range of the untrimmed
+offset in run T (-1.88 to +1.83 mV against -4.23 to +2.66 mV) has not been
+traced to the change.
