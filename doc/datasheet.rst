@@ -409,6 +409,70 @@ The loop gain at 100 kHz is about 5, so the supply rejection there stays near
 10 to 14 dB. The unity-gain frequency is kept near 0.4 MHz because the output
 pole at 0.5 mA forbids a faster loop.
 
+5.1 Offset budget
+-----------------
+
+The lines of the offset budget after calibration, as the architecture sets
+them for the held code, are checked in the table below against run T's
+per-sample figures of the offset bench (20 seeds at each corner) and the
+drift record R3. The lines are a worst-case sum of 0.96 mV; the worst held
+offset measured over every seed, corner, load, supply end and temperature is
+-0.350 mV (ss_cold, seed 8, at 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Budget
+     - Worst figure
+     - Corner
+     - Status
+   * - quantization, LSB/2 with the half-LSB shift
+     - 0.30 mV
+     - 0.285 mV
+     - ss_cold, seed 18
+     - met
+   * - gain error, (eo - trip) / A0
+     - 0.15 mV
+     - +0.059 mV
+     - ff_hot, seed 11
+     - met
+   * - comparator recovery
+     - 0.05 mV
+     - no wrong decision, settled in 1.49 of 2 us
+     - ss_cold
+     - met as a count, not in mV
+   * - decision noise, 3 sigma from 0.1 Hz
+     - 0.06 mV
+     - 0.052 mV
+     - tt
+     - met
+   * - switch charge injection, leakage, DAC settling
+     - 0.10 mV
+     - not separated
+     -
+     - not checked
+   * - DAC steps at the major carries
+     - 0.10 mV
+     - +0.218 mV (carry DNL 0.39 LSB)
+     - ss_cold, seed 17
+     - exceeded at every corner
+   * - supply, code held over 1.65 to 1.98 V
+     - 0.10 mV
+     - +0.047 mV
+     - ss_cold, seed 9
+     - met
+   * - temperature, code held over -40 to 85 C
+     - 0.10 mV
+     - -0.186 mV (trim's part -0.065 mV)
+     - ss_cold, seed 11, to 85 C
+     - exceeded at ss_cold and ff_hot (+0.162 mV); met at tt (+0.092 mV)
+
+The two lines exceeded stand in ``signoff/pending``. The carries come from
+the trim array's own unit mismatch, and the temperature line from the
+untrimmed offset's own drift; README section 1.1 gives each line's range
+over the corners.
+
 6 Calibration sequence
 ======================
 
