@@ -154,7 +154,7 @@ crossings: logic layout
 	        --corner $$corner --out build/signoff/crossings_$$corner >> build/dev/crossings.log 2>&1 || status=1; \
 	done; \
 	echo "---- rows not met" >> build/dev/crossings.log; \
-	grep -h '^row .*not met' build/dev/crossings.log >> build/dev/crossings.log || true; \
+	grep -hE '^row .*(missed|not met)' build/dev/crossings.log >> build/dev/crossings.log || true; \
 	echo "status: $$status" >> build/dev/crossings.log; \
 	cat build/dev/crossings.log; exit $$status
 

@@ -70,7 +70,7 @@ vac      ac_in  0    dc 0 ac 1
 cac      ac_in  fb   1
 
 * ---------------------------------------------------------------- trip point copy
-* A second amplifier with eo forced shows where the decision inverter trips.
+* A second amplifier with eo forced shows where the decision stage trips.
 * It has its own pair, because a fold block with open tail and folding nodes
 * sends the sweep into gmin stepping at every point.
 vtrip    trip_sup  0  {vdd}

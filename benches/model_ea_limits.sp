@@ -4,7 +4,7 @@ chertrim error amplifier limits for the model
 * ------------------------------------------------------------------------------
 * drv is forced at its 5 mA level and fb is driven 100 mV to either side of
 * vref, so the current into drv is the most that the amplifier can source or
-* sink. A second amplifier with eo forced shows where the decision inverter
+* sink. A second amplifier with eo forced shows where the decision stage
 * trips, as in ea_open.
 
 .include $ROOT/spice/chertrim_ea.spice

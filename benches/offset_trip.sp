@@ -1,12 +1,14 @@
-chertrim decision inverter trip at the corner supply
+chertrim decision stage trip at the corner supply
 * ------------------------------------------------------------------------------
-* offset_trip.sp    Trip of the decision inverter, eo forced
+* offset_trip.sp    Trip of the decision stage, eo forced
 * ------------------------------------------------------------------------------
 * The copy is a whole amplifier on its own bias, because a fold block with
 * open tail and folding nodes sends the sweep into gmin stepping at every
-* point. Only the decision inverter, on vin, sets the trip, and its mismatch
-* moves the gain error by a few uV at most, so the copy stands for every
-* sample.
+* point. The trip is set by the decision stage, a pfet_01v8 on vin against an
+* nbias unit, so it depends on the copy's own bias block too. The copy draws
+* its own mismatch, not the sample's: its trip spreads by 14 mV (sigma, 20
+* seeds at tt in run T of the datasheet), which moves the gain error by about
+* 3 uV at 74 dB, so the copy stands for the sample.
 
 .csparam vddc = {vdd}
 .csparam sweep_top = {vdd - 0.2}

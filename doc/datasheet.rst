@@ -516,7 +516,7 @@ clock.
 A decision of cmp = 1 (amplifier output low) clears the trial bit. While cal is
 high a spare trim unit, worth half an LSB at the input, is steered into one
 folding node, so a search that truncates gives the nearest code. The search
-balances the amplifier where its free output crosses the decision inverter's
+balances the amplifier where its free output crosses the decision stage's
 trip, while in regulation the output sits at the level that the load needs.
 The decision stage is a pfet_01v8 of the pass device's kind against an nbias
 unit, so its trip follows the level at which regulation holds eo: 1.00 V at
@@ -1168,10 +1168,10 @@ which CI prints.
   release and 100 ns load edges, a pass-gate drive that follows the supply
   for line steps and the return from a dip, stability and regulation below
   0.5 mA down to no load, and a power-good output (design review R22 to
-  R24). The load release at the specified 5 us step overshoots to 1.381 to 1.383 V
-  against the band's 1.377 V at every corner, as measured at the design
-  review (the locked load_step row, whose limit is on the undershoot, is
-  met).
+  R24). The load release at the specified 5 us step overshoots by 29.2 to
+  30.9 mV, to 1.380 to 1.382 V against the band's 1.377 V, at every corner
+  (the model bench's transistor runs in run T); the locked load_step row,
+  whose limit is on the undershoot, is met.
 - Not built: the folding stage, trim steering, bias and reference, pass stage
   with its Miller array, and divider are simulated from their schematics
   with wire-load estimates; only the input pair and the trim unit array are

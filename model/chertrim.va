@@ -65,7 +65,7 @@ module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2
     // circuit's sizes, not from a block run. The eo to drv switch stays in the
     // loop in regulation, where its pole with c_eo lies near 3 GHz.
     localparam real w_logic = 0.02;      // logic input transition width
-    localparam real w_dec   = 0.02;      // decision inverter transition width on eo
+    localparam real w_dec   = 0.02;      // decision stage transition width on eo
     localparam real g_sw    = 1e-3;      // eo to drv switch, lvt pair
     localparam real g_hold  = 1e-4;      // drv clamp in calibration
     localparam real v_hold  = 0.55;      // drv held below vin in calibration
@@ -107,7 +107,7 @@ module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2
         I(amp, vss) <+ V(amp, vss) - i_amp;
         I(amp, vss) <+ ddt(V(amp, vss)) / (`M_TWO_PI * f_p2);
 
-        // output node, its swing limit and the decision inverter
+        // output node, its swing limit and the decision stage
         hi_edge = supply - v_edge;
         lo_edge = v_edge;
         I(eo, vss) <+ -V(amp, vss);

@@ -151,7 +151,7 @@ module chertrim_cal (
                 end
 
                 // The decision edge samples cmp directly. Near a zero residue
-                // eo rests at the inverter's trip, so the flop may sample a
+                // eo rests at the decision stage's trip, so the flop may sample a
                 // slowly moving level; either decision is then within the
                 // half-LSB residue, and the flop resolves long before the next
                 // edge one microsecond later. A synchroniser flop would cost a

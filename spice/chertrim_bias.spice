@@ -6,7 +6,8 @@
 
 * ------------------------------------------------------------------ reference core
 * Every NMOS of the core is a series pair of nbias units (w=2 l=2), so the
-* 2.5 uA branch runs at the density of a 5 uA unit and nbias fits the consumers.
+* 2.3 uA branch (tt) runs at the density of a unit at twice that current, and
+* nbias fits the consumers.
 * The core runs near weak inversion, where its current is the resistor's
 * voltage n U_T ln(K) over R, and a threshold mismatch between its two sides
 * adds straight to that voltage. The pair's gm1 follows this current while the
@@ -62,7 +63,7 @@ XMPPB pp     pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 
 * current falls, which the quarter taken from pbias makes up.
 
 * amplifier, forces vref onto rtrim
-XMTT  ttail  pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ half a pbias unit, 2.5 uA
+XMTT  ttail  pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ half a pbias unit, 2.4 uA at tt
 XMTA  tmir   vref   ttail  vin  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt, inputs at 0.45 V, long for gain
 XMTB  tout   rtrim  ttail  vin  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches XMTA
 XMTC  tmir   tmir   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt, wide, level near the follower gate
@@ -81,7 +82,7 @@ XRTR6 rtr5   vss    vss         sky130_fd_pr__res_high_po w=0.35 l=20           
 * sum into the ntrim diode
 XMTP  tdrn   tdrn   vin    vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ lvt, follower drain clear of rtrim at ss cold; 16x area, as XMPD, for matching
 XMTQ  ntrim  tdrn   vin    vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ matches XMTP
-XMTS  ntrim  pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=2.3 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ a quarter of ntrim, 1.35 uA at tt
+XMTS  ntrim  pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=2.3 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ about a quarter of ntrim, 1.40 of 5.05 uA at tt
 XMTN  ntrim  ntrim  vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ long, matched to xgate_snk of the trim steering
 
 * ------------------------------------------------------------------ bias_ok and start-up

@@ -8,9 +8,9 @@
 + ntrim gate b5 b4 b3 b2 b1 b0 half
 
 * ---------------------------------------------------------------- gate-line driver
-* The ntrim line (5.2 uA at tt, from the bias block) into 106 replicas of the
-* array unit sets Iu near 49 nA, an LSB near 0.52 mV at tt and a span of
-* +/-16 mV.
+* The ntrim line (5.05 uA at tt, from the bias block) into 106 replicas of the
+* array unit sets Iu near 48 nA, an LSB near 0.53 mV at tt and a span of
+* +16.6 / -17.1 mV.
 * The replicas are unit-sized because a 1 um wide pfet_01v8 carries about
 * three times the current per micron of a wide one, so a wide diode would
 * miss the ratio by 15 to 40 % and vary with corner.

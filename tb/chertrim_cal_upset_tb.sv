@@ -57,7 +57,7 @@ module chertrim_cal_upset_tb;
     // -------------------------------------------------------------------------
 
     // The decision lags the code by more than a cycle. With cal low the
-    // decision inverter is held and cmp reads 0, as in the regulator.
+    // decision stage is held and cmp reads 0, as in the regulator.
     logic decision;
     logic delayed;
     always_comb decision = offset_lsb - (real'(trim) - 32.0) + (cal ? 0.5 : 0.0) < 0.0;

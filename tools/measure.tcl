@@ -309,7 +309,7 @@ proc chertrim::measure::worst_abs {values} {
     return $worst
 }
 
-# Input-referred shift, in V, between the decision at the inverter's trip and
+# Input-referred shift, in V, between the decision at the decision stage's trip and
 # regulation with eo elsewhere, for an open-loop gain a0_db at that eo.
 proc chertrim::measure::gain_error {eo trip a0_db} {
     foreach {name value} [list eo $eo trip $trip a0_db $a0_db] {

@@ -102,7 +102,7 @@ foreach load {0m5 5m} {
 set vos_untrimmed [dict get $carry carry_vos_32]
 set vout_error [worst_abs [list [dict get $trimmed vout_error_0m5_mv] [dict get $trimmed vout_error_5m_mv]]]
 
-# The search balances the amplifier where eo crosses the decision inverter's
+# The search balances the amplifier where eo crosses the decision stage's
 # trip, and regulation holds eo elsewhere.
 set trip [dict get [run_deck trip [file join $root benches offset_trip.sp] {trip_v}] trip_v]
 set gain_errors {}
