@@ -148,9 +148,9 @@ crossings: logic layout
 	{ $(RECORD_SOURCES); date -u; } > build/dev/crossings.log
 	status=0; \
 	for corner in $(CROSSINGS); do \
-	    echo "---- $(SIGNOFF) sim crossings/crossings.toml ref_startup ea_open loop dropout startup --corner $$corner" \
+	    echo "---- $(SIGNOFF) sim crossings/crossings.toml ref_startup ea_open loop dropout startup pgood_step --corner $$corner" \
 	        >> build/dev/crossings.log; \
-	    $(SIGNOFF) sim crossings/crossings.toml ref_startup ea_open loop dropout startup \
+	    $(SIGNOFF) sim crossings/crossings.toml ref_startup ea_open loop dropout startup pgood_step \
 	        --corner $$corner --out build/signoff/crossings_$$corner >> build/dev/crossings.log 2>&1 || status=1; \
 	done; \
 	echo "---- rows not met" >> build/dev/crossings.log; \

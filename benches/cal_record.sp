@@ -7,11 +7,13 @@ chertrim calibration record point through the model
 
 .include $ROOT/benches/lib/regulator_model.sp
 .include $ROOT/benches/lib/sources.sp
+.include $ROOT/benches/lib/pgood_load.sp
 
 * The model has no flags, so the testbench raises bias_ok and vin_ok together
 * at the end of the supply ramp, each through 1 kOhm with a 5 ns edge.
 xdut     vin 0 vref vout vout cal trim5 trim4 trim3 trim2 trim1 trim0 cmp
-+        model_bias_ok model_vin_ok  chertrim
++        model_bias_ok model_vin_ok  ready ref_ok in_band pgood  chertrim
+xpgload  pgood vin 0  chertrim_pgood_load
 
 .include $ROOT/benches/lib/chertrim_logic.sp
 .include $ROOT/benches/lib/logic_sources.sp

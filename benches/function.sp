@@ -7,6 +7,7 @@ chertrim whole sequence at every load and line state
 .include $ROOT/benches/lib/chertrim_logic.sp
 .include $ROOT/benches/lib/logic_sources.sp
 .include $ROOT/benches/lib/sources.sp
+.include $ROOT/benches/lib/pgood_load.sp
 
 * line: 1.8 V, then 1.65 V, then 1.98 V, then 1.65 V, 5 us edges
 vsup     supsrc  0  pwl(0 0 10u 1.8 75u 1.8 80u 1.65 100u 1.65 105u 1.98
@@ -14,7 +15,8 @@ vsup     supsrc  0  pwl(0 0 10u 1.8 75u 1.8 80u 1.65 100u 1.65 105u 1.98
 rsup     supsrc  vin  0.2
 
 xdut     vin 0 vref vout vout cal trim5 trim4 trim3 trim2 trim1 trim0 cmp bias_ok vin_ok
-+        chertrim
++        ready ref_ok in_band pgood  chertrim
+xpgload  pgood vin 0  chertrim_pgood_load
 
 * 0.5 mA resistive through power-up, 4.5 mA more from 50 us to 125 us
 rload    vout  0  2.7k

@@ -6,12 +6,14 @@ chertrim load step 0.5 to 5 mA
 .include $ROOT/benches/lib/regulator.sp
 .include $ROOT/benches/lib/held_code.sp
 .include $ROOT/benches/lib/sources.sp
+.include $ROOT/benches/lib/pgood_load.sp
 
 vsup     supsrc  0  {vdd}
 rsup     supsrc  vin  0.2
 
 xdut     vin 0 vref vout vout cal trim5 trim4 trim3 trim2 trim1 trim0 cmp bias_ok vin_ok
-+        chertrim
++        ready ref_ok in_band pgood  chertrim
+xpgload  pgood vin 0  chertrim_pgood_load
 
 cload    vout  0  1n
 vprobe_load  vout  lnode  0
@@ -20,9 +22,9 @@ iload    lnode  0  pwl(0 0.5m 20u 0.5m 25u 5m 45u 5m 50u 0.5m)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vprobe_load)
+save v(vout) i(vprobe_load) v(pgood) v(vin)
 tran 10n 70u
-wrdata load_step.dat v(vout) i(vprobe_load)
+wrdata load_step.dat v(vout) i(vprobe_load) v(pgood)
 meas tran vpre avg v(vout) from=15u to=20u
 meas tran vlow min v(vout) from=20u to=45u
 meas tran vhigh max v(vout) from=45u to=70u
@@ -33,5 +35,13 @@ let load_reg = (vpre - vpost)*1000
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
 echo "load_regulation_mv = $&load_reg"
+
+* pgood must hold through both edges. ref_ok rises over the first
+* microsecond, so the count starts at 5 us.
+meas tran pgood_before min v(pgood) from=5u to=20u
+let pgood_low = v(pgood) lt 0.5*v(vin)
+meas tran pgood_low_s integ pgood_low from=5u to=70u
+let pgood_low_us = pgood_low_s*1e6
+echo "pgood_low_us = $&pgood_low_us"
 .endc
 .end

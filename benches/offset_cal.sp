@@ -5,9 +5,11 @@ chertrim calibration run of one mismatch sample
 
 .include $ROOT/benches/lib/regulator.sp
 .include $ROOT/benches/lib/sources.sp
+.include $ROOT/benches/lib/pgood_load.sp
 
 xdut     vin 0 vref vout vout cal trim5 trim4 trim3 trim2 trim1 trim0 cmp bias_ok vin_ok
-+        chertrim
++        ready ref_ok in_band pgood  chertrim
+xpgload  pgood vin 0  chertrim_pgood_load
 
 .include $ROOT/benches/lib/chertrim_logic.sp
 .include $ROOT/benches/lib/logic_sources.sp

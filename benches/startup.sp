@@ -7,6 +7,7 @@ chertrim power-up and calibration
 .include $ROOT/benches/lib/chertrim_logic.sp
 .include $ROOT/benches/lib/logic_sources.sp
 .include $ROOT/benches/lib/sources.sp
+.include $ROOT/benches/lib/pgood_load.sp
 .param iload = 5m
 .param rload = {1.35/iload}
 .csparam rload_ohm = {rload}
@@ -14,6 +15,10 @@ chertrim power-up and calibration
 * A late reference holds calibration until ref_ok, so the run ends 40 us
 * after the later of the supply ramp and the reference.
 .csparam tstop = {max(tramp, ref_start + 10u) + 40u}
+
+* A ramp slower than 100 us runs at a coarser largest step, which the clock's
+* edges and the solver's own step control still break up where things move.
+.csparam tstep = {tramp > 100u ? 100n : 20n}
 
 * ------------------------------------------------------------------ supply
 * one straight ramp unless the knee is moved
@@ -24,7 +29,8 @@ rsup     supsrc  vin  0.2
 
 * ------------------------------------------------------------------ regulator
 xdut     vin 0 vref vout vout cal trim5 trim4 trim3 trim2 trim1 trim0 cmp bias_ok vin_ok
-+        chertrim
++        ready ref_ok in_band pgood  chertrim
+xpgload  pgood vin 0  chertrim_pgood_load
 
 * resistive load, so the output cannot be driven below ground while the pass
 * device is held off
@@ -35,13 +41,13 @@ cload    vout  0  1n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(ready) v(vin) v(cal) i(vsup) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n $&tstop
+save v(vout) v(ready) v(vin) v(cal) v(pgood) v(in_band) i(vsup) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran $&tstep $&tstop
 
 * ------------------------------------------------------------------ waveforms
 let isup = -i(vsup)
 let iload = v(vout) / rload_ohm
-wrdata startup.dat v(vout) v(ready) v(vin) v(cal) isup iload
+wrdata startup.dat v(vout) v(ready) v(vin) v(cal) isup iload v(pgood) v(in_band)
 
 * ------------------------------------------------------------------ code
 let half = v(vin)[length(v(vin)) - 1]/2

@@ -350,3 +350,103 @@ beta multiplier's mismatch moved gm1 while the trim current since R19 follows
 vref / R; the bias core was reworked (K = 8, long mirrors, failure note 34),
 which meets the quantization and supply lines. The carries line stays
 exceeded, from the array's unit mismatch, and stands in ``signoff/pending``.
+
+The regulator with its held code was reviewed again, by reading its
+netlists, controller, benches and records and by running the controller in
+Icarus with single flops forced. This found R27 and R28. The plan for the
+brown-out flag and the pass stage was then reviewed before any of it was
+built, which found R29 to R33. R27 to R31 and R33 are repaired with the flag
+and the controller's rework. R32 bears on the pass stage's fast drive, which
+is not built yet; the rows that guard it stay met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - One upset of the cal or ready flop during the settle or the search
+       froze a partial code with ready high. Offset 7.3 LSB, undisturbed
+       code 39: ready set for one cycle at edge 14 gave 40, cal cleared at
+       edge 14 gave 40, cal cleared at edge 9 gave the untrimmed 32.
+     - medium
+     - cal and ready follow from the phase register and a done state that
+       only the last bit of the search sets. done and ready are each kept in
+       three flops with a majority vote, every copy refreshed from the vote,
+       and trim likewise. Before done, an illegal phase, count, parity or
+       trial pattern restarts the calibration from the wait state. The phase
+       codes of wait, settle, search and close differ in two bits, and a
+       parity flop guards the count.
+     - row ``logic_upset`` (every flop flipped alone after every edge from
+       the release to five cycles into ready, 11235 cases, 0 corruptions);
+       the review's three cases named in ``tb/chertrim_cal_upset_tb.sv``,
+       each ending with code 39; row ``logic_upset_code`` (0 codes moved,
+       720 of 8643 without the trim copies)
+   * - R28
+     - An upset of the count during the close raised ready about 5 us early,
+       with the output still at 0.3 to 0.8 V.
+     - medium
+     - ready also waits for the flag's comparator (in_band), taken through
+       three two-flop chains and a vote, so no single flop can raise it.
+     - rows ``ready_in_band`` (power-up, every corner, both loads) and
+       ``logic_upset`` (ready high with in_band low counts as a corruption)
+   * - R29
+     - A comparator alone trips on excursions that the other rows allow: a
+       100 ns load edge keeps the output below 1.31 V for 0.59 us, and a
+       legal supply step may take it 50 mV down for about 1 us.
+     - high
+     - A falling-edge filter of about 1 us in the flag: a gate capacitor
+       recharged at once in band and drained by a current from ntrim out of
+       band. Its delay moves only with the resistor corner and the supply,
+       which partly cancel (0.95 to 1.30 us over the corners).
+     - rows ``pgood_glitch`` (0.6 us dip to 1.25 V) and ``pgood_response``,
+       20 seeds at every corner; ``pgood_holds`` on the load-step bench;
+       the four crossings in ``doc/crossings.rst``. The fast-load and
+       line-step cases wait for the pass stage's rework
+   * - R30
+     - A restart on any illegal combination would break ready: one flip of
+       a phase bit in READY restarts the calibration, opens the loop and
+       drops the rail at 5 V/us.
+     - medium
+     - A restart only while the search is not done. After done nothing but
+       the reset restarts the controller, and the done state is voted.
+     - row ``logic_upset`` with the done copies among the flipped flops
+   * - R31
+     - The flag cannot see a sagging reference: the comparator and the
+       supply detector judge against vref, so with vref at 0.40 V the output
+       sits at 1.20 V and the flag would stay high.
+     - medium
+     - ref_ok is an input of pgood's AND.
+     - row ``pgood_reference`` (vref 0.45 to 0.40 V in 1 us with ref_ok
+       falling: pgood low 0.51 us after the fall starts)
+   * - R32
+     - A fast pull-down of the pass gate would undo the soft close of R15,
+       because the error at the close is twelve times that of a 100 mV
+       undershoot.
+     - medium
+     - To be held off from the fall of cal until ready rises, once the pass
+       stage gets its fast drive.
+     - rows ``startup_vout_peak`` and ``startup_supply_peak``, met on the
+       present pass stage
+   * - R33
+     - A rising threshold below the band leaves "ready means in band"
+       undelivered: thresholds inside their rows can rise 31 mV below the
+       band.
+     - low
+     - ready and pgood promise the output above the flag's rising
+       threshold (at most 1.323 V), and the datasheet says so. The power-up
+       row judges ready against the comparator itself.
+     - rows ``pgood_rising_threshold`` (20 seeds, every corner) and
+       ``ready_in_band``
+
+The smaller finding of the same review, that vin_ok and ref_ok were read
+only in the wait state, is repaired: a fall of either during the settle or
+the search restarts the calibration (``tb/chertrim_cal_reset_tb.sv``, row
+``logic_states``). After the search is done they are left to pgood. ready no
+longer floats near half the supply at a low supply for the microcontroller's
+reset to read: pgood is held low from a supply of 0.6 V up by a resistor that
+needs no transistor on (row ``pgood_low_at_power_up``).

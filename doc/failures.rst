@@ -376,3 +376,49 @@ changed with the bias block, likely because a block with more devices draws
 a different sequence of mismatch values. The narrower range of the untrimmed
 offset in run T (-1.88 to +1.83 mV against -4.23 to +2.66 mV) has not been
 traced to the change.
+
+35. Flag thresholds spread by the lvt input pair
+================================================
+
+The brown-out flag's first comparator had two pfet_01v8_lvt of 8/4 a side.
+Its thresholds spread with a sigma of 5.6 mV at the output over 20 seeds at
+tt, and the falling threshold reached 1.2802 V against its 1.28 V limit.
+The sense divider's own share was 1.3 mV. A pair of two devices of 8/4 a
+side kept alone (``signoff sim`` of a comparator deck, 30 seeds) showed why:
+the kit's pfet_01v8_lvt of 8/4 mismatches by 2.4 mV between two devices,
+against 0.83 mV for an nfet_01v8 and 1.4 mV for a pfet_01v8 of the same size,
+and the comparator's offset counts 2.9 times at the output. An NMOS or
+standard PMOS pair has no headroom with its inputs at 0.45 V and vin at
+1.65 V at ss_cold. The pair now has eight devices of 8/4 a side, which brings
+the output sigma to 3.0 to 3.9 mV, and the divider was changed from 21 over
+11 to 19 over 10 units so that the nominal thresholds (1.294 and 1.305 V)
+sit near the middle of what their rows allow. A second 2 mV came from the
+gain stage, whose source of 4/8 gave half a side's current; it is now 4/4.
+
+36. Flag filter delay spread 1.85 times over the corners
+========================================================
+
+The falling-edge filter first drained a 0.82 pF MIM capacitor through a
+1/8 nfet_01v8 on the ntrim diode (8/8). Its delay was 1.17 us at ff_hot and
+2.16 us at ss_cold, so the response row failed at ss_cold (2.46 us) while
+the glitch row needed more than 0.75 us. A deck of the parts alone gave the
+cause: the MIM capacitance moves by +12 % and -12 % at the high and low
+corners, the resistor that sets ntrim by +7 % and -9 %, and the narrow
+mirror's ratio by -11 % and +10 %, all in the same direction. The capacitor
+is now an nfet_01v8 gate (10/9), whose capacitance moves by under 1 %, and
+the sink is a 2/16 device whose ratio to the 8/8 diode moves by 5 %. The
+delay then follows the resistor, which is high where vin is low, and the
+swing from vin to the reading inverter's trip, which falls with vin, so the
+two partly cancel: 0.95 to 1.30 us from the fall of in_band over the corners.
+
+37. One count flip decided a bit early
+======================================
+
+With done, ready and trim kept in voted copies, the widened upset bench
+still found 20 wrong codes: a flip of count[0] in the search makes the next
+edge a decision edge one cycle after the trial was set, before the free
+output has recovered, and the legal-state check could not see it because the
+trial pattern in trim is still legal. A parity flop on the count now catches
+the flip and restarts the search. The same bench showed that Yosys merged the
+copies when one keep attribute covered a shared process; each copy now has
+its own process with the attribute, and the routed netlist holds 42 flops.

@@ -17,12 +17,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ------------------------------------------------------------------ ports
-set asynchronous [get_ports {en bias_ok vin_ok ref_ok}]
+set asynchronous [get_ports {en bias_ok vin_ok ref_ok in_band}]
 
 set_input_delay  [expr {$period * $io_fraction}] -clock clk [all_inputs -no_clocks]
 set_output_delay [expr {$period * $io_fraction}] -clock clk [all_outputs]
 set_load 0.005 [all_outputs]
 
-# en and bias_ok reach the reset synchroniser, vin_ok and ref_ok their own two flops.
-# None is related to clk, so their hold checks are meaningless and removed.
+# en and bias_ok clear every flop, vin_ok, ref_ok and in_band reach their own
+# synchronisers. None is related to clk, so their hold and removal checks are
+# meaningless and removed.
 set_false_path -hold -from $asynchronous

@@ -9,9 +9,9 @@ VVP         := vvp -n
 CAL_RTL     := rtl/chertrim_cal.sv
 CAL_BENCHES := chertrim_cal_tb chertrim_cal_reset_tb
 
-# RTL only: the upset bench forces the controller's phase and count registers,
-# which the routed netlist does not keep by name. The runt bench lists its
-# cases and fails only when its calibrations without a runt go wrong.
+# RTL only: the upset bench forces every flop of the controller by name, and
+# the routed netlist keeps no such names. The runt bench lists its cases and
+# fails only when its calibrations without a runt go wrong.
 CAL_UPSET_BENCHES := chertrim_cal_upset_tb
 CAL_RUNT_BENCH    := chertrim_cal_runt_tb
 

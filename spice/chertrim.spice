@@ -5,7 +5,7 @@
 * that join only to inject the loop-gain probe.
 
 .subckt chertrim vin vss vref vout vsense cal trim5 trim4 trim3 trim2 trim1 trim0
-+ cmp bias_ok vin_ok
++ cmp bias_ok vin_ok ready ref_ok in_band pgood
 
 * reference and supply detector
 xbias   vin vss vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
@@ -18,6 +18,9 @@ xtrim   vin vss fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 ntrim  che
 xpass   vin vss drv vout cal nbias  chertrim_pass
 xdiv    vsense fb vss  chertrim_divider
 
+* brown-out flag
+xpgood  vin vss vsense vref pbias ntrim ready vin_ok ref_ok in_band pgood  chertrim_pgood
+
 * wire load estimates between blocks
 * fold_a and fold_b run from the drawn pair to the fold and the steering
 * switches, which are not drawn, so their estimates stay.
@@ -28,4 +31,5 @@ cwpb    pbias  vss  150f
 cwnt    ntrim  vss  100f
 cwfa    fold_a vss  20f
 cwfbb   fold_b vss  20f
+cwib    in_band vss  20f
 .ends chertrim

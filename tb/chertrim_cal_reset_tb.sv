@@ -6,10 +6,12 @@
 
 module chertrim_cal_reset_tb;
 
-    localparam realtime PERIOD    = 1000ns;
-    localparam realtime RECOVERY  = 1500ns;
-    localparam realtime SETTLE    = 20ns;
-    localparam int      RUN_EDGES = 30;
+    localparam realtime PERIOD        = 1000ns;
+    localparam realtime RECOVERY      = 1500ns;
+    localparam realtime SOFT_START    = 6500ns;
+    localparam realtime SETTLE        = 20ns;
+    localparam int      RUN_EDGES     = 34;
+    localparam int      CAL_FALL_EDGE = 22;
 
     // Inputs start unknown on purpose; only the clock has a level at time zero
     logic       clk = 1'b0;
@@ -18,6 +20,7 @@ module chertrim_cal_reset_tb;
     logic       vin_ok;
     logic       ref_ok;
     logic       cmp;
+    logic       in_band;
     logic       cal;
     logic       ready;
     logic [5:0] trim;
@@ -37,6 +40,7 @@ module chertrim_cal_reset_tb;
         .vin_ok  (vin_ok),
         .ref_ok  (ref_ok),
         .cmp     (cmp),
+        .in_band (in_band),
         .cal     (cal),
         .ready   (ready),
         .trim    (trim)
@@ -57,6 +61,31 @@ module chertrim_cal_reset_tb;
             decision = offset_lsb - (real'(trim) - 32.0) + (cal ? 0.5 : 0.0) < 0.0;
     end
     assign #(RECOVERY) cmp = decision;
+
+    // -------------------------------------------------------------------------
+    // Output band model
+    // -------------------------------------------------------------------------
+
+    // VOUT enters its band a soft start after cal falls and leaves it when cal
+    // rises. band_blocked keeps it out, as a soft start that never ends.
+    logic soft_start_over;
+    bit   band_blocked = 1'b0;
+
+    assign #(SOFT_START, 0) soft_start_over = !cal;
+    assign in_band = soft_start_over & !band_blocked;
+
+    // -------------------------------------------------------------------------
+    // Edges since the last release
+    // -------------------------------------------------------------------------
+
+    int edges       = 0;
+    int cal_fell_at = -1;
+
+    always @(posedge clk) edges++;
+
+    always @(cal)
+        if (cal === 1'b0 && cal_fell_at < 0)
+            cal_fell_at = edges;
 
     // -------------------------------------------------------------------------
     // Unknown output monitor
@@ -101,11 +130,17 @@ module chertrim_cal_reset_tb;
         expect_state(step, 1'b0, 1'b1, expected_code(offset_lsb));
     endtask
 
+    task automatic expect_out_of_band(string step);
+        expect_state(step, 1'b0, 1'b0, expected_code(offset_lsb));
+    endtask
+
     // en pulsed low for two cycles, as a new power-up request
     task automatic restart();
         en = 1'b0;
         repeat (2) @(negedge clk);
-        en = 1'b1;
+        en          = 1'b1;
+        edges       = 0;
+        cal_fell_at = -1;
     endtask
 
     // Still in reset long after a calibration would have ended
@@ -117,6 +152,32 @@ module chertrim_cal_reset_tb;
     task automatic expect_run(string step);
         repeat (RUN_EDGES) @(negedge clk);
         expect_calibrated(step);
+    endtask
+
+    // vin_ok or ref_ok low for two cycles from a quarter period after edge
+    // DIP_EDGE. The calibration must start again, so cal falls late, and end
+    // with the right code.
+    task automatic supply_dip(string step, bit on_reference, int dip_edge, real offset);
+        offset_lsb = offset;
+        restart();
+        wait (edges == dip_edge);
+        #(PERIOD / 4);
+        if (cal !== 1'b1 || ready !== 1'b0) begin
+            failures++;
+            $display("FAIL %s: cal %b ready %b before the dip", step, cal, ready);
+        end
+
+        if (on_reference) ref_ok = 1'b0; else vin_ok = 1'b0;
+        repeat (2) @(negedge clk);
+        if (on_reference) ref_ok = 1'b1; else vin_ok = 1'b1;
+
+        repeat (RUN_EDGES + 4) @(negedge clk);
+        expect_calibrated(step);
+        if (cal_fell_at <= dip_edge + CAL_FALL_EDGE - 4) begin
+            failures++;
+            $display("FAIL %s: cal fell at edge %0d, no restart after the dip at edge %0d",
+                     step, cal_fell_at, dip_edge);
+        end
     endtask
 
     // -------------------------------------------------------------------------
@@ -236,6 +297,41 @@ module chertrim_cal_reset_tb;
         expect_waiting("vin_ok falling after ref_ok rose");
         vin_ok = 1'b1;
         expect_run("calibration after the supply is judged again");
+
+        // Supply or reference falling in the settle and in the search
+        supply_dip("vin_ok dip in the settle",   1'b0,  7,  9.3);
+        supply_dip("ref_ok dip in the settle",   1'b1,  8, -4.6);
+        supply_dip("vin_ok dip in the search",   1'b0, 15, 17.2);
+        supply_dip("ref_ok dip in the search",   1'b1, 18, -22.7);
+
+        // vin_ok alone falling in READY
+        offset_lsb = 5.2;
+        restart();
+        expect_run("calibration before the vin_ok fall");
+        vin_ok = 1'b0;
+        repeat (RUN_EDGES) begin
+            @(negedge clk);
+            expect_calibrated("vin_ok low in READY");
+        end
+        vin_ok = 1'b1;
+
+        // VOUT that never reaches its band holds ready low, with the code kept
+        offset_lsb   = -9.8;
+        band_blocked = 1'b1;
+        restart();
+        repeat (3 * RUN_EDGES) @(negedge clk);
+        expect_out_of_band("in_band never rising");
+        band_blocked = 1'b0;
+        repeat (4) @(negedge clk);
+        expect_calibrated("in_band rising late");
+
+        // VOUT leaving its band after ready
+        band_blocked = 1'b1;
+        repeat (RUN_EDGES) begin
+            @(negedge clk);
+            expect_calibrated("in_band falling after ready");
+        end
+        band_blocked = 1'b0;
 
         checking = 1'b0;
         $display("chertrim_cal_reset_tb: checks = %0d unknown_outputs = %0d failures = %0d",

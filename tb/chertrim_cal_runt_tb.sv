@@ -14,9 +14,10 @@ module chertrim_cal_runt_tb;
     localparam realtime RECOVERY      = 1550ns;
     localparam realtime RUNT_AT       = 750ns;
     localparam realtime RUNT_WIDTH    = 20ns;
+    localparam realtime SOFT_START    = 6500ns;
     localparam int      SEARCH_EDGE   = 10;
     localparam int      CAL_FALL_EDGE = 22;
-    localparam int      READY_EDGE    = 28;
+    localparam int      READY_EDGE    = 31;
 
     logic       base_clk = 1'b0;
     logic       runt     = 1'b0;
@@ -26,6 +27,7 @@ module chertrim_cal_runt_tb;
     logic       vin_ok;
     logic       ref_ok;
     logic       cmp;
+    logic       in_band;
     logic       cal;
     logic       ready;
     logic [5:0] trim;
@@ -46,6 +48,7 @@ module chertrim_cal_runt_tb;
         .vin_ok  (vin_ok),
         .ref_ok  (ref_ok),
         .cmp     (cmp),
+        .in_band (in_band),
         .cal     (cal),
         .ready   (ready),
         .trim    (trim)
@@ -63,6 +66,9 @@ module chertrim_cal_runt_tb;
     always_comb decision = offset_lsb - (real'(trim) - 32.0) + (cal ? 0.5 : 0.0) < 0.0;
     always @(decision) delayed <= #(RECOVERY) decision;
     assign cmp = cal ? delayed : 1'b0;
+
+    // VOUT enters its band a soft start after cal falls
+    assign #(SOFT_START, 0) in_band = !cal;
 
     // -------------------------------------------------------------------------
     // Edges of the regular clock and of the outputs

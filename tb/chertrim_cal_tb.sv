@@ -8,8 +8,9 @@ module chertrim_cal_tb;
 
     localparam realtime PERIOD        = 1000ns;
     localparam realtime RECOVERY      = 1500ns;
+    localparam realtime SOFT_START    = 6500ns;
     localparam int      CAL_FALL_EDGE = 22;
-    localparam int      READY_EDGE    = 28;
+    localparam int      READY_EDGE    = 31;
     localparam int      FIRST_DECIDE  = 12;
     localparam int      HOLD_CYCLES   = 30;
 
@@ -19,6 +20,7 @@ module chertrim_cal_tb;
     logic       vin_ok;
     logic       ref_ok;
     logic       cmp;
+    logic       in_band;
     logic       cal;
     logic       ready;
     logic [5:0] trim;
@@ -36,6 +38,7 @@ module chertrim_cal_tb;
         .vin_ok  (vin_ok),
         .ref_ok  (ref_ok),
         .cmp     (cmp),
+        .in_band (in_band),
         .cal     (cal),
         .ready   (ready),
         .trim    (trim)
@@ -56,6 +59,15 @@ module chertrim_cal_tb;
     assign #(RECOVERY) cmp = decision;
 
     // -------------------------------------------------------------------------
+    // Output band model
+    // -------------------------------------------------------------------------
+
+    // VOUT enters its band a soft start after cal falls and leaves it at once
+    // when cal rises. The soft start is longer than the close and ends between
+    // clock edges, so ready waits on in_band alone.
+    assign #(SOFT_START, 0) in_band = !cal;
+
+    // -------------------------------------------------------------------------
     // Edge monitor
     // -------------------------------------------------------------------------
 
@@ -63,6 +75,7 @@ module chertrim_cal_tb;
     int         cal_fall_at;
     int         ready_rise_at;
     int         bad_trim_edges;
+    int         early_ready_edges;
     logic [5:0] trim_before;
 
     // Outputs are read a quarter period after the edge, so that a netlist
@@ -76,6 +89,8 @@ module chertrim_cal_tb;
             cal_fall_at = edge_count;
         if (ready == 1'b1 && ready_rise_at < 0)
             ready_rise_at = edge_count;
+        if (ready !== 1'b0 && in_band !== 1'b1)
+            early_ready_edges++;
 
         if (trim !== trim_before) begin
             if (edge_count < FIRST_DECIDE || edge_count > CAL_FALL_EDGE
@@ -115,10 +130,11 @@ module chertrim_cal_tb;
         if (cal !== 1'b1 || ready !== 1'b0 || trim !== 6'd32)
             fail("reset state wrong");
         #(PERIOD / 4);
-        edge_count     = 0;
-        cal_fall_at    = -1;
-        ready_rise_at  = -1;
-        bad_trim_edges = 0;
+        edge_count        = 0;
+        cal_fall_at       = -1;
+        ready_rise_at     = -1;
+        bad_trim_edges    = 0;
+        early_ready_edges = 0;
         bias_ok = 1'b1;
 
         repeat (READY_EDGE + 2) @(negedge clk);
@@ -129,6 +145,8 @@ module chertrim_cal_tb;
             fail($sformatf("ready rose at edge %0d, expected %0d", ready_rise_at, READY_EDGE));
         if (bad_trim_edges != 0)
             fail($sformatf("trim moved on %0d edges outside the decisions", bad_trim_edges));
+        if (early_ready_edges != 0)
+            fail($sformatf("ready high with VOUT out of its band on %0d edges", early_ready_edges));
 
         final_code = trim;
         residue    = offset - (real'(final_code) - 32.0);

@@ -1,10 +1,12 @@
 // -----------------------------------------------------------------------------
-// chertrim_cal_upset_tb.sv    State upsets after the search, in close and ready
+// chertrim_cal_upset_tb.sv    Single-flop upsets through the whole calibration
 // -----------------------------------------------------------------------------
 
 // A case is corrupted when, with no reset, trim changes while cal is low or
-// ready is high, cal rises again, or ready falls. A set upset holds the forced
-// value until the next edge, a held upset for one whole clock period.
+// ready is high, cal rises again, ready falls, ready is high with VOUT out of
+// its band, or the watch ends with ready low or with another code than the
+// undisturbed one. A code that moves after an upset of a trim flop whose bit
+// is already decided is counted apart, as a code upset.
 
 `timescale 1ns / 1ps
 
@@ -12,10 +14,12 @@ module chertrim_cal_upset_tb;
 
     localparam realtime PERIOD        = 1000ns;
     localparam realtime RECOVERY      = 1500ns;
+    localparam realtime SOFT_START    = 6500ns;
+    localparam int      FIRST_DECIDE  = 12;
     localparam int      CAL_FALL_EDGE = 22;
-    localparam int      READY_EDGE    = 28;
-    localparam int      READY_CYCLES  = 6;
-    localparam int      WATCH_EDGES   = 48;
+    localparam int      READY_EDGE    = 31;
+    localparam int      LAST_EDGE     = READY_EDGE + 5;
+    localparam int      WATCH_EDGES   = 45;
 
     logic       clk = 1'b0;
     logic       en;
@@ -23,6 +27,7 @@ module chertrim_cal_upset_tb;
     logic       vin_ok;
     logic       ref_ok;
     logic       cmp;
+    logic       in_band;
     logic       cal;
     logic       ready;
     logic [5:0] trim;
@@ -35,7 +40,10 @@ module chertrim_cal_upset_tb;
     int trim_ready   = 0;
     int cal_rises    = 0;
     int ready_falls  = 0;
+    int ready_early  = 0;
+    int wrong_codes  = 0;
     int stuck        = 0;
+    int code_upsets  = 0;
     int failures     = 0;
 
     always #(PERIOD / 2) clk = ~clk;
@@ -47,13 +55,14 @@ module chertrim_cal_upset_tb;
         .vin_ok  (vin_ok),
         .ref_ok  (ref_ok),
         .cmp     (cmp),
+        .in_band (in_band),
         .cal     (cal),
         .ready   (ready),
         .trim    (trim)
     );
 
     // -------------------------------------------------------------------------
-    // Comparator model
+    // Comparator and output band models
     // -------------------------------------------------------------------------
 
     // The decision lags the code by more than a cycle. With cal low the
@@ -63,6 +72,114 @@ module chertrim_cal_upset_tb;
     always_comb decision = offset_lsb - (real'(trim) - 32.0) + (cal ? 0.5 : 0.0) < 0.0;
     assign #(RECOVERY) delayed = decision;
     assign cmp = cal ? delayed : 1'b0;
+
+    // VOUT enters its band a soft start after cal falls and leaves it at once
+    // when cal rises. The soft start is longer than the close and ends between
+    // clock edges, so ready waits on in_band alone.
+    assign #(SOFT_START, 0) in_band = !cal;
+
+    // -------------------------------------------------------------------------
+    // Flops of the controller
+    // -------------------------------------------------------------------------
+
+    localparam int FLOPS = 42;
+
+    // Bit k of state is flop k of the table below
+    logic [FLOPS-1:0] state;
+    assign state = {dut.band_second, dut.band_first, dut.supply_sync, dut.reset_sync,
+                    dut.trim_copies, dut.ready_copies, dut.done_copies, dut.count_parity,
+                    dut.count, dut.phase};
+
+    string register_names[12] = '{"phase", "count", "count_parity", "done_copies",
+                                  "ready_copies", "trim_copies[0]", "trim_copies[1]",
+                                  "trim_copies[2]", "reset_sync", "supply_sync",
+                                  "band_first", "band_second"};
+    int    register_widths[12]  = '{3, 4, 1, 3, 3, 6, 6, 6, 2, 2, 3, 3};
+    bit    register_is_trim[12] = '{0, 0, 0, 0, 0, 1, 1, 1, 0, 0, 0, 0};
+    string flop_names[FLOPS];
+
+    // Bit of trim that each flop holds, or -1
+    int    trim_bits[FLOPS];
+
+    task automatic name_flops();
+        int flop = 0;
+        foreach (register_names[i])
+            for (int k = 0; k < register_widths[i]; k++) begin
+                if (register_widths[i] == 1)
+                    flop_names[flop] = register_names[i];
+                else
+                    flop_names[flop] = $sformatf("%s[%0d]", register_names[i], k);
+                if (register_is_trim[i])
+                    trim_bits[flop] = k;
+                else
+                    trim_bits[flop] = -1;
+                flop++;
+            end
+        if (flop != FLOPS)
+            fail($sformatf("the table names %0d flops, the state holds %0d", flop, FLOPS));
+    endtask
+
+    localparam int RELEASE    = 0;
+    localparam int FORCE_LOW  = 1;
+    localparam int FORCE_HIGH = 2;
+
+    `define DRIVE(path) begin \
+        if (action == FORCE_LOW) force path = 1'b0; \
+        else if (action == FORCE_HIGH) force path = 1'b1; \
+        else release path; \
+    end
+
+    // Each flop is forced with constants: Icarus evaluates a variable
+    // right-hand side of a force only once, and takes no variable bit select.
+    task automatic drive_flop(int flop, int action);
+        case (flop)
+            0:  `DRIVE(dut.phase[0])
+            1:  `DRIVE(dut.phase[1])
+            2:  `DRIVE(dut.phase[2])
+            3:  `DRIVE(dut.count[0])
+            4:  `DRIVE(dut.count[1])
+            5:  `DRIVE(dut.count[2])
+            6:  `DRIVE(dut.count[3])
+            7:  `DRIVE(dut.count_parity)
+            8:  `DRIVE(dut.done_copies[0])
+            9:  `DRIVE(dut.done_copies[1])
+            10: `DRIVE(dut.done_copies[2])
+            11: `DRIVE(dut.ready_copies[0])
+            12: `DRIVE(dut.ready_copies[1])
+            13: `DRIVE(dut.ready_copies[2])
+            14: `DRIVE(dut.trim_copies[0][0])
+            15: `DRIVE(dut.trim_copies[0][1])
+            16: `DRIVE(dut.trim_copies[0][2])
+            17: `DRIVE(dut.trim_copies[0][3])
+            18: `DRIVE(dut.trim_copies[0][4])
+            19: `DRIVE(dut.trim_copies[0][5])
+            20: `DRIVE(dut.trim_copies[1][0])
+            21: `DRIVE(dut.trim_copies[1][1])
+            22: `DRIVE(dut.trim_copies[1][2])
+            23: `DRIVE(dut.trim_copies[1][3])
+            24: `DRIVE(dut.trim_copies[1][4])
+            25: `DRIVE(dut.trim_copies[1][5])
+            26: `DRIVE(dut.trim_copies[2][0])
+            27: `DRIVE(dut.trim_copies[2][1])
+            28: `DRIVE(dut.trim_copies[2][2])
+            29: `DRIVE(dut.trim_copies[2][3])
+            30: `DRIVE(dut.trim_copies[2][4])
+            31: `DRIVE(dut.trim_copies[2][5])
+            32: `DRIVE(dut.reset_sync[0])
+            33: `DRIVE(dut.reset_sync[1])
+            34: `DRIVE(dut.supply_sync[0])
+            35: `DRIVE(dut.supply_sync[1])
+            36: `DRIVE(dut.band_first[0])
+            37: `DRIVE(dut.band_first[1])
+            38: `DRIVE(dut.band_first[2])
+            39: `DRIVE(dut.band_second[0])
+            40: `DRIVE(dut.band_second[1])
+            41: `DRIVE(dut.band_second[2])
+            default: fail($sformatf("no flop %0d", flop));
+        endcase
+    endtask
+
+    `undef DRIVE
 
     // -------------------------------------------------------------------------
     // Edge counter and output watch
@@ -84,29 +201,45 @@ module chertrim_cal_upset_tb;
     bit         hit_trim_ready;
     bit         hit_cal_rise;
     bit         hit_ready_fall;
+    bit         hit_ready_early;
     logic       last_cal;
     logic       last_ready;
     logic [5:0] last_trim;
+    realtime    cal_low_since;
+    realtime    ready_high_since;
 
     task automatic start_watch();
         hit_trim_cal_low = 1'b0;
         hit_trim_ready   = 1'b0;
         hit_cal_rise     = 1'b0;
         hit_ready_fall   = 1'b0;
+        hit_ready_early  = 1'b0;
         last_cal         = cal;
         last_ready       = ready;
         last_trim        = trim;
+        cal_low_since    = cal === 1'b1 ? -1.0 : $realtime;
+        ready_high_since = ready === 1'b0 ? -1.0 : $realtime;
         watching         = 1'b1;
     endtask
 
-    // Every change of an output is judged against the levels before it and
-    // after it, so the order in which one edge updates them does not matter.
+    // The last decision writes trim on the edge that lowers cal, so a change
+    // of trim counts only when cal fell, or ready rose, at an earlier time.
+    // The order in which one edge updates the outputs then does not matter.
     always @(trim, cal, ready) begin
         if (watching) begin
+            if (cal !== 1'b1 && cal_low_since < 0.0)
+                cal_low_since = $realtime;
+            else if (cal === 1'b1)
+                cal_low_since = -1.0;
+            if (ready !== 1'b0 && ready_high_since < 0.0)
+                ready_high_since = $realtime;
+            else if (ready === 1'b0)
+                ready_high_since = -1.0;
+
             if (trim !== last_trim) begin
-                if (last_cal !== 1'b1 || cal !== 1'b1)
+                if (cal_low_since >= 0.0 && cal_low_since < $realtime)
                     hit_trim_cal_low = 1'b1;
-                if (last_ready !== 1'b0 || ready !== 1'b0)
+                if (ready_high_since >= 0.0 && ready_high_since < $realtime)
                     hit_trim_ready = 1'b1;
             end
             if (last_cal === 1'b0 && cal !== 1'b0)
@@ -119,65 +252,26 @@ module chertrim_cal_upset_tb;
         end
     end
 
-    // -------------------------------------------------------------------------
-    // Forcing the registers
-    // -------------------------------------------------------------------------
-
-    // Both registers are forced bit by bit with constants: Icarus takes no
-    // cast to the controller's own enum type from here, and it evaluates a
-    // variable right-hand side of a force only once.
-    task automatic force_phase(logic [2:0] value);
-        if (value[0]) force dut.phase[0] = 1'b1; else force dut.phase[0] = 1'b0;
-        if (value[1]) force dut.phase[1] = 1'b1; else force dut.phase[1] = 1'b0;
-        if (value[2]) force dut.phase[2] = 1'b1; else force dut.phase[2] = 1'b0;
-    endtask
-
-    task automatic release_phase();
-        release dut.phase[0];
-        release dut.phase[1];
-        release dut.phase[2];
-    endtask
-
-    task automatic force_count(logic [3:0] value);
-        if (value[0]) force dut.count[0] = 1'b1; else force dut.count[0] = 1'b0;
-        if (value[1]) force dut.count[1] = 1'b1; else force dut.count[1] = 1'b0;
-        if (value[2]) force dut.count[2] = 1'b1; else force dut.count[2] = 1'b0;
-        if (value[3]) force dut.count[3] = 1'b1; else force dut.count[3] = 1'b0;
-    endtask
-
-    task automatic release_count();
-        release dut.count[0];
-        release dut.count[1];
-        release dut.count[2];
-        release dut.count[3];
-    endtask
-
-    task automatic force_register(bit on_count, int value);
-        if (on_count)
-            force_count(4'(value));
-        else
-            force_phase(3'(value));
-    endtask
-
-    function automatic int register_value(bit on_count);
-        if (on_count)
-            return int'(dut.count);
-        return int'(3'(dut.phase));
-    endfunction
-
-    task automatic release_register(bit on_count);
-        if (on_count)
-            release_count();
-        else
-            release_phase();
-    endtask
+    always @(ready, in_band)
+        if (watching && ready !== 1'b0 && in_band !== 1'b1)
+            hit_ready_early = 1'b1;
 
     // -------------------------------------------------------------------------
-    // One case
+    // Undisturbed calibrations
     // -------------------------------------------------------------------------
+
+    // The state after each edge, for codes 0 to 63, read a quarter period late
+    logic [FLOPS-1:0] reference [64 * (LAST_EDGE + 1)];
 
     function automatic real offset_for(int code);
         return real'(code - 32) + 0.3;
+    endfunction
+
+    // Icarus pads both arms of a string ?: to the longer one
+    function automatic string kind(bit held);
+        if (held)
+            return "held";
+        return "set";
     endfunction
 
     task automatic fail(string message);
@@ -185,20 +279,9 @@ module chertrim_cal_upset_tb;
         $display("FAIL %s", message);
     endtask
 
-    // Calibrates to CODE, upsets REGISTER with VALUE in the cycle that follows
-    // edge UPSET_EDGE, and watches the outputs.
-    task automatic run_case(int code, bit on_count, int value, int upset_edge, bit held);
-        string name;
-        string register_name;
-        string kind;
-
-        if (on_count) register_name = "count"; else register_name = "phase";
-        if (held) kind = "held"; else kind = "set";
-        name = $sformatf("code %0d, %s %0d after edge %0d, %s", code, register_name, value,
-                         upset_edge, kind);
+    // Reset, then release between edges
+    task automatic start(int code, string name);
         offset_lsb = offset_for(code);
-
-        // Reset, then release between edges
         @(negedge clk);
         bias_ok = 1'b0;
         repeat (3) @(negedge clk);
@@ -208,58 +291,154 @@ module chertrim_cal_upset_tb;
         edge_count    = 0;
         ready_rise_at = -1;
         bias_ok = 1'b1;
+    endtask
 
-        // The normal sequence up to the edge before the upset
-        wait (edge_count == CAL_FALL_EDGE);
-        #(PERIOD / 4);
-        if (cal !== 1'b0 || trim !== 6'(code))
-            fail($sformatf("%s: cal %b trim %0d after the search", name, cal, trim));
-        if (upset_edge > CAL_FALL_EDGE) begin
-            wait (edge_count == upset_edge);
-            #(PERIOD / 4);
-        end
-        if (cal !== 1'b0 || trim !== 6'(code) || ready !== (upset_edge >= READY_EDGE))
-            fail($sformatf("%s: cal %b ready %b trim %0d before the upset",
-                           name, cal, ready, trim));
+    task automatic record(int code);
+        string name = $sformatf("code %0d undisturbed", code);
 
-        // A force that did not take would leave nothing to judge
+        start(code, name);
         start_watch();
-        force_register(on_count, value);
-        #1ns;
-        if (register_value(on_count) != value)
-            fail($sformatf("%s: the register reads %0d under the force", name,
-                           register_value(on_count)));
-        if (held) begin
-            #(PERIOD - 1ns);
-        end else begin
-            #(PERIOD / 2 - 1ns);
+        for (int edge_index = 1; edge_index <= LAST_EDGE; edge_index++) begin
+            wait (edge_count == edge_index);
+            #(PERIOD / 4);
+            reference[code * (LAST_EDGE + 1) + edge_index] = state;
+            if (edge_index == CAL_FALL_EDGE - 1 && cal !== 1'b1)
+                fail($sformatf("%s: cal fell before edge %0d", name, CAL_FALL_EDGE));
+            if (edge_index == CAL_FALL_EDGE && (cal !== 1'b0 || trim !== 6'(code)))
+                fail($sformatf("%s: cal %b trim %0d after the search", name, cal, trim));
         end
-        release_register(on_count);
-        #1ns;
-        if (!held && register_value(on_count) != value)
-            fail($sformatf("%s: the register reads %0d after the release", name,
-                           register_value(on_count)));
+        watching = 1'b0;
 
-        repeat (WATCH_EDGES) @(posedge clk);
+        if (ready_rise_at != READY_EDGE || ready !== 1'b1)
+            fail($sformatf("%s: ready rose at edge %0d, expected %0d", name, ready_rise_at,
+                           READY_EDGE));
+        if (hit_trim_cal_low || hit_trim_ready || hit_cal_rise || hit_ready_fall
+                || hit_ready_early)
+            fail({name, ": outputs misbehaved"});
+    endtask
+
+    // -------------------------------------------------------------------------
+    // One case
+    // -------------------------------------------------------------------------
+
+    // Watches the outputs up to edge END_EDGE and counts the case. In a code
+    // case a trim flop whose bit is already decided was upset, so a code that
+    // moves is a code upset rather than a corruption.
+    task automatic judge(string name, int code, int end_edge, bit code_case, output bit kept);
+        bit wrong_code;
+        bit moved_code;
+        bit corrupted;
+
+        wait (edge_count == end_edge);
         #(PERIOD / 4);
         watching = 1'b0;
 
+        wrong_code = trim !== 6'(code);
+        moved_code = hit_trim_cal_low || hit_trim_ready || wrong_code;
+        corrupted  = hit_cal_rise || hit_ready_fall || hit_ready_early || ready !== 1'b1
+                     || (moved_code && !code_case);
+
         cases++;
-        trim_cal_low += hit_trim_cal_low;
-        trim_ready   += hit_trim_ready;
-        cal_rises    += hit_cal_rise;
-        ready_falls  += hit_ready_fall;
-        if (hit_trim_cal_low || hit_trim_ready || hit_cal_rise || hit_ready_fall) begin
-            corruptions++;
-            $display("CORRUPT %s: trim %0d cal %b ready %b", name, trim, cal, ready);
-        end
-        if (ready !== 1'b1) begin
-            stuck++;
-            $display("STUCK %s: ready %b at the end of the watch", name, ready);
+        if (code_case) begin
+            code_upsets += moved_code;
         end else begin
+            trim_cal_low += hit_trim_cal_low;
+            trim_ready   += hit_trim_ready;
+            wrong_codes  += wrong_code;
+        end
+        cal_rises   += hit_cal_rise;
+        ready_falls += hit_ready_fall;
+        ready_early += hit_ready_early;
+        stuck       += ready !== 1'b1;
+        corruptions += corrupted;
+
+        if (corrupted)
+            $display("CORRUPT %s: trim %0d cal %b ready %b", name, trim, cal, ready);
+        else if (code_case && moved_code)
+            $display("CODE %s: trim %0d", name, trim);
+        if (ready === 1'b1) begin
             if (ready_rise_at < ready_first) ready_first = ready_rise_at;
             if (ready_rise_at > ready_last)  ready_last  = ready_rise_at;
         end
+        kept = !corrupted && !moved_code;
+    endtask
+
+    // Calibrates to CODE and flips FLOP a quarter period after edge
+    // UPSET_EDGE, either until the next edge (set) or for one whole period
+    // (held), then watches the outputs.
+    task automatic run_flip(int code, int flop, int upset_edge, bit held, output bit kept,
+                            input string label = "");
+        string            name;
+        logic [FLOPS-1:0] expected;
+        logic             value;
+        int               bit_k;
+        bit               code_case;
+
+        name = $sformatf("code %0d, %s flipped after edge %0d, %s", code, flop_names[flop],
+                         upset_edge, kind(held));
+        if (label != "")
+            name = {label, ", ", name};
+
+        start(code, name);
+        wait (edge_count == upset_edge);
+        #(PERIOD / 4);
+        expected = reference[code * (LAST_EDGE + 1) + upset_edge];
+        if (state !== expected) begin
+            fail($sformatf("%s: state %h before the upset, undisturbed %h", name, state,
+                           expected));
+            kept = 1'b0;
+            return;
+        end
+
+        // A force that did not take, or that took on another flop, would
+        // leave nothing to judge
+        start_watch();
+        value = !state[flop];
+        drive_flop(flop, value ? FORCE_HIGH : FORCE_LOW);
+        expected[flop] = value;
+        #1ns;
+        if (state !== expected)
+            fail($sformatf("%s: state %h under the force, expected %h", name, state, expected));
+        #((held ? PERIOD : PERIOD / 2) - 1ns);
+        drive_flop(flop, RELEASE);
+        #1ns;
+        if (!held && state[flop] !== value)
+            fail($sformatf("%s: the flop reads %b after the release", name, state[flop]));
+
+        bit_k     = trim_bits[flop];
+        code_case = bit_k >= 0 && upset_edge >= FIRST_DECIDE + 2 * (5 - bit_k);
+        judge(name, code, upset_edge + WATCH_EDGES, code_case, kept);
+    endtask
+
+    // Calibrates to CODE and forces phase or count to VALUE in the cycle that
+    // follows edge UPSET_EDGE, in the close or in READY
+    task automatic run_value(int code, bit on_count, int value, int upset_edge, bit held);
+        string      name;
+        bit         kept;
+        logic [3:0] bits;
+
+        name = $sformatf("code %0d, %s %0d after edge %0d, %s", code,
+                         on_count ? "count" : "phase", value, upset_edge, kind(held));
+        start(code, name);
+        wait (edge_count == upset_edge);
+        #(PERIOD / 4);
+        if (state !== reference[code * (LAST_EDGE + 1) + upset_edge]) begin
+            fail({name, ": state before the upset differs from the undisturbed run"});
+            return;
+        end
+
+        start_watch();
+        bits = 4'(value);
+        for (int k = 0; k < (on_count ? 4 : 3); k++)
+            drive_flop(on_count ? 3 + k : k, bits[k] ? FORCE_HIGH : FORCE_LOW);
+        #1ns;
+        if ((on_count ? int'(dut.count) : int'(state[2:0])) != value)
+            fail($sformatf("%s: the register does not read %0d under the force", name, value));
+        #((held ? PERIOD : PERIOD / 2) - 1ns);
+        for (int k = 0; k < (on_count ? 4 : 3); k++)
+            drive_flop(on_count ? 3 + k : k, RELEASE);
+
+        judge(name, code, upset_edge + WATCH_EDGES, 1'b0, kept);
     endtask
 
     // -------------------------------------------------------------------------
@@ -268,27 +447,58 @@ module chertrim_cal_upset_tb;
 
     int codes[3] = '{20, 32, 44};
 
+    // Design review R27, offset 7.3 LSB and undisturbed code 39. The done
+    // copies took the place of the cal flop, so the review's cal cleared is a
+    // done copy set here.
+    task automatic review_case(string label, int flop, int upset_edge);
+        bit kept;
+        run_flip(39, flop, upset_edge, 1'b0, kept, label);
+        if (kept)
+            $display("review case %s after edge %0d: code %0d, ready %b, kept", label,
+                     upset_edge, trim, ready);
+        else
+            $display("review case %s after edge %0d: code %0d, ready %b, NOT KEPT", label,
+                     upset_edge, trim, ready);
+    endtask
+
     initial begin
+        bit kept;
+
         en      = 1'b1;
         bias_ok = 1'b0;
         vin_ok  = 1'b1;
         ref_ok  = 1'b1;
+        name_flops();
+
+        record(39);
+        foreach (codes[i])
+            record(codes[i]);
+
+        review_case("ready copy set for one cycle", 11, 14);
+        review_case("done copy set for one cycle",   8, 14);
+        review_case("done copy set in the settle",   8,  9);
+
+        foreach (codes[i])
+            for (int flop = 0; flop < FLOPS; flop++)
+                for (int upset_edge = 1; upset_edge <= LAST_EDGE; upset_edge++)
+                    for (int held = 0; held < 2; held++)
+                        run_flip(codes[i], flop, upset_edge, held[0], kept);
 
         foreach (codes[i])
             for (int on_count = 0; on_count < 2; on_count++)
                 for (int value = 0; value < (on_count ? 16 : 8); value++)
-                    for (int upset_edge = CAL_FALL_EDGE;
-                         upset_edge < READY_EDGE + READY_CYCLES; upset_edge++)
+                    for (int upset_edge = CAL_FALL_EDGE; upset_edge <= LAST_EDGE; upset_edge++)
                         for (int held = 0; held < 2; held++)
-                            run_case(codes[i], on_count[0], value, upset_edge, held[0]);
+                            run_value(codes[i], on_count[0], value, upset_edge, held[0]);
 
         $display("ready rose between edges %0d and %0d, %0d without an upset",
                  ready_first, ready_last, READY_EDGE);
         $display({"chertrim_cal_upset_tb: cases = %0d corruptions = %0d trim_cal_low = %0d",
-                  " trim_ready = %0d cal_rises = %0d ready_falls = %0d stuck = %0d failures = %0d"},
+                  " trim_ready = %0d cal_rises = %0d ready_falls = %0d ready_early = %0d",
+                  " wrong_codes = %0d stuck = %0d code_upsets = %0d failures = %0d"},
                  cases, corruptions, trim_cal_low, trim_ready, cal_rises, ready_falls,
-                 stuck, failures);
-        if (corruptions != 0 || stuck != 0 || failures != 0)
+                 ready_early, wrong_codes, stuck, code_upsets, failures);
+        if (corruptions != 0 || failures != 0)
             $fatal(1, "chertrim_cal_upset_tb failed");
         $finish;
     end

@@ -73,27 +73,50 @@ test summary-13 {unknown outputs counted} -body {
 
 # ------------------------------------------------------------------ upset bench
 
-set upset_names {cases corruptions trim_cal_low trim_ready cal_rises ready_falls stuck failures}
+set upset_names [list cases corruptions trim_cal_low trim_ready cal_rises ready_falls ready_early \
+                     wrong_codes stuck code_upsets failures]
+set upset_counters {corruptions failures}
 
 test summary-14 {upset log, corrupted cases counted} -body {
     set text [string cat \
-        "CORRUPT code 20, phase 5 after edge 28, set: trim 31 cal 0 ready 1\n" \
-        "chertrim_cal_upset_tb: cases = 1728 corruptions = 432 trim_cal_low = 432" \
-        " trim_ready = 216 cal_rises = 0 ready_falls = 0 stuck = 36 failures = 0\n" \
-        "FATAL: tb/chertrim_cal_upset_tb.sv:286: chertrim_cal_upset_tb failed\n"]
+        "CORRUPT code 20, band_second\[1\] flipped after edge 27, set: trim 20 cal 0 ready 1\n" \
+        "chertrim_cal_upset_tb: cases = 8643 corruptions = 18 trim_cal_low = 0 trim_ready = 0" \
+        " cal_rises = 0 ready_falls = 0 ready_early = 18 wrong_codes = 0 stuck = 0" \
+        " code_upsets = 720 failures = 0\n" \
+        "FATAL: tb/chertrim_cal_upset_tb.sv:483: chertrim_cal_upset_tb failed\n"]
     set values [summary $text chertrim_cal_upset_tb $upset_names]
-    list [dict get $values cases] [dict get $values corruptions] [dict get $values stuck]
-} -result {1728 432 36}
+    list [dict get $values cases] [dict get $values corruptions] [dict get $values ready_early] \
+        [dict get $values code_upsets]
+} -result {8643 18 18 720}
 
-test summary-15 {upset log without the stuck count fails} -body {
-    summary "chertrim_cal_upset_tb: cases = 1728 corruptions = 0 trim_cal_low = 0 trim_ready = 0 cal_rises = 0 ready_falls = 0 failures = 0\n" \
+test summary-15 {upset log without the early-ready count fails} -body {
+    summary [string cat "chertrim_cal_upset_tb: cases = 8643 corruptions = 0 trim_cal_low = 0" \
+                 " trim_ready = 0 cal_rises = 0 ready_falls = 0 wrong_codes = 0 stuck = 0" \
+                 " code_upsets = 0 failures = 0\n"] \
         chertrim_cal_upset_tb $upset_names
-} -returnCodes error -match glob -result {*lacks stuck*}
+} -returnCodes error -match glob -result {*lacks ready_early*}
+
+test summary-16 {upset log of a clean run, with the review cases ahead of it} -body {
+    set values [summary [case_log cal_upset_good.log] chertrim_cal_upset_tb $upset_names]
+    agrees $values 0 $upset_counters
+    list [dict get $values cases] [dict get $values corruptions] [dict get $values code_upsets]
+} -result {11235 0 0}
+
+test summary-17 {garbled upset summary fails} -body {
+    summary [case_log cal_upset_garbled.log] chertrim_cal_upset_tb $upset_names
+} -returnCodes error -match glob -result {garbled*}
 
 test agrees-6 {a corrupted upset case must set the status} -body {
-    set values {cases 9 corruptions 1 trim_cal_low 1 trim_ready 0 cal_rises 0 ready_falls 0 stuck 0 failures 0}
-    agrees $values 0 {corruptions stuck failures}
+    set values {cases 9 corruptions 1 trim_cal_low 1 trim_ready 0 cal_rises 0 ready_falls 0
+        ready_early 0 wrong_codes 0 stuck 0 code_upsets 0 failures 0}
+    agrees $values 0 $upset_counters
 } -returnCodes error -match glob -result {exit status 0*}
+
+test agrees-7 {code upsets alone leave the status at 0} -body {
+    set values {cases 9 corruptions 0 trim_cal_low 0 trim_ready 0 cal_rises 0 ready_falls 0
+        ready_early 0 wrong_codes 0 stuck 0 code_upsets 4 failures 0}
+    agrees $values 0 $upset_counters
+} -result {}
 
 # ------------------------------------------------------------------ runt bench
 

@@ -149,6 +149,42 @@ test peak_after-2 {a later higher peak wins in either order} -body {
     list [peak_after {0 1 2} {0 1.2 1.5} 0.5] [peak_after {0 1 2} {0 1.5 1.2} 0.5]
 } -result {1.5 1.5}
 
+test peak_between-1 {highest inside the window, not outside it} -body {
+    peak_between {0 1 2 3 4} {2.0 0.5 1.4 1.1 1.9} 1 3
+} -result 1.4
+
+test peak_between-2 {a higher peak wins in either order} -body {
+    list [peak_between {0 1 2 3} {0 0.1 0.3 2} 0 2] [peak_between {0 1 2 3} {0 0.3 0.1 2} 0 2]
+} -result {0.3 0.3}
+
+test peak_between-3 {empty window fails} -body {
+    peak_between {0 1 2} {0 1 2} 1.2 1.8
+} -returnCodes error -match glob -result {*no sample*}
+
+test peak_between-4 {reversed window fails} -body {
+    peak_between {0 1 2} {0 1 2} 2 1
+} -returnCodes error -match glob -result {*ends before*}
+
+test peak_between-5 {garbled sample fails} -body {
+    peak_between {0 1 2} {0 x 2} 0 2
+} -returnCodes error -match glob -result {*not a number pair*}
+
+test first_reach-1 {interpolated between samples} -body {
+    first_reach {0 1 2 3} {0 0.4 0.8 1.2} 0.6
+} -result 1.5
+
+test first_reach-2 {the first crossing, not a later one} -body {
+    first_reach {0 1 2 3 4} {0 1.0 0.2 0.2 1.0} 0.5
+} -result 0.5
+
+test first_reach-3 {never reached fails} -body {
+    first_reach {0 1 2} {0 0.2 0.4} 0.6
+} -returnCodes error -match glob -result {*never reaches*}
+
+test first_reach-4 {garbled sample fails} -body {
+    first_reach {0 1} {0 high} 0.6
+} -returnCodes error -match glob -result {*not a number pair*}
+
 test peak_after-3 {no sample after the start fails} -body {
     peak_after {0 1 2} {0 1 2} 3
 } -returnCodes error -match glob -result {*no sample*}

@@ -46,7 +46,7 @@ proc chertrim::cal_logic::summary {text tag names} {
             error "summary line lacks $name: $found"
         }
     }
-    if {[dict keys $values] ne $names} {
+    if {[dict keys $values] ne [list {*}$names]} {
         error "summary line holds other fields than $names: $found"
     }
     return $values

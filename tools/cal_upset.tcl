@@ -5,12 +5,15 @@
 
 source [file join [file dirname [file normalize [info script]]] cal_logic.tcl]
 
-# failures counts calibrations that did not reach their code before the upset
-# and forces that did not take: the bench could not judge, so it gives no figure.
-set names {cases corruptions trim_cal_low trim_ready cal_rises ready_falls stuck failures}
+# failures counts undisturbed calibrations that went wrong, cases whose state
+# before the upset was not the undisturbed one and forces that did not take:
+# the bench could not judge, so it gives no figure. code_upsets is outside
+# corruptions and does not fail the bench.
+set names {cases corruptions trim_cal_low trim_ready cal_rises ready_falls ready_early \
+               wrong_codes stuck code_upsets failures}
 
 if {[catch {
-    chertrim::cal_logic::bench chertrim_cal_upset_tb $names {corruptions stuck failures}
+    chertrim::cal_logic::bench chertrim_cal_upset_tb $names {corruptions failures}
 } values]} {
     puts stderr "cal_upset: $values"
     exit 1
@@ -25,6 +28,6 @@ if {[dict get $values failures] != 0} {
     exit 1
 }
 
-foreach name {cases corruptions trim_cal_low trim_ready cal_rises ready_falls stuck} {
+foreach name [lrange $names 0 end-1] {
     puts "$name = [dict get $values $name]"
 }

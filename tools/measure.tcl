@@ -7,8 +7,8 @@ package provide chertrim::measure 1.0
 
 namespace eval chertrim::measure {
     namespace export read_table column loop_gain unwrap_phase phase_margin t_ready \
-        logic_levels last_rise peak_after time_out_of_band worst_abs mean_between \
-        figure read_figures finite gain_error
+        logic_levels last_rise peak_after peak_between first_reach time_out_of_band \
+        worst_abs mean_between figure read_figures finite gain_error
 }
 
 # ------------------------------------------------------------------ tables
@@ -235,6 +235,55 @@ proc chertrim::measure::peak_after {time v t_start} {
         error "peak_after: no sample after $t_start"
     }
     return $peak
+}
+
+# Highest v from t1 to t2, both ends included.
+proc chertrim::measure::peak_between {time v t1 t2} {
+    if {[llength $time] != [llength $v] || [llength $time] == 0} {
+        error "peak_between: need time and v of equal length"
+    }
+    if {$t2 < $t1} {
+        error "peak_between: window ends before it starts"
+    }
+    set peak ""
+    foreach t $time value $v {
+        if {![string is double -strict $t] || ![string is double -strict $value]} {
+            error "peak_between: '$t $value' is not a number pair"
+        }
+        if {$t < $t1 || $t > $t2} {
+            continue
+        }
+        if {$peak eq "" || $value > $peak} {
+            set peak $value
+        }
+    }
+    if {$peak eq ""} {
+        error "peak_between: no sample from $t1 to $t2"
+    }
+    return $peak
+}
+
+# First time at which v reaches level, interpolated between samples.
+proc chertrim::measure::first_reach {time v level} {
+    if {[llength $time] != [llength $v] || [llength $time] == 0} {
+        error "first_reach: need time and v of equal length"
+    }
+    set previous_t ""
+    foreach t $time value $v {
+        if {![string is double -strict $t] || ![string is double -strict $value]} {
+            error "first_reach: '$t $value' is not a number pair"
+        }
+        if {$value >= $level} {
+            if {$previous_t eq ""} {
+                return $t
+            }
+            set fraction [expr {($level - $previous_v) / ($value - $previous_v)}]
+            return [expr {$previous_t + $fraction * ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_v $value
+    }
+    error "first_reach: never reaches $level"
 }
 
 # Total time in which gate is true and v is outside [low, high]. Each interval

@@ -18,6 +18,8 @@ set vin   [column $table v(vin)]
 set cal   [column $table v(cal)]
 set isup  [column $table isup]
 set iload [column $table iload]
+set pgood [column $table v(pgood)]
+set band  [column $table v(in_band)]
 
 # ------------------------------------------------------------------ logic levels
 set ready_level [logic_levels $ready $vin]
@@ -54,3 +56,11 @@ puts [figure isup_peak_ma [expr {[peak_after $time $excess $t_close] * 1e3}]]
 puts [figure ileak_cal_ua [expr {[mean_between $time $iload [expr {$t_close - 2e-6}] $t_close] * 1e6}]]
 puts [figure ready_out_of_band_us \
     [expr {[time_out_of_band $time $vout $ready_level $low $high] * 1e6}]]
+
+# ------------------------------------------------------------------ flag
+# ready must wait for the flag's comparator, and pgood must stay low from a
+# supply of 0.6 V until ready rises.
+set t_band [last_rise $time [logic_levels $band $vin]]
+set t_pgood_defined [first_reach $time $vin 0.6]
+puts [figure ready_early_us [expr {max(0.0, $t_band - $t_edge) * 1e6}]]
+puts [figure pgood_power_up_v [peak_between $time $pgood $t_pgood_defined $t_edge]]

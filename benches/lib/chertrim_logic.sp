@@ -19,8 +19,8 @@ xmp2  out  mid  vin  vin  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15
 .ends chertrim_logic_buffer
 
 * ------------------------------------------------------------------ controller
-.subckt chertrim_logic vin vss clk en bias_ok vin_ok ref_ok cmp cal trim5 trim4
-+ trim3 trim2 trim1 trim0 ready
+.subckt chertrim_logic vin vss clk en bias_ok vin_ok ref_ok cmp in_band cal trim5
++ trim4 trim3 trim2 trim1 trim0 ready
 
 * input buffers
 xbclk   clk      clk_b      vin vss  chertrim_logic_buffer
@@ -29,16 +29,17 @@ xbbias  bias_ok  bias_ok_b  vin vss  chertrim_logic_buffer
 xbvin   vin_ok   vin_ok_b   vin vss  chertrim_logic_buffer
 xbref   ref_ok   ref_ok_b   vin vss  chertrim_logic_buffer
 xbcmp   cmp      cmp_b      vin vss  chertrim_logic_buffer
+xbband  in_band  in_band_b  vin vss  chertrim_logic_buffer
 
 * One threshold with no band between in_low and in_high. A band gives each
 * edge a pass through X, and Verilog counts 0 to X and X to 1 as two posedges.
 aadc  [%vd(clk_b vss) %vd(en_b vss) %vd(bias_ok_b vss) %vd(vin_ok_b vss)
-+      %vd(ref_ok_b vss) %vd(cmp_b vss)]
-+     [d_clk d_en d_bias_ok d_vin_ok d_ref_ok d_cmp]  chertrim_logic_adc
++      %vd(ref_ok_b vss) %vd(cmp_b vss) %vd(in_band_b vss)]
++     [d_clk d_en d_bias_ok d_vin_ok d_ref_ok d_cmp d_in_band]  chertrim_logic_adc
 .model chertrim_logic_adc  adc_bridge  in_low=0.8 in_high=0.8
 
 * Port order follows the module, inputs then outputs, vectors MSB first
-acal  [d_clk d_en d_bias_ok d_vin_ok d_ref_ok d_cmp]
+acal  [d_clk d_en d_bias_ok d_vin_ok d_ref_ok d_cmp d_in_band]
 +     [d_cal d_ready d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
 +     chertrim_logic_rtl
 .model chertrim_logic_rtl  d_cosim  simulation="ivlng"

@@ -1,14 +1,17 @@
 * ------------------------------------------------------------------------------
 * held_code.sp    Regulation with a trim code held by the testbench
 * ------------------------------------------------------------------------------
-* Drives cal low and the trim bits of .param code as the controller would after
-* calibration, each through 1 kOhm, so the loop closes with no logic in the run.
+* Drives cal low, ready high and the trim bits of .param code as the controller
+* would after calibration, each through 1 kOhm, so the loop closes with no logic
+* in the run.
 
 .param code  = 32
 .param vtrim = {vdd}
 
 vcal    calsrc  0  0
 rcal    calsrc  cal    1k
+vready  readysrc  0  {vtrim}
+rready  readysrc  ready  1k
 vtrim5  t5src   0  {vtrim*(floor(code/32) - 2*floor(code/64))}
 rtrim5  t5src   trim5  1k
 vtrim4  t4src   0  {vtrim*(floor(code/16) - 2*floor(code/32))}

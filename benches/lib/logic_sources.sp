@@ -21,5 +21,5 @@ ven     enpwl   0  pwl(0 0 {tramp + en_delay} 0 {tramp + en_delay + 50n} {vdd * 
 ren     ensrc   en   1k
 cen     en      0    10f
 
-xlogic  vin 0 clk en bias_ok vin_ok ref_ok cmp cal trim5 trim4 trim3 trim2 trim1 trim0
+xlogic  vin 0 clk en bias_ok vin_ok ref_ok cmp in_band cal trim5 trim4 trim3 trim2 trim1 trim0
 +       ready  chertrim_logic
