@@ -5,16 +5,20 @@ chertrim crossing corner runs
 The specification's crossings were run outside CI with ``make crossings``,
 which calls ``signoff sim crossings/crossings.toml`` for each corner below,
 runs every corner even when one fails, and lists every row not met at the
-end. The record here is the run on the sources of commit e5718f5: the trim
-current from vref over a resistor, the reworked folding stage and decision
-stage, the bias core of K = 8, and the drawn pair and trim array, which the
-configuration simulates extracted. Each block's
-shortest bench was run: ref_startup for the reference, ea_open for the
-amplifier and trim, loop and dropout for the pass stage and loop, and startup
-for the whole regulator with the controller acting. Every row was met
-(status 0), so no case was added to the signed-off configuration.
+end. The record here is the run on the sources of commit e12b1ec, with
+changes to documents only in the work tree: the trim current from vref over
+a resistor, the reworked folding stage and decision stage, the bias core of
+K = 8, the brown-out flag, the controller that waits for the flag's
+comparator, and the drawn pair and trim array, which the configuration
+simulates extracted. Each block's shortest bench was run: ref_startup for
+the reference, ea_open for the amplifier and trim, loop and dropout for the
+pass stage and loop, startup for the whole regulator with the controller
+acting, and pgood_step for the flag. Every row was met (status 0), so no case
+was added to the signed-off configuration. The run took 14 min 52 s of wall
+time.
 
-The same target on the sources of commit 43e50ba, before the bias core of
+The same target on the sources of commit e5718f5, before the flag, met every
+row, with the start-up at 37.51 us at every corner. The same target on the sources of commit 43e50ba, before the bias core of
 K = 8, also met every row. The run before those, on the sources of commit
 875e194 (before the drawn core), met every row. At the design review, the target run on the circuit before
 the folding stage's rework stopped at fast_hot_low with the amplifier gain at 64.9 dB against its 70 dB
@@ -101,16 +105,16 @@ extracted; the other blocks are schematics.
      - +15.4 / -15.8 mV
    * - phase margin, 0.5 mA
      - at least 45 deg
-     - 74.7 deg
-     - 62.6 deg
+     - 74.8 deg
+     - 62.7 deg
      - 71.8 deg
-     - 65.3 deg
+     - 65.4 deg
    * - phase margin, 5 mA
      - at least 45 deg
      - 84.7 deg
      - 82.3 deg
      - 84.5 deg
-     - 82.3 deg
+     - 82.2 deg
    * - output at 1.65 V and 5 mA
      - at least 1.33 V
      - 1.3506 V
@@ -119,10 +123,22 @@ extracted; the other blocks are schematics.
      - 1.3506 V
    * - ramp start to calibrated, 5 mA
      - at most 40 us
+     - 38.51 us
      - 37.51 us
      - 37.51 us
      - 37.51 us
-     - 37.51 us
+   * - pgood response, output to 1.25 V in 100 ns and held
+     - at most 2 us
+     - 1.51 us
+     - 1.01 us
+     - 1.61 us
+     - 1.15 us
+   * - pgood through a 0.6 us dip to 1.25 V
+     - never low
+     - never low
+     - never low
+     - never low
+     - never low
 
 The trim current is now set by a res_high_po resistor, so the amplifier's
 figures at ss_rc_low differ from those at slow_cold: the step is 7 % smaller
@@ -130,4 +146,9 @@ with the resistors at their low corner, because the pair's transconductance
 does not follow 1 / R exactly. The lowest gain, 62.4 dB at eo = 1.25 V
 (fast_hot_low), lies 0.24 V above that corner's trip of 1.007 V, near which
 eo sits in regulation. The start-up time is set by the controller's clock
-count from the end of the supply ramp, so it is the same at every corner.
+count from the end of the supply ramp, and ready also waits for the flag's
+comparator, two clock edges after it reads in band. At slow_cold the output
+rises slowest, so ready comes one cycle later than at the other corners.
+The flag's delay is shortest at fast_hot_low, where the resistors that set
+its drain current are low and the supply that sets its swing is low too, and
+even there a 0.6 us dip leaves pgood high.

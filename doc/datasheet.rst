@@ -20,6 +20,13 @@ a six-bit successive-approximation search of a current trim on the folding
 nodes. The loop then closes with the code held until the next power-up. No
 fuse or production trim is used.
 
+A brown-out flag, pgood, tells the microcontroller's reset that the rail is
+up. It is high while the controller has calibrated, the supply and the
+reference are valid, and the output is above the flag's falling threshold
+(1.28 to 1.31 V). A dip of the output must last about 1 us before pgood
+follows it, so the core's own load edges do not reset it. ready rises only
+once the flag's comparator reads the output above its rising threshold.
+
 The input pair and the trim unit array are drawn, and every bench simulates
 their extracted netlists (devices and wiring capacitance). The rest of the
 regulator is simulated on the schematic with junction areas and wire-load
@@ -44,7 +51,10 @@ S_iso are the calibration switches.
                         ^                inverter                                         fb
               trim[5:0] |                  | cmp
                     chertrim_cal (SAR) <---+ <-- clk 1 MHz, en, bias_ok, vin_ok, ref_ok
-                        +--> cal, ready
+                        +--> cal, ready                    ^ in_band
+                               |                           |
+   vout -- sense divider -- comparator, hysteresis --------+-- filter --+
+                                 ready, vin_ok, ref_ok ------- AND -----+-- pgood
 
 2.1 Trim step over temperature
 ------------------------------
@@ -131,10 +141,17 @@ those of vin.
      - high while vref is within its specified value, from the reference
    * - ready
      - output
-     - calibration finished and loop closed
+     - calibrated, loop closed, and the output seen above the flag's rising
+       threshold; high until the next reset
+   * - pgood
+     - output
+     - brown-out flag: ready, vin_ok and ref_ok high and the output above the
+       falling threshold, its falls filtered by about 1 us; held low from a
+       supply of 0.6 V up; drives 1 pF and a gate
 
-The internal nets cal, trim[5:0], cmp, bias_ok and vin_ok join the analog top
-level to the controller.
+The internal nets cal, trim[5:0], cmp, bias_ok, vin_ok and in_band join the
+analog top level to the controller. in_band is the flag's comparator output
+before the filter.
 
 4 Operating conditions
 ======================
@@ -189,7 +206,7 @@ high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
    * - clk period
      - 0.9
      - 1
-     - 1.09
+     - 1.05
      - us
    * - clk high time and low time, each
      - 0.45
@@ -201,16 +218,14 @@ The start-up rows are run with a 1 MHz clock only. A bit is decided two
 rising edges after its trial is set, and the amplifier's free output needs
 up to 1.49 us after a step of the code to settle at ss_cold (run T,
 comparator_step; 1.55 us in run S), so two periods must exceed that with
-some margin. The close phase of six cycles must also outlast the 4.85 us
-that the output takes to enter its band after the fall of cal at ss_cold and
-5 mA (run T, read from the start-up bench's data file; 5.1 us in run S),
-which 0.9 us periods give. A high or
-low pulse shorter than 0.45 us counts as a runt: one runt during the search
-adds an edge, and the next bit is then read before the free output has
-settled (section 6). A longer period lengthens the start-up, which at
-37.51 us of its 40 us row (ss_cold, run T) leaves room for about 2.5 us over
-the 25 or so cycles from the end of the supply ramp, so a period above about
-1.09 us would miss that row; this was worked out, not run.
+some margin. ready waits for the flag's comparator, so a short period cannot
+raise it before the output has risen. A high or low pulse shorter than
+0.45 us counts as a runt: one runt during the search adds an edge, and the
+next bit is then read before the free output has settled (section 6). A
+longer period lengthens the start-up, which at 38.51 us of its 40 us row
+(ss_cold, run U) leaves room for about 1.5 us over the 28 or so cycles from
+the end of the supply ramp, so a period above about 1.05 us would miss that
+row; this was worked out, not run.
 
 5 Electrical characteristics
 ============================
@@ -223,6 +238,11 @@ on. The runs are listed in the first table.
 
    * - Run
      - Command and sources
+   * - U
+     - ``make signoff`` on the sources of commit e12b1ec, with the brown-out
+       flag and the controller whose done, ready and trim are voted; both
+       SIGNOFF PASS, every row met, the psrr and logic_runt stretch rows
+       missed; 20 min 21 s of wall time
    * - T
      - ``make signoff`` (``signoff run signoff/core.toml``, then ``signoff
        run signoff/chertrim.toml``) on the sources of commit e5718f5, with the
@@ -271,139 +291,201 @@ the other blocks are schematics.
      - within ±1.0 mV
      - +0.297 mV
      - ss_cold, seed 10
-     - T, extracted core
+     - U, extracted core
    * - Offset before calibration
      - 20 seeds at each corner
      - reported
      - -1.88 to +1.83 mV
      - ss_cold
-     - T, extracted core
+     - U, extracted core
    * - Offset with the code held at 1.65 and 1.98 V
      - 20 seeds at each corner, 0.5 and 5 mA
      - within ±1.0 mV
      - -0.308 mV
      - ff_hot, seed 8
-     - T, extracted core
+     - U, extracted core
    * - Offset with the code held over -40 to 85 C
      - 20 seeds at each corner, 0.5 and 5 mA, code found at the corner's temperature, taken at the other ends of the range
      - within ±1.0 mV
      - -0.350 mV
      - ss_cold at 85 C, seed 8
-     - T, extracted core
+     - U, extracted core
    * - Gain error, (eo - trip) / A0
      - 20 seeds at each corner, 0.5 and 5 mA
      - within ±0.15 mV
      - +0.059 mV
      - ff_hot, seed 11
-     - T, extracted core
+     - U, extracted core
    * - Output error from 1.35 V
      - 20 seeds, divider included
      - within ±5 mV (stretch)
      - +1.70 mV
      - tt, seed 20
-     - T, extracted core
+     - U, extracted core
    * - Output at dropout
      - vin 1.65 V, 5 mA
      - at least 1.33 V
      - 1.3505 V
      - ff_hot
-     - T, extracted core
+     - U, extracted core
    * - Load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - at most 200 mV
-     - 28.2 mV
+     - 28.0 mV
      - ff_hot
-     - T, extracted core
+     - U, extracted core
    * - Model against transistors, load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - within ±20 %
-     - +4.82 %
+     - +5.12 %
      - ss_cold
-     - T, model from block runs on the extracted core
+     - U, model from block runs on the extracted core
    * - Phase margin
      - 0.5 and 5 mA
      - at least 45 deg
      - 61.8 deg
      - ff_hot, 0.5 mA
-     - T, extracted core
+     - U, extracted core
    * - Ramp start to calibrated and in band
      - 10 us supply ramp, logic acting
      - at most 40 us
-     - 37.51 us
+     - 38.51 us
      - ss_cold
-     - T, extracted core
+     - U, extracted core
    * - Ground current
      - 0.5 mA
      - at most 160 uA
-     - 127.7 uA
+     - 134.6 uA, of which 6.9 uA in the flag
      - tt
-     - T, extracted core
+     - U, extracted core
    * - Output in every load and line state
      - logic acting
      - 1.323 to 1.377 V
      - 1.3506 to 1.3507 V
      - tt
-     - T, extracted core
+     - U, extracted core
    * - Reference settling
      - 1 us, 10 us and 1 ms ramps
      - at most 5 us
      - 2.99 us
      - ff_hot, 1 us ramp
-     - T, schematic
+     - U, schematic
    * - Supply rejection
      - 100 kHz, 5 mA
      - at least 30 dB (stretch)
      - 9.7 dB, missed
      - ss_cold
-     - T, extracted core
+     - U, extracted core
    * - Decision noise, estimate from .noise
      - 0.1 Hz to 250 kHz, input-referred
      - at most 20 uV rms (stretch)
      - 17.2 uV rms
      - tt
-     - T, extracted pair and array, real bias
+     - U, extracted pair and array, real bias
    * - Comparator after a step of 4 or 16 codes
      - decisions read at the sampling edge, onto either side of the crossing
      - no wrong decision
      - none; settled in 0.45 and 1.49 us
      - ss_cold
-     - T, extracted core
+     - U, extracted core
    * - Peak output at the end of calibration
      - from the fall of cal, 0.5 and 5 mA
      - at most 1.377 V
-     - 1.3556 V
+     - 1.3555 V
      - ff_hot, 0.5 mA
-     - T, extracted core
+     - U, extracted core
    * - Peak supply current above the load
      - from the fall of cal, 0.5 and 5 mA
      - at most 10 mA
      - 8.02 mA
      - ff_hot, 5 mA
-     - T, extracted core
+     - U, extracted core
    * - Code with the reference 10 us late
      - en tied high, 20 us ramp
      - within 1 code
      - 0
      - every corner
-     - T, extracted core
+     - U, extracted core
    * - Offset, code found at the slope of a 1 ms ramp from 1.40 V
      - held at 1.65 and 1.98 V
      - within ±1.0 mV
      - +0.246 mV
      - ss_cold
-     - T, extracted core
-   * - Controller upsets, trim moved with the loop closed
-     - phase and count forced, 1728 cases
+     - U, extracted core
+   * - Controller upsets: trim moved with the loop closed, cal rising, ready
+       falling, ready with in_band low, wrong final code
+     - every flop flipped alone after each edge, phase and count forced in
+       close and ready, 11235 cases
      - none
      - none
      - Icarus
-     - T, RTL
+     - U, RTL
+   * - Controller upsets that move a decided trim bit
+     - the same cases
+     - none
+     - none
+     - Icarus
+     - U, RTL
    * - Controller with one runt clock pulse in the search
      - 30 cases
      - no wrong code (stretch)
      - 15 wrong codes, missed
      - Icarus
-     - T, RTL
+     - U, RTL
+   * - pgood falling threshold
+     - output falling at 0.5 mV/us, 20 seeds at each corner
+     - 1.28 to 1.31 V
+     - 1.2865 to 1.3055 V
+     - ss_cold, seed 15; ff_hot, seed 20
+     - U, schematic
+   * - pgood rising threshold
+     - output rising at 0.5 mV/us, 20 seeds at each corner
+     - at most 1.323 V
+     - 1.3164 V
+     - ss_cold, seed 20
+     - U, schematic
+   * - pgood hysteresis
+     - 20 seeds at each corner
+     - at least 5 mV
+     - 9.73 mV
+     - ff_hot, seed 12
+     - U, schematic
+   * - pgood response
+     - output 1.35 to 1.25 V in 100 ns and held, 20 seeds at each corner
+     - at most 2 us
+     - 1.59 us
+     - ss_cold, seed 19
+     - U, schematic
+   * - pgood through a dip
+     - output 1.35 to 1.25 V in 100 ns for 0.6 us and back, 20 seeds at each corner
+     - never low
+     - never low
+     - every corner
+     - U, schematic
+   * - pgood with a sagging reference
+     - vref 0.45 to 0.40 V in 1 us, ref_ok falling 0.5 us in, 5 mA
+     - low within 2 us
+     - 0.51 us
+     - ss_cold
+     - U, extracted core
+   * - pgood at power-up
+     - 10 us and 1 ms supply ramps, from vin = 0.6 V until ready rises
+     - at most 0.15 V
+     - 0.5 mV
+     - ff_hot, 10 us ramp
+     - U, extracted core, logic acting
+   * - pgood through the load step
+     - 0.5 to 5 mA and back, 5 us edges
+     - never low
+     - never low
+     - every corner
+     - U, extracted core
+   * - ready before the flag reads in band
+     - power-up, 0.5 and 5 mA
+     - never
+     - never
+     - every corner
+     - U, extracted core, logic acting
 
 The loop gain at 100 kHz is about 5, so the supply rejection there stays near
 10 to 14 dB. The unity-gain frequency is kept near 0.4 MHz because the output
@@ -473,6 +555,100 @@ the trim array's own unit mismatch, and the temperature line from the
 untrimmed offset's own drift; README section 1.1 gives each line's range
 over the corners.
 
+5.2 Brown-out flag
+------------------
+
+The flag judges the output through a sense divider of its own, 29 res_high_po
+units of 63 kOhm from vsense, whose tap a comparator holds against vref. The
+thresholds are therefore ratios of like resistors times vref, and hold over
+process and temperature. The divider's tap sits at 10/29 of the output while
+the output is low and 10.14/29.14 while it is in band, because a short
+resistor below the tap is shorted only out of band, which gives the
+hysteresis. The comparator's input pair has eight pfet_01v8_lvt of 8/4 a
+side, because its offset counts 2.9 times at the output (failure note 35).
+A capacitor across the upper units lets the tap follow a fast step.
+
+A fall of the comparator reaches pgood through a filter. An nfet_01v8 gate
+capacitor of 0.7 pF is recharged at once while in band and drained by
+0.55 uA, a copy of the trim current ntrim, while out of band. pgood falls
+when the capacitor passes the trip of the inverter that reads it. The drain
+current follows vref / R, and the swing from vin to the inverter's trip
+falls with vin, so the delay moves little over the corners (failure note 36).
+A rise of the comparator passes at once. pgood is a four-input AND of ready,
+vin_ok, ref_ok and the filtered comparator, driven on vin, and a resistor of
+about 1 MOhm holds it low while the supply is too low for any transistor to
+conduct. ref_ok is in the AND because the comparator and the supply detector
+both judge against vref and would follow a sagging reference (design review
+R31).
+
+The flag's figures are given in the table below, from run U: 20 seeds at
+each corner for the block's own benches (schematic of the flag and the
+reference block, the output driven through 10 Ohm), and the regulator's
+benches for the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Nominal
+     - Max
+     - Unit
+   * - Falling threshold (limit 1.28 to 1.31 V)
+     - 1.2865
+     - 1.2943
+     - 1.3055
+     - V
+   * - Rising threshold (limit at most 1.323 V)
+     - 1.2977
+     - 1.3051
+     - 1.3164
+     - V
+   * - Hysteresis (limit at least 5 mV)
+     - 9.73
+     - 10.8
+     - 11.77
+     - mV
+   * - Delay from a step of the output to 1.25 V to pgood low (limit 2 us)
+     - 1.12
+     - 1.34
+     - 1.59
+     - us
+   * - Dip to 1.25 V for 0.6 us that pgood rides out
+     -
+     - never low
+     -
+     -
+   * - Delay from the start of a reference sag to pgood low
+     -
+     - 0.51
+     -
+     - us
+   * - pgood from a supply of 0.6 V until ready, 10 us and 1 ms ramps
+     -
+     -
+     - 0.5
+     - mV
+   * - Supply current of the flag with pgood high, tt
+     -
+     - 6.9
+     -
+     - uA
+
+Nominal is tt without mismatch. The supply current is the rise of the ground
+row from 127.7 uA in run T to 134.6 uA in run U. Most of it is the sense
+divider (0.73 uA), the comparator's two stages (3.6 uA) and pgood's pull-down
+(1.7 uA while pgood is high); these shares are worked out from the sizes, not
+measured one by one.
+
+What ready and pgood promise is the output above the rising threshold, which
+lies below the band's lower edge of 1.323 V; a rising threshold inside the
+band would leave only 2.3 mV at the tap between 1.323 V and the dropout row's
+1.33 V, which the comparator's offset does not allow without a trim of its
+own (design review R33). pgood is not yet judged on the fast-load, line-step
+and dip-recovery cases, which wait for the pass stage's rework; its 1 us
+filter was sized for them from design review R29.
+
 6 Calibration sequence
 ======================
 
@@ -483,9 +659,9 @@ nothing until the reference is present. The controller therefore waits for
 vin_ok and ref_ok together, through two flops, before settling starts. vin_ok
 can still read high for a comparator delay after the reference arrives, so
 both must hold on three clock edges in a row. vin_ok rises near 1.54 V and
-falls near 1.49 V. Both inputs are ignored once the controller has left its
-wait state. The phases are given in the table below in cycles of the 1 MHz
-clock.
+falls near 1.49 V. A fall of either during the settle or the search restarts
+the calibration from the wait state. Once the search is done both are left to
+pgood. The phases are given in the table below in cycles of the 1 MHz clock.
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +682,7 @@ clock.
      - 12 cycles
      - bit k set on a rising edge and decided two edges later, MSB first
    * - close
-     - 6 cycles
+     - at least 6 cycles, until in_band reads high through its synchroniser
      - cal low: S_short opens, S_fb and S_iso close, pull-up and drv hold
        release, and the output ramps up
    * - ready
@@ -532,18 +708,38 @@ cycle to resolve before the next edge uses it, and either value leaves the
 code within one of the nearest code, so no synchroniser is added, which
 would cost a cycle of the comparator's recovery at every decision.
 
-The controller keeps its code once the loop is closed. cal only falls and
-ready only rises, each set back by the reset alone; trim is written only while
-cal is high and ready low; with cal low the controller closes and keeps its
-code whatever its phase and count registers read, and an unused phase, count
-or trial pattern with cal high restarts the calibration from the wait state
-with trim at 32. In Icarus every phase and count value forced for one cycle
-in each cycle of close and ready (codes 20, 32 and 44, 1728 cases, row
-logic_upset in run T) moved trim with the loop closed in no case; the
-controller before this change did so in 432. An upset of the count during
-close can make ready rise earlier than its sixth cycle, as early as the cycle
-after the fall of cal, before the output is in its band; that case is not
-counted by the row.
+The controller keeps its code once the search is done. cal and ready follow
+from the phase register and a done state that only the last bit of the
+search sets. done is stored in three flops with a majority vote, each
+refreshed from the vote, and ready and the trim register are stored the same
+way. Before the search is done, an illegal combination of phase, count,
+count parity and trim, or a fall of vin_ok or ref_ok, restarts the
+calibration from the wait state with trim at 32. After it is done only the
+reset restarts it, because a restart would open the loop and drop the rail.
+The phase codes of wait, settle, search and close differ in two bits, so one
+upset of the phase register before done always reads as illegal. Every flop
+is cleared by en and bias_ok directly, and the reset synchroniser is read in
+the wait state alone.
+
+ready rises once the close has run six cycles and in_band, taken through
+three two-flop chains and a vote, reads high. It stays high until the reset,
+also if the output later falls, which pgood reports. What ready and pgood
+promise is the output above the flag's rising threshold (1.298 to 1.316 V
+over the seeds and corners of run U, at most 1.323 V by its row), which lies
+below the 2 % band's lower edge of 1.323 V.
+
+In Icarus every flop was flipped alone after each edge from the release to
+five cycles into ready, once until the next edge and once for a whole
+cycle, and phase and count were forced to each value in close and ready
+(codes 20, 32 and 44, 11235 cases, row logic_upset). No case moved trim with
+the loop closed, raised cal again, dropped ready, raised ready with in_band
+low, or ended with another code or with ready low. Without the trim copies,
+720 of 8643 such cases changed the code through an upset of a bit already
+decided; with them none does (row logic_upset_code). The copies raise the
+controller's flop count from 30 to 42 and its area in the flow from 2481 to
+2962 um2, against 1983 um2 before done and ready were voted. The three
+review cases (offset 7.3 LSB, undisturbed code 39: a ready flop set at edge
+14, a done flop set at edge 14 and at edge 9) each end with code 39.
 
 One runt clock pulse during the search adds an edge, so the next bit is read
 before the free output has settled. The Icarus bench of row logic_runt (a
@@ -556,17 +752,21 @@ The controller's timing is signed off by the flow at its own slow corner and
 at its fast corner, whose cell library is characterised at 1.95 V, while vin
 reaches 1.98 V; no timing run at 1.98 V was made. The flow's hold repair
 works to a margin of 0.5 ns (HOLD_SLACK_MARGIN in ``flow/config.mk``), and
-the routed controller has a setup slack of 796.15 ns and a hold slack of
-0.50 ns with no violations (run T).
+the routed controller has a setup slack of 793.80 ns and a hold slack of
+0.48 ns with no violations (run U). The hold slack is below that margin but
+positive.
 
 The close is a soft start. drv is held near vin - Vt during calibration, close
 to the pass device's threshold, so when cal falls the amplifier slews drv
 through the Miller capacitor and the output ramps at 0.31 to 0.81 V/us (20 to
 80 % of 1.35 V, read from the start-up bench's data files of run T). In those
 runs the output enters its band 1.5 us (ff_hot, 0.5 mA) to 4.9 us (ss_cold,
-5 mA) after cal falls, and ready rises 6 us after it. ready
-is a CMOS output of the vin domain and is defined only once vin is above
-about 1.0 V.
+5 mA) after cal falls. In run U in_band rises 1.6 us (ff_hot, 0.5 mA) to
+5.0 us (ss_cold, 5 mA) after cal falls, with the output then at 1.326 to
+1.336 V, and ready and pgood rise together 6 us (tt, ff_hot) or 7 us
+(ss_cold) after it (read from the start-up bench's data files). ready is a
+CMOS output of the vin domain and is defined only once vin is above about
+1.0 V; pgood is held low below that by its pull-down.
 
 .. image:: plots/calibration_tt.png
 
@@ -1167,19 +1367,20 @@ which CI prints.
 - Not built: a fast pull-up and pull-down of the pass gate for the load
   release and 100 ns load edges, a pass-gate drive that follows the supply
   for line steps and the return from a dip, stability and regulation below
-  0.5 mA down to no load, and a power-good output (design review R22 to
-  R24). The load release at the specified 5 us step overshoots by 29.2 to
+  0.5 mA down to no load (design review R22 to
+  R24); the brown-out flag's rows on the fast-load and line-step benches
+  wait for them. The load release at the specified 5 us step overshoots by 29.2 to
   30.9 mV, to 1.380 to 1.382 V against the band's 1.377 V, at every corner
   (the model bench's transistor runs in run T); the locked load_step row,
   whose limit is on the undershoot, is met.
 - Not built: the folding stage, trim steering, bias and reference, pass stage
-  with its Miller array, and divider are simulated from their schematics
+  with its Miller array, divider and brown-out flag are simulated from their schematics
   with wire-load estimates; only the input pair and the trim unit array are
   drawn and extracted.
 
 The specification's crossing corners were run again on the sources of
-commit e5718f5 (``make crossings``, ``doc/crossings.rst``), and every row
-was met.
+commit e12b1ec (``make crossings``, ``doc/crossings.rst``), the flag's
+pgood_step bench among them, and every row was met.
 
 11 Layout
 =========

@@ -402,7 +402,8 @@ is not built yet; the rows that guard it stay met.
      - A falling-edge filter of about 1 us in the flag: a gate capacitor
        recharged at once in band and drained by a current from ntrim out of
        band. Its delay moves only with the resistor corner and the supply,
-       which partly cancel (0.95 to 1.30 us over the corners).
+       which partly cancel: pgood falls 1.12 to 1.59 us after a step of the
+       output to 1.25 V over the corners and seeds of run U.
      - rows ``pgood_glitch`` (0.6 us dip to 1.25 V) and ``pgood_response``,
        20 seeds at every corner; ``pgood_holds`` on the load-step bench;
        the four crossings in ``doc/crossings.rst``. The fast-load and
@@ -446,7 +447,7 @@ is not built yet; the rows that guard it stay met.
 The smaller finding of the same review, that vin_ok and ref_ok were read
 only in the wait state, is repaired: a fall of either during the settle or
 the search restarts the calibration (``tb/chertrim_cal_reset_tb.sv``, row
-``logic_states``). After the search is done they are left to pgood. ready no
-longer floats near half the supply at a low supply for the microcontroller's
-reset to read: pgood is held low from a supply of 0.6 V up by a resistor that
-needs no transistor on (row ``pgood_low_at_power_up``).
+``logic_states``). After the search is done they are left to pgood. ready
+still floats near half the supply below about 1.0 V, but the microcontroller's
+reset now reads pgood, which a resistor that needs no transistor on holds low
+from a supply of 0.6 V up (row ``pgood_low_at_power_up``).

@@ -409,7 +409,9 @@ is now an nfet_01v8 gate (10/9), whose capacitance moves by under 1 %, and
 the sink is a 2/16 device whose ratio to the 8/8 diode moves by 5 %. The
 delay then follows the resistor, which is high where vin is low, and the
 swing from vin to the reading inverter's trip, which falls with vin, so the
-two partly cancel: 0.95 to 1.30 us from the fall of in_band over the corners.
+two partly cancel. pgood now falls 1.12 to 1.59 us after a step of the
+output over the seeds and corners of run U of the datasheet, and a 0.6 us dip
+leaves it high at every seed and corner.
 
 37. One count flip decided a bit early
 ======================================

@@ -216,25 +216,14 @@ proc chertrim::measure::logic_levels {level supply {min_supply 1.0}} {
 
 # Highest v from t_start to the end of the record.
 proc chertrim::measure::peak_after {time v t_start} {
-    if {[llength $time] != [llength $v] || [llength $time] == 0} {
+    if {[llength $time] == 0} {
         error "peak_after: need time and v of equal length"
     }
-    set peak ""
-    foreach t $time value $v {
-        if {![string is double -strict $t] || ![string is double -strict $value]} {
-            error "peak_after: '$t $value' is not a number pair"
-        }
-        if {$t < $t_start} {
-            continue
-        }
-        if {$peak eq "" || $value > $peak} {
-            set peak $value
-        }
+    set t_end [lindex $time end]
+    if {[string is double -strict $t_end] && $t_end < $t_start} {
+        set t_end $t_start
     }
-    if {$peak eq ""} {
-        error "peak_after: no sample after $t_start"
-    }
-    return $peak
+    return [peak_between $time $v $t_start $t_end]
 }
 
 # Highest v from t1 to t2, both ends included.

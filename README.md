@@ -6,7 +6,9 @@ domain, from -40 to 85 C, with no external capacitor. At every power-up it cance
 error amplifier. The amplifier is isolated from the pass stage, its inputs are shorted to the 0.45 V
 reference, and a successive-approximation controller in SystemVerilog sets a 6-bit current trim on the
 folding nodes from the amplifier's own decisions. The loop then closes with the code held until the next
-power-up, so the rail lands within a millivolt-class budget with no fuse.
+power-up, so the rail lands within a millivolt-class budget with no fuse. A
+brown-out flag, pgood, tells the microcontroller's reset that the rail is above
+its threshold, the supply and reference are valid and the calibration is done.
 
 ```
  vref ─────────┬──────────────┐
@@ -19,18 +21,18 @@ power-up, so the rail lands within a millivolt-class budget with no fuse.
                       ▲                inverter                                      fb
             trim[5:0] │                  │ cmp
                   chertrim_cal (SAR) ◄───┘ ◄── clk 1 MHz, en, bias_ok, vin_ok, ref_ok
-                      └──► cal, ready
+                      └──► cal, ready ◄── in_band ── flag comparator, filter ──► pgood
 ```
 
 ## 1 Results
 
 The table below gives each row of the specification and of the project's own configurations. Every
-figure comes from `make signoff` on the sources of commit e5718f5, which runs `signoff run
+figure comes from `make signoff` on the sources of commit e12b1ec, which runs `signoff run
 signoff/core.toml` and then `signoff run signoff/chertrim.toml`, both SIGNOFF PASS; the datasheet calls
-it run T.
+it run U.
 The missed stretch rows gate nothing and stand in `signoff/pending`. The input pair and the trim unit
 array are drawn, so every bench simulates their extracted netlists (devices and wiring capacitance). The
-other blocks are schematics with junction areas and wire-load estimates. The model's parameters come from
+other blocks, the brown-out flag among them, are schematics with junction areas and wire-load estimates. The model's parameters come from
 block runs at each corner on the same netlists. The worst value over the corners is given with the
 corner where it occurred.
 
@@ -43,31 +45,41 @@ corner where it occurred.
 | gain_error (project), (eo in regulation - trip) / A0 at that eo, both loads, 20 seeds | within ±0.15 mV | +0.059 mV | ff_hot, seed 11 | extracted core |
 | offset before trim, 20 seeds (reported) | none | -1.88 to +1.83 mV | ss_cold | extracted core |
 | dropout, VOUT at 1.65 V and 5 mA | at least 1.33 V | 1.3505 V | ff_hot | extracted core |
-| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 28.2 mV | ff_hot | extracted core |
+| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 28.0 mV | ff_hot | extracted core |
 | phase_margin at 0.5 and 5 mA | at least 45 deg | 61.8 deg | ff_hot, 0.5 mA | extracted core |
-| startup_time, 10 us ramp to calibrated and in band | at most 40 us | 37.51 us | ss_cold | extracted core, logic acting |
-| ground_current at 0.5 mA | at most 160 uA | 127.7 uA | tt | extracted core |
-| model_agreement, load-step undershoot of the model against the transistors | within ±20 % | +4.82 % | ss_cold | model from block runs on the extracted core, against the extracted core |
+| startup_time, 10 us ramp to calibrated and in band | at most 40 us | 38.51 us | ss_cold | extracted core, logic acting |
+| ground_current at 0.5 mA | at most 160 uA | 134.6 uA, 6.9 uA of it in the flag | tt | extracted core |
+| model_agreement, load-step undershoot of the model against the transistors | within ±20 % | +5.12 % | ss_cold | model from block runs on the extracted core, against the extracted core |
 | function_tt, every load and line state | 1.323 to 1.377 V | 1.3506 to 1.3507 V | tt | extracted core, logic acting |
 | regulation, settled VOUT after calibration | 1.323 to 1.377 V | 1.3505 to 1.3507 V | all corners | extracted core, logic acting |
 | reference_startup, 1 us, 10 us and 1 ms ramps | at most 5 us | 2.99 us | ff_hot, 1 us ramp | schematic |
 | logic_bench, logic_reset, logic_states | 0 | 0 | Icarus | RTL |
-| logic_upset (project), phase and count forced in close and ready, 1728 cases | 0 | 0 | Icarus | RTL |
-| logic_route, setup and hold slack | 0, at least 0 ns | 0, 796.15 ns, 0.50 ns | flow's slow and fast corners | routed sky130hd |
+| logic_upset (project), every flop flipped alone after each edge, and phase and count forced in close and ready, 11235 cases | 0 | 0 | Icarus | RTL |
+| logic_upset_code (project), the same cases moving a decided trim bit | 0 | 0 | Icarus | RTL |
+| logic_route, setup and hold slack | 0, at least 0 ns | 0, 793.80 ns, 0.48 ns | flow's slow and fast corners | routed sky130hd |
 | slow_ramp_en_tied (project), 1 ms slope from 1.0 V, en tied high | 1.323 to 1.377 V | 1.3506 V | ss_cold | extracted core, logic acting |
 | slow_ramp_offset (project), code found at the slope of a 1 ms ramp from 1.40 V, held at 1.65 and 1.98 V | within ±1.0 mV | +0.246 mV | ss_cold | extracted core, logic acting |
 | reference_late_code (project), vref 10 us after a 20 us ramp, en tied high | within 1 code | 0 | every corner | extracted core, logic acting |
 | reference_late_vout (project) | 1.323 to 1.377 V | 1.3507 V | ff_hot | extracted core, logic acting |
 | reference_late_ready (project), ready high with VOUT out of band | 0 us | 0 us | every corner | extracted core, logic acting |
 | calibration_after_settling (project), en 40 us late | equal codes | equal | ss_cold | extracted core, logic acting |
-| startup_en_high (project), en tied to the supply | at most 40 us | 37.51 us | ss_cold | extracted core, logic acting |
-| startup_vout_peak (project), from the fall of cal | at most 1.377 V | 1.3556 V | ff_hot, 0.5 mA | extracted core, logic acting |
+| startup_en_high (project), en tied to the supply | at most 40 us | 38.51 us | ss_cold | extracted core, logic acting |
+| startup_vout_peak (project), from the fall of cal | at most 1.377 V | 1.3555 V | ff_hot, 0.5 mA | extracted core, logic acting |
 | startup_supply_peak (project), above the load, from the fall of cal | at most 10 mA | 8.02 mA | ff_hot, 5 mA | extracted core, logic acting |
 | comparator_step (project), steps of 4 and 16 codes | 0 wrong decisions | 0 (settled in 0.45 and 1.49 us) | ss_cold | extracted core |
 | vout_accuracy (stretch), 20 seeds | within ±5 mV | +1.70 mV | tt, seed 20 | extracted core |
 | psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 9.7 dB, missed | ss_cold | extracted core |
 | decision_noise (stretch, estimate from .noise, 0.1 Hz to 250 kHz) | at most 20 uV | 17.2 uV | tt | extracted pair and array, real bias |
 | logic_runt (project, stretch), one runt clock pulse in the search, 30 cases | 0 wrong codes | 15, missed | Icarus | RTL |
+| pgood_falling_threshold (project), output falling at 0.5 mV/us, 20 seeds each | 1.28 to 1.31 V | 1.2865 to 1.3055 V | ss_cold seed 15, ff_hot seed 20 | schematic |
+| pgood_rising_threshold (project), 20 seeds each | at most 1.323 V | 1.3164 V | ss_cold, seed 20 | schematic |
+| pgood_hysteresis (project), 20 seeds each | at least 5 mV | 9.73 mV | ff_hot, seed 12 | schematic |
+| pgood_response (project), output to 1.25 V in 100 ns and held, 20 seeds each | at most 2 us | 1.59 us | ss_cold, seed 19 | schematic |
+| pgood_glitch (project), 0.6 us dip to 1.25 V, 20 seeds each | 0 us low | 0 us | every corner | schematic |
+| pgood_reference (project), vref 0.45 to 0.40 V with ref_ok falling | at most 2 us | 0.51 us | ss_cold | extracted core |
+| pgood_low_at_power_up (project), 10 us and 1 ms ramps, from vin = 0.6 V until ready | at most 0.15 V | 0.5 mV | ff_hot, 10 us ramp | extracted core, logic acting |
+| pgood_holds (project), load-step bench | 0 us low | 0 us | every corner | extracted core |
+| ready_in_band (project), ready before the flag's comparator reads in band at power-up | 0 us | 0 us | every corner | extracted core, logic acting |
 | pair_offset (core), 20 seeds | within ±9 mV | -3.64 mV | ss_cold, seed 1 | extracted pair |
 | array_step (core), smallest code step, 20 seeds | above 0 LSB | 0.758 LSB | ss_cold, seed 1 | extracted array |
 | array_carry_dnl (core), 20 seeds | within ±0.5 LSB | 0.253 LSB | ss_cold, seed 18 | extracted array |
@@ -75,15 +87,17 @@ corner where it occurred.
 
 The planted faults are caught: divider_tap by dropout, miller_plates (seven of the eleven plates of the
 Miller capacitor removed and four kept, which moves the model's c_m from 20.0 to 7.3 pF) by phase_margin
-at ff_hot (37.1 deg in run T), cmp_polarity by logic_bench, and the layout fault pair_drain_via (a drain via on the
+at ff_hot (37.1 deg in run T), cmp_polarity by logic_bench, pgood_hysteresis (the flag's hysteresis
+switch driven by in_band instead of its complement, so both thresholds fall together) by pgood_hysteresis, and the layout fault pair_drain_via (a drain via on the
 wrong track in the pair's second row) by LVS. What is not met or not built is listed in
 `signoff/pending`, which CI prints.
 
 ### 1.1 Offset budget
 
 The table below gives the lines of the offset budget after calibration, as the architecture sets them
-for the held code, with the figure that checks each and the corner where it is worst. The figures are
-from run T over 20 seeds at each corner, read from the offset bench's per-sample figures, except where
+for the held code, with the figure that checks each and the corner where it is worst. Run U repeated
+the worst figures of the offset rows and the untrimmed range of run T to the digits given, as the flag
+adds nothing to the amplifier's path; the budget lines were not worked out again from run U. The figures are from run T over 20 seeds at each corner, read from the offset bench's per-sample figures, except where
 the drift record `make drift` (run R3, on the sources of commit e5718f5) is named.
 
 | Contribution | Budget | Figure |
@@ -186,16 +200,25 @@ Icarus benches and the flow.
 | cal_reset | 1 | 0.7 s | 0.7 s |
 | cal_upset | 1 | 1.0 s | 1.0 s |
 | cal_runt | 1 | 0.7 s | 0.7 s |
+| pgood_threshold (project rows, `--samples 0`) | 1 | 5.8 s | 5.8 s |
+| pgood_step (project rows, `--samples 0`) | 1 | 4.1 s | 4.1 s |
+| pgood_reference (project row) | 1 | 10.2 s | 10.2 s |
 | cal_flow | 1 | 102 s, 80 s of wall time | |
 
 An offset sample holds the found code at both ends of the supply, at the other ends of the temperature
 range and at eight codes of the trim span after its calibration transient, which takes most of its time.
-The longest single runs are the slow-ramp cases: the start-up run at the slope of a 1 ms ramp from 1.0 V
+The three pgood rows were timed on the sources of commit e12b1ec with `signoff sim
+signoff/chertrim.toml BENCH --corner tt --samples 0`. The longest single runs are the start-up runs on a
+1 ms supply ramp of row pgood_low_at_power_up, 257 to 325 s of wall time each in run U (one thread, read
+from the run folders' file times), then the slow-ramp cases: the start-up run at the slope of a 1 ms ramp from 1.0 V
 (404 us of supply ramp at ss_cold) and the offset bench's slow-ramp and late-reference runs.
 
 `make signoff` (`signoff run signoff/core.toml`, then `signoff run signoff/chertrim.toml`) on the sources
-of commit e5718f5 took 8 min 10 s of wall time on 8 cores, of which the regulator's rows took 466 s; its
-CPU time was not measured. Run S of the datasheet took 12 min 44 s of wall time, and the run on the
+of commit e12b1ec (run U) took 20 min 21 s of wall time and 112 min 43 s of user time on 8 cores, of
+which the regulator's rows took 1012 s and its four planted faults 191 s. On the sources of commit e5718f5
+(run T) it took 8 min 10 s, of which the regulator's rows took 466 s. The brown-out flag's rows added the
+1 ms start-up runs, which end last, and 120 short runs of the flag's own benches over 20 seeds at three
+corners. Run S of the datasheet took 12 min 44 s of wall time, and the run on the
 sources of commit 00c534c 27 min 3 s while the calibration record held five cores for its first 23
 minutes.
 
