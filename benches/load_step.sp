@@ -38,7 +38,6 @@ echo "load_regulation_mv = $&load_reg"
 
 * pgood must hold through both edges. ref_ok rises over the first
 * microsecond, so the count starts at 5 us.
-meas tran pgood_before min v(pgood) from=5u to=20u
 let pgood_low = v(pgood) lt 0.5*v(vin)
 meas tran pgood_low_s integ pgood_low from=5u to=70u
 let pgood_low_us = pgood_low_s*1e6

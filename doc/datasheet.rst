@@ -635,7 +635,8 @@ benches for the rest.
      -
      - uA
 
-Nominal is tt without mismatch. The supply current is the rise of the ground
+Nominal is tt without mismatch (``signoff sim signoff/chertrim.toml BENCH
+--corner tt --samples 0`` on the sources of commit e12b1ec). The supply current is the rise of the ground
 row from 127.7 uA in run T to 134.6 uA in run U. Most of it is the sense
 divider (0.73 uA), the comparator's two stages (3.6 uA) and pgood's pull-down
 (1.7 uA while pgood is high); these shares are worked out from the sizes, not

@@ -80,9 +80,10 @@ XIBN  in_band band_n vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad
 
 * ------------------------------------------------------------------ falling-edge filter
 * hold is charged at once while in band and drained by a fixed current out of
-* band, so pgood falls only once the output has stayed low for about 1.2 us.
-* The current follows ntrim (vref over a poly resistor), so the delay moves
-* only with the resistor and capacitor corners.
+* band, so pgood falls only once the output has stayed low for about 1.1 us.
+* The current follows ntrim (vref over a poly resistor) and the capacitor is a
+* gate, so the delay moves with the resistor corner and with the swing from vin
+* to the reading inverter's trip, which partly cancel.
 XMFC  hold    band_n vin    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58      $ recharges hold in a few ns
 XMFS  hold    band_n fsink  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58      $ switch
 XMFI  fsink   ntrim  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 0.11 of the ntrim diode, 0.55 uA at tt
@@ -110,6 +111,6 @@ XOP   pgood   pgood_n vin   vin  sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0
 XON   pgood   pgood_n vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58      $ 1 pF in about 10 ns
 
 * Holds pgood low when the supply is too low for any transistor to conduct
-XRPD  pgood   vss    vss    sky130_fd_pr__res_high_po w=0.35 l=1000                                         $ near 1 MOhm, 1.8 uA while pgood is high
+XRPD  pgood   vss    vss    sky130_fd_pr__res_high_po w=0.35 l=1000                                         $ near 1 MOhm, 1.7 uA at 1.8 V while pgood is high
 
 .ends chertrim_pgood
