@@ -79,22 +79,22 @@ clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- datasheet curves
-# The typical-corner benches run from the configuration's locked rows alone,
-# so the project rows add no runs. The offset picture reads a finished run.
-PLOTS_ROWS ?= build/dev/locked_rows.toml
+# The typical-corner benches run with every row that reads them, so the
+# light-load and half-milliamp points of the loop and supply benches are
+# there. The offset picture reads a finished run.
 PLOTS_RUN  ?= build/signoff/plots
 PLOTS_LOG  ?= build/dev/plots_runs.txt
 OFFSET_RUN ?= build/signoff/chertrim
 PLOTS_JOBS ?=
-PLOTS_SIM   = $(SIGNOFF) sim $(if $(PLOTS_JOBS),-j $(PLOTS_JOBS)) $(PLOTS_ROWS) \
-              function startup loop load_step psrr --corner tt --samples 0 --out $(PLOTS_RUN)
+PLOTS_SIM   = $(SIGNOFF) sim $(if $(PLOTS_JOBS),-j $(PLOTS_JOBS)) $(CONFIG) \
+              function startup loop load_step psrr line_step fast_load_step --corner tt --samples 0 \
+              --out $(PLOTS_RUN)
 
 plots: logic layout
 	@test -r $(OFFSET_RUN)/spec/values.csv || { \
 	    echo "plots: no $(OFFSET_RUN)/spec/values.csv; give OFFSET_RUN=FOLDER of a signoff run with the offset bench"; \
 	    exit 1; }
 	mkdir -p build/dev
-	sed -n '1,/^# -* project rows/p' $(CONFIG) > $(PLOTS_ROWS)
 	$(PLOTS_SIM)
 	$(TCLSH) tools/plots.tcl $(PLOTS_RUN) $(OFFSET_RUN) $(CONFIG) doc/plots $(PLOTS_LOG) \
 	    "$(strip $(PLOTS_SIM))"

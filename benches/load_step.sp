@@ -35,6 +35,7 @@ let load_reg = (vpre - vpost)*1000
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
 echo "load_regulation_mv = $&load_reg"
+echo "vout_release_peak_v = $&vhigh"
 
 * pgood must hold through both edges. ref_ok rises over the first
 * microsecond, so the count starts at 5 us.

@@ -4,8 +4,9 @@ chertrim pass stage for the model
 * ------------------------------------------------------------------------------
 * drv is forced and vout held at 1.35 V, so the pass current is read in the
 * holding source. Slopes are taken over 2 mV of drv and 20 mV of vout about
-* each operating point. The Miller capacitor is read with cal high, where the
-* gate is pulled up and the pass device is off.
+* each operating point. The Miller branch is read with cal high, where the
+* gate is pulled up and the pass device is off. The folding node is held at
+* its level in regulation.
 
 .param vdrv = 0.9
 .param calh = 0
@@ -23,7 +24,8 @@ xbias    vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 vcal     cal_src  0    {calh * vdd}
 rcal     cal_src  cal  1k
 vdrv     drv      0    dc {vdrv} ac 0
-xpass    vin 0 drv vout cal nbias  chertrim_pass
+xpass    vin 0 drv vout cal nbias pbias fold fold vin  chertrim_pass
+vfold    fold     0    dc 0.28 ac 0
 vhold    vout     0    dc 1.35 ac 0
 
 .control
@@ -99,7 +101,7 @@ echo "pass_sf_gain_2 = $gain_2"
 echo "pass_sf_drop_1_v = $drop_1"
 echo "pass_sf_drop_2_v = $drop_2"
 
-* follower pole and output capacitance at 5 mA
+* follower pole at 5 mA
 alter vdrv dc = $drv2
 alter vdrv acmag = 1
 ac dec 10 1k 1g
@@ -108,20 +110,33 @@ let low_band = mag(follower[0])
 meas ac f_sf when vdb(xpass.gate)=db(low_band)-3
 echo "pass_f_sf_hz = $&f_sf"
 alter vdrv acmag = 0
-alter vhold acmag = 1
-ac lin 1 100k 100k
-let c_vout = -imag(i(vhold)) / (2 * pi * 100k)
-echo "pass_c_vout_f = $&c_vout"
-alter vhold acmag = 0
 destroy all
 
-* Miller capacitor with the pass device off
+* Miller capacitor and its series resistor with the pass device off
 alterparam calh = 1
 reset
 alter vdrv acmag = 1
 ac lin 1 100k 100k
-let c_m = imag(i(vhold)) / (2 * pi * 100k)
-let i_off = real(i(vhold))
+let z_m = 1 / i(vhold)
+let c_m = -1 / (2 * pi * 100k * imag(z_m))
+let r_z = real(z_m)
 echo "pass_c_m_f = $&c_m"
+echo "pass_r_z_ohm = $&r_z"
+alter vdrv acmag = 0
+
+* output capacitance, and the slope capacitor from vout and feed-forward
+* capacitor from vin into the folding node, with the pass device off
+alter vhold acmag = 1
+ac lin 1 100k 100k
+let c_vout = -imag(i(vhold)) / (2 * pi * 100k)
+echo "pass_c_vout_f = $&c_vout"
+let c_sl = imag(i(vfold)) / (2 * pi * 100k)
+set c_sl_value = $&c_sl
+echo "pass_c_sl_f = $c_sl_value"
+alter vhold acmag = 0
+alter vfold acmag = 1
+ac lin 1 100k 100k
+let c_ff = -imag(i(vfold)) / (2 * pi * 100k) - $c_sl_value
+echo "pass_c_ff_f = $&c_ff"
 .endc
 .end

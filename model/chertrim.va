@@ -11,7 +11,7 @@
 module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2, trim1, trim0, cmp);
     inout vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2, trim1, trim0, cmp;
     electrical vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2, trim1, trim0, cmp;
-    electrical amp, eo, drv, gate;
+    electrical amp, eo, drv, miller, gate;
 
     // smooth ramp max(x, 0) with a corner of width w
     analog function real softplus;
@@ -28,7 +28,7 @@ module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2
     // ------------------------------------------------------------ error amplifier
     parameter real gm_ea  = 165.46e-6 from (0:inf);  // model_ea.sp, gain over output impedance at 1 Hz
     parameter real ro_ea  = 22.903e6  from (0:inf);  // model_ea.sp, output impedance at drv at 1 Hz
-    parameter real c_eo   = 53.2e-15  from (0:inf);  // model_ea.sp, drv admittance at 10 kHz less c_m
+    parameter real c_eo   = 0.51e-15  from [0:inf);  // model_ea.sp, drv admittance at 10 kHz less c_m
     parameter real f_p2   = 20.19e6   from (0:inf);  // model_ea.sp, phase of gain over impedance at 2 MHz
     parameter real i_max  = 12.106e-6 from (0:inf);  // model_ea_limits.sp, drv current with fb 100 mV off
     parameter real v_eo0  = 0.8955;                  // model_ea.sp, drv with the servo holding 5 mA
@@ -40,7 +40,10 @@ module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2
     parameter real half   = -0.50039;                // model_ea.sp, spare unit steered in, in LSB
 
     // ------------------------------------------------------------ follower and pass device
-    parameter real c_m    = 19.998e-12 from (0:inf); // model_pass.sp, drv to vout with the pass device off
+    parameter real c_m    = 10.8e-12  from (0:inf);  // model_pass.sp, drv to vout with the pass device off
+    parameter real r_z    = 16e3      from (0:inf);  // model_pass.sp, resistance in series with c_m
+    parameter real c_sl   = 7.2e-12   from (0:inf);  // model_pass.sp, vout into the folding node
+    parameter real c_ff   = 12.6e-12  from (0:inf);  // model_pass.sp, vin into the folding node
     parameter real a_sf   = 0.874     from (0:inf);  // model_pass.sp, gate over drv at 5 mA
     parameter real v_sf   = -0.050856;               // model_pass.sp, drv - gate at 5 mA
     parameter real v_sfop = 0.89553;                 // model_pass.sp, drv at 5 mA
@@ -54,7 +57,7 @@ module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2
     parameter real gm_2   = 55.395e-3 from (0:inf);  // model_pass.sp, transconductance at i_2
     parameter real gds_2  = 6.9256e-3 from (0:inf);  // model_pass.sp, output conductance at i_2
     parameter real vsd_op = 0.44944   from (0:inf);  // model_pass.sp, source-drain voltage, both points
-    parameter real c_out  = 3.339e-12 from (0:inf);  // model_pass.sp, vout admittance at 100 kHz less c_m
+    parameter real c_out  = 4.41e-12  from (0:inf);  // model_pass.sp, vout admittance at 100 kHz less c_m, pass device off
 
     // ------------------------------------------------------------ divider
     parameter real k_div  = 0.33333   from (0:1);    // model_divider.sp, fb over vsense
@@ -102,9 +105,10 @@ module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2
         // amplifier input: fb in regulation, vref on both gates in calibration
         vin_amp = (1 - s_cal) * vfb + s_cal * V(vref, vss) - V(vref, vss) - vos_code;
 
-        // transconductance with its limit, then the folding-node pole
+        // transconductance with its limit, the supply's feed-forward current
+        // and the output's slope current, then the folding-node pole
         i_amp = i_max * tanh(gm_ea * vin_amp / i_max);
-        I(amp, vss) <+ V(amp, vss) - i_amp;
+        I(amp, vss) <+ V(amp, vss) - i_amp - ddt(c_ff * V(vin, vss)) - ddt(c_sl * V(vout, vss));
         I(amp, vss) <+ ddt(V(amp, vss)) / (`M_TWO_PI * f_p2);
 
         // output node, its swing limit and the decision stage
@@ -121,8 +125,9 @@ module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2
         I(eo, drv) <+ g_sw * (1 - s_cal) * V(eo, drv);
         I(drv, vss) <+ g_hold * s_cal * (V(drv, vss) - (supply - v_hold));
 
-        // Miller capacitor
-        I(drv, vout) <+ ddt(c_m * V(drv, vout));
+        // Miller capacitor and its series resistor
+        I(drv, miller) <+ V(drv, miller) / r_z;
+        I(miller, vout) <+ ddt(c_m * V(miller, vout));
 
         // native follower with the pass gate as its load, pulled up in calibration
         gate_target = (1 - s_cal) * (V(drv, vss) - v_sf + (a_sf - 1) * (V(drv, vss) - v_sfop))
@@ -144,7 +149,7 @@ module chertrim_va(vin, vss, vref, vout, vsense, cal, trim5, trim4, trim3, trim2
         i_pass   = i_channel * (1 + lambda * (V(vin, vout) - vsd_op));
         I(vin, vout) <+ i_pass;
 
-        // output capacitance of the pass stage
+        // output capacitance of the pass stage, the slope capacitor's included
         I(vout, vss) <+ ddt(c_out * V(vout, vss));
     end
 endmodule

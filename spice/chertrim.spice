@@ -15,7 +15,7 @@ xea     vin vss vref fb drv cmp cal nbias pbias fold_a fold_b  chertrim_ea
 xtrim   vin vss fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 ntrim  chertrim_trim
 
 * pass stage and feedback
-xpass   vin vss drv vout cal nbias  chertrim_pass
+xpass   vin vss drv vout cal nbias pbias fold_b fold_a ready  chertrim_pass
 xdiv    vsense fb vss  chertrim_divider
 
 * brown-out flag

@@ -96,6 +96,38 @@ test phase_margin-5 {gain that never crosses fails} -body {
     phase_margin {1.0 10.0 100.0} {{100.0 0.0} {50.0 -1.0} {20.0 -2.0}}
 } -returnCodes error -match glob -result {*never falls*}
 
+proc three_pole {a0 p1 p2 p3} {
+    set freq {}
+    set gain {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set f [expr {10.0 ** (1.0 + $k * 8.0 / 400.0)}]
+        set re 1.0
+        set im 0.0
+        foreach p [list $p1 $p2 $p3] {
+            set x [expr {$f / $p}]
+            set next_re [expr {$re - $im * $x}]
+            set im [expr {$im + $re * $x}]
+            set re $next_re
+        }
+        set mag2 [expr {$re * $re + $im * $im}]
+        lappend freq $f
+        lappend gain [list [expr {$a0 * $re / $mag2}] [expr {-$a0 * $im / $mag2}]]
+    }
+    return [list $freq $gain]
+}
+
+test gain_margin-1 {three equal poles: phase -180 where each pole gives 60 degrees} -body {
+    lassign [three_pole 2.0 1e5 1e5 1e5] freq gain
+    set exact [expr {-20.0 * log10(2.0 / 8.0)}]
+    set margin [gain_margin $freq $gain]
+    list [expr {abs($margin - $exact) < 0.1}] [format %.1f $exact]
+} -result {1 12.0}
+
+test gain_margin-2 {two poles never reach -180 and fail} -body {
+    lassign [two_pole 1000.0 1e3 1e6] freq gain
+    gain_margin $freq $gain
+} -returnCodes error -match glob -result {*never reaches*}
+
 # ------------------------------------------------------------------ time domain
 
 test t_ready-1 {enters, leaves and re-enters the band} -body {

@@ -42,7 +42,8 @@ proc near {value expected tolerance} {
     return [expr {abs($value / $expected - 1) <= $tolerance}]
 }
 
-# block-run figures of the tt run of the model bench
+# block-run figures of a tt run of the model bench; r_z, c_sl and c_ff are
+# those of the present pass stage
 set ea [dict create ea_drv_v 0.8955 ea_vos_mv 0.244939 ea_vos_code31_mv -0.281724 \
     ea_vos_code33_mv 0.771892 ea_vos_spare_mv -0.0186709]
 set limits [dict create ea_source_ua 12.1897 ea_sink_ua 12.1062 ea_trip_v 1.1879]
@@ -50,7 +51,7 @@ set pass [dict create pass_drv_2_v 0.895534 pass_i_1_a 0.00049998 pass_i_2_a 0.0
     pass_vsg_1_v 0.686171 pass_vsg_2_v 0.852598 pass_vsd_1_v 0.449889 pass_vsd_2_v 0.448989 \
     pass_gm_1_s 0.00767733 pass_gm_2_s 0.0553947 pass_gds_1_s 0.000926459 pass_gds_2_s 0.0069256 \
     pass_sf_gain_2 0.874 pass_sf_drop_2_v -0.0508564 pass_f_sf_hz 8.41476e7 \
-    pass_c_vout_f 2.33375e-11 pass_c_m_f 1.99985e-11]
+    pass_c_vout_f 2.33375e-11 pass_c_m_f 1.99985e-11 pass_r_z_ohm 16063 pass_c_sl_f 7.2e-12 pass_c_ff_f 1.2726e-11]
 set divider [dict create div_ratio 0.333333 div_r_ohm 270030]
 set fit [dict create gm 1.6546e-4 ro 2.2903e7 c_drv 2.0052e-11 f_p2 2.019e7]
 
@@ -146,7 +147,12 @@ test parameters-5 {pass operating points in the wrong order are refused} -body {
 
 test parameters-6 {a Miller capacitor larger than drv's own is refused} -body {
     parameters $ea $limits [dict replace $pass pass_c_m_f 3e-11] $divider $fit
-} -returnCodes error -match glob -result {*c_eo*must be positive*}
+} -returnCodes error -match glob -result {*lies under c_m*}
+
+test parameters-7 {a remainder within 1 % of c_m is read as no capacitance} -body {
+    set p [parameters $ea $limits [dict replace $pass pass_c_m_f 2.01e-11] $divider $fit]
+    list [dict get $p c_eo] [near [dict get $p r_z] 16063 1e-6] [near [dict get $p c_ff] 1.2726e-11 1e-6]
+} -result {0.0 1 1}
 
 # ------------------------------------------------------------------ model card
 

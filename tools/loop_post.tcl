@@ -24,4 +24,5 @@ close $handle
 
 puts [figure pm_deg [dict get $result pm]]
 puts [figure ugf_mhz [expr {[dict get $result ugf] / 1e6}]]
+puts [figure gm_db [gain_margin $freq $gain]]
 puts [figure loop_dc_db [expr {20.0 * log10([dict get $result dc_gain])}]]

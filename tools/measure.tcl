@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide chertrim::measure 1.0
 
 namespace eval chertrim::measure {
-    namespace export read_table column loop_gain unwrap_phase phase_margin t_ready \
+    namespace export read_table column loop_gain unwrap_phase phase_margin gain_margin t_ready \
         logic_levels last_rise peak_after peak_between first_reach time_out_of_band \
         worst_abs mean_between figure read_figures finite gain_error
 }
@@ -146,6 +146,44 @@ proc chertrim::measure::phase_margin {freq gain} {
         }
     }
     error "phase_margin: loop gain never falls to unity"
+}
+
+# Gain margin in dB: the largest |T| where the unwrapped phase crosses an odd
+# multiple of -180 degrees, interpolated in log frequency. A sweep whose phase
+# never reaches -180 degrees cannot give a margin and fails.
+proc chertrim::measure::gain_margin {freq gain} {
+    if {[llength $freq] != [llength $gain] || [llength $freq] < 2} {
+        error "gain_margin: need matching frequency and gain lists"
+    }
+    set magnitudes {}
+    foreach point $gain {
+        lassign $point re im
+        lappend magnitudes [expr {hypot($re, $im)}]
+    }
+    set phases [unwrap_phase $gain]
+
+    set worst {}
+    for {set k 1} {$k < [llength $freq]} {incr k} {
+        set p0 [lindex $phases [expr {$k - 1}]]
+        set p1 [lindex $phases $k]
+        set turn0 [expr {floor(($p0 + 180.0) / 360.0)}]
+        set turn1 [expr {floor(($p1 + 180.0) / 360.0)}]
+        if {$turn0 == $turn1} {
+            continue
+        }
+        set line [expr {360.0 * max($turn0, $turn1) - 180.0}]
+        set share [expr {($line - $p0) / ($p1 - $p0)}]
+        set m0 [lindex $magnitudes [expr {$k - 1}]]
+        set m1 [lindex $magnitudes $k]
+        set m [expr {exp(log($m0) + $share * (log($m1) - log($m0)))}]
+        if {$worst eq "" || $m > $worst} {
+            set worst $m
+        }
+    }
+    if {$worst eq ""} {
+        error "gain_margin: phase never reaches -180 degrees in the sweep"
+    }
+    return [expr {-20.0 * log10($worst)}]
 }
 
 # ------------------------------------------------------------------ time domain

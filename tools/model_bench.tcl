@@ -28,7 +28,7 @@ cd $dir
 set pass [block model_pass {pass_drv_1_v pass_drv_2_v pass_i_1_a pass_i_2_a pass_vsg_1_v
     pass_vsg_2_v pass_vsd_1_v pass_vsd_2_v pass_gm_1_s pass_gm_2_s pass_gds_1_s pass_gds_2_s
     pass_sf_gain_1 pass_sf_gain_2 pass_sf_drop_1_v pass_sf_drop_2_v pass_f_sf_hz pass_c_vout_f
-    pass_c_m_f}]
+    pass_c_m_f pass_r_z_ohm pass_c_sl_f pass_c_ff_f}]
 foreach {name target} {pass_i_1_a 0.5e-3 pass_i_2_a 5e-3} {
     if {abs([dict get $pass $name] / $target - 1) > 0.01} {
         error "pass run: $name = [dict get $pass $name], not $target"

@@ -14,7 +14,7 @@ namespace eval chertrim::model_fit {
     # parameter order of the model card
     variable names {
         gm_ea ro_ea c_eo f_p2 i_max v_eo0 vos v_trip lsb half
-        c_m a_sf v_sf v_sfop f_sf i_1 vsg_1 gm_1 gds_1 i_2 vsg_2 gm_2 gds_2 vsd_op c_out
+        c_m r_z c_sl c_ff a_sf v_sf v_sfop f_sf i_1 vsg_1 gm_1 gds_1 i_2 vsg_2 gm_2 gds_2 vsd_op c_out
         k_div r_div
     }
 }
@@ -121,7 +121,7 @@ proc chertrim::model_fit::parameters {ea limits pass divider fit} {
     need $limits {ea_source_ua ea_sink_ua ea_trip_v}
     need $pass {pass_drv_2_v pass_i_1_a pass_i_2_a pass_vsg_1_v pass_vsg_2_v pass_vsd_1_v
         pass_vsd_2_v pass_gm_1_s pass_gm_2_s pass_gds_1_s pass_gds_2_s pass_sf_gain_2
-        pass_sf_drop_2_v pass_f_sf_hz pass_c_vout_f pass_c_m_f}
+        pass_sf_drop_2_v pass_f_sf_hz pass_c_vout_f pass_c_m_f pass_r_z_ohm pass_c_sl_f pass_c_ff_f}
     need $divider {div_ratio div_r_ohm}
     need $fit {gm ro c_drv f_p2}
 
@@ -130,10 +130,20 @@ proc chertrim::model_fit::parameters {ea limits pass divider fit} {
         error "parameters: trim step $lsb V is too small"
     }
     set c_m [dict get $pass pass_c_m_f]
+
+    # eo's own capacitance is the remainder of two readings near c_m. The
+    # feed-forward capacitor on the folding node moves the cascode's output
+    # impedance at 10 kHz by about 1 % of c_m, so a remainder within that
+    # is read as no capacitance.
+    set c_eo [expr {[dict get $fit c_drv] - $c_m}]
+    if {$c_eo < -0.01 * $c_m} {
+        error "parameters: drv capacitance [dict get $fit c_drv] F lies under c_m $c_m F"
+    }
+    set c_eo [expr {max($c_eo, 0.0)}]
     set p [dict create \
         gm_ea  [dict get $fit gm] \
         ro_ea  [dict get $fit ro] \
-        c_eo   [expr {[dict get $fit c_drv] - $c_m}] \
+        c_eo   $c_eo \
         f_p2   [dict get $fit f_p2] \
         i_max  [expr {1e-6 * [smaller [dict get $limits ea_source_ua] [dict get $limits ea_sink_ua]]}] \
         v_eo0  [dict get $ea ea_drv_v] \
@@ -142,6 +152,9 @@ proc chertrim::model_fit::parameters {ea limits pass divider fit} {
         lsb    $lsb \
         half   [expr {([dict get $ea ea_vos_spare_mv] - [dict get $ea ea_vos_mv]) / 1e3 / $lsb}] \
         c_m    $c_m \
+        r_z    [dict get $pass pass_r_z_ohm] \
+        c_sl   [dict get $pass pass_c_sl_f] \
+        c_ff   [dict get $pass pass_c_ff_f] \
         a_sf   [dict get $pass pass_sf_gain_2] \
         v_sf   [dict get $pass pass_sf_drop_2_v] \
         v_sfop [dict get $pass pass_drv_2_v] \
@@ -160,7 +173,7 @@ proc chertrim::model_fit::parameters {ea limits pass divider fit} {
         r_div  [dict get $divider div_r_ohm]]
 
     # the model's equations need these signs and orders
-    foreach name {gm_ea ro_ea c_eo f_p2 c_m a_sf f_sf i_1 gm_1 gds_1 i_2 gm_2 gds_2 vsd_op c_out r_div} {
+    foreach name {gm_ea ro_ea f_p2 c_m r_z c_sl c_ff a_sf f_sf i_1 gm_1 gds_1 i_2 gm_2 gds_2 vsd_op c_out r_div} {
         if {[dict get $p $name] <= 0} {
             error "parameters: $name = [dict get $p $name] must be positive"
         }

@@ -251,11 +251,14 @@ plot '$path' using (\$$t*1e6):$vin with lines title 'vin', \\
 }
 
 proc plots::loop_gain {run output note} {
+    set none  [file join $run spec loop tt_iload_0 loop_gain.dat]
     set light [file join $run spec loop tt_iload_0.5m loop_gain.dat]
     set heavy [file join $run spec loop tt_iload_5m loop_gain.dat]
     lassign [columns $light {frequency magnitude_db phase_deg}] f magnitude phase
-    if {[columns $heavy {frequency magnitude_db phase_deg}] ne [list $f $magnitude $phase]} {
-        error "$heavy has other columns than $light"
+    foreach path [list $none $heavy] {
+        if {[columns $path {frequency magnitude_db phase_deg}] ne [list $f $magnitude $phase]} {
+            error "$path has other columns than $light"
+        }
     }
     draw $output loop_gain_tt "[footnote $note]
 set multiplot layout 2,1 title 'Loop gain at tt' margins 0.11,0.97,0.16,0.92 spacing 0,0.04
@@ -265,16 +268,18 @@ set grid
 set key right top
 set ylabel 'gain (dB)'
 set format x ''
-plot '$light' using $f:$magnitude with lines title '0.5 mA', \\
+plot '$none' using $f:$magnitude with lines title 'no load', \\
+     '$light' using $f:$magnitude with lines title '0.5 mA', \\
      '$heavy' using $f:$magnitude with lines title '5 mA'
 set format x '10^{%L}'
 set xlabel 'frequency (Hz)'
 set ylabel 'phase (deg)'
-plot '$light' using $f:$phase with lines title '0.5 mA', \\
+plot '$none' using $f:$phase with lines title 'no load', \\
+     '$light' using $f:$phase with lines title '0.5 mA', \\
      '$heavy' using $f:$phase with lines title '5 mA'
 unset multiplot
 "
-    return [list $light $heavy]
+    return [list $none $light $heavy]
 }
 
 proc plots::load_step {run output note} {
@@ -297,18 +302,57 @@ plot '$path' using (\$$t*1e6):$vout with lines title 'vout', \\
 
 # psrr.dat holds frequency and vdb(vout) for 1 V on the supply.
 proc plots::psrr {run output note} {
-    set path [file join $run spec psrr tt psrr.dat]
-    rows $path 2
+    set heavy [file join $run spec psrr tt psrr.dat]
+    set light [file join $run spec psrr tt_iload_0.5m psrr.dat]
+    rows $heavy 2
+    rows $light 2
     draw $output psrr_tt "[footnote $note]
-set title 'Supply rejection at tt, 5 mA'
+set title 'Supply rejection at tt'
 set logscale x
 set autoscale xfix
 set format x '10^{%L}'
 set xlabel 'frequency (Hz)'
 set ylabel 'PSRR (dB)'
 set grid
-set key off
-plot '$path' using 1:(-\$2) with lines
+set key left bottom
+plot '$light' using 1:(-\$2) with lines title '0.5 mA', \\
+     '$heavy' using 1:(-\$2) with lines title '5 mA'
+"
+    return [list $light $heavy]
+}
+
+proc plots::line_step {run output note} {
+    set path [file join $run spec line_step tt_iload_5m line_step.dat]
+    lassign [columns $path {time v(vout) v(vin)}] t vout vin
+    draw $output line_step_tt "[footnote $note]
+set title 'Supply steps of 1 us at tt, 5 mA'
+set xlabel 'time (us)'
+set ylabel 'vout (V)'
+set y2label 'vin (V)'
+set y2range \[1.5:2.1\]
+set y2tics
+set ytics nomirror
+set grid
+plot '$path' using (\$$t*1e6):$vout with lines title 'vout', \\
+     '' using (\$$t*1e6):$vin axes x1y2 with lines title 'vin'
+"
+    return $path
+}
+
+proc plots::fast_load_step {run output note} {
+    set path [file join $run spec fast_load_step tt fast_load_step.dat]
+    lassign [columns $path {time v(vout) i(vprobe_load)}] t vout load
+    draw $output fast_load_step_tt "[footnote $note]
+set title 'Load step with 100 ns edges at tt'
+set xlabel 'time (us)'
+set ylabel 'vout (V)'
+set y2label 'load (mA)'
+set y2range \[0:6\]
+set y2tics
+set ytics nomirror
+set grid
+plot '$path' using (\$$t*1e6):$vout with lines title 'vout', \\
+     '' using (\$$t*1e6):(\$$load*1e3) axes x1y2 with lines title 'load'
 "
     return $path
 }
@@ -420,6 +464,8 @@ proc plots::main {run offset_run config output record command} {
         loop_gain_tt   loop_gain
         load_step_tt   load_step
         psrr_tt        psrr
+        line_step_tt   line_step
+        fast_load_step_tt fast_load_step
         calibration_tt calibration
     } {
         set data [$proc $run $output $note]
