@@ -110,19 +110,24 @@ proc chertrim::measure::unwrap_phase {gain} {
     return $phases
 }
 
-# Unity crossing of |T| (first downward one) and the phase margin there,
-# interpolated in log frequency. T is a list of {re im}, positive real at DC
-# for negative feedback.
-proc chertrim::measure::phase_margin {freq gain} {
+# Magnitudes and unwrapped phases of a loop gain against its frequencies.
+proc chertrim::measure::polar {caller freq gain} {
     if {[llength $freq] != [llength $gain] || [llength $freq] < 2} {
-        error "phase_margin: need matching frequency and gain lists"
+        error "$caller: need matching frequency and gain lists"
     }
     set magnitudes {}
     foreach point $gain {
         lassign $point re im
         lappend magnitudes [expr {hypot($re, $im)}]
     }
-    set phases [unwrap_phase $gain]
+    return [list $magnitudes [unwrap_phase $gain]]
+}
+
+# Unity crossing of |T| (first downward one) and the phase margin there,
+# interpolated in log frequency. T is a list of {re im}, positive real at DC
+# for negative feedback.
+proc chertrim::measure::phase_margin {freq gain} {
+    lassign [polar phase_margin $freq $gain] magnitudes phases
 
     if {[lindex $magnitudes 0] <= 1.0} {
         error "phase_margin: loop gain at or below unity at the lowest frequency"
@@ -152,15 +157,7 @@ proc chertrim::measure::phase_margin {freq gain} {
 # multiple of -180 degrees, interpolated in log frequency. A sweep whose phase
 # never reaches -180 degrees cannot give a margin and fails.
 proc chertrim::measure::gain_margin {freq gain} {
-    if {[llength $freq] != [llength $gain] || [llength $freq] < 2} {
-        error "gain_margin: need matching frequency and gain lists"
-    }
-    set magnitudes {}
-    foreach point $gain {
-        lassign $point re im
-        lappend magnitudes [expr {hypot($re, $im)}]
-    }
-    set phases [unwrap_phase $gain]
+    lassign [polar gain_margin $freq $gain] magnitudes phases
 
     set worst {}
     for {set k 1} {$k < [llength $freq]} {incr k} {

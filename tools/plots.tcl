@@ -282,11 +282,11 @@ unset multiplot
     return [list $none $light $heavy]
 }
 
-proc plots::load_step {run output note} {
-    set path [file join $run spec load_step tt load_step.dat]
+# Output and load current of a load-step bench's data file.
+proc plots::step_picture {path output name title note} {
     lassign [columns $path {time v(vout) i(vprobe_load)}] t vout load
-    draw $output load_step_tt "[footnote $note]
-set title 'Load step at tt'
+    draw $output $name "[footnote $note]
+set title '$title'
 set xlabel 'time (us)'
 set ylabel 'vout (V)'
 set y2label 'load (mA)'
@@ -298,6 +298,11 @@ plot '$path' using (\$$t*1e6):$vout with lines title 'vout', \\
      '' using (\$$t*1e6):(\$$load*1e3) axes x1y2 with lines title 'load'
 "
     return $path
+}
+
+proc plots::load_step {run output note} {
+    set path [file join $run spec load_step tt load_step.dat]
+    return [step_picture $path $output load_step_tt {Load step at tt} $note]
 }
 
 # psrr.dat holds frequency and vdb(vout) for 1 V on the supply.
@@ -341,20 +346,7 @@ plot '$path' using (\$$t*1e6):$vout with lines title 'vout', \\
 
 proc plots::fast_load_step {run output note} {
     set path [file join $run spec fast_load_step tt fast_load_step.dat]
-    lassign [columns $path {time v(vout) i(vprobe_load)}] t vout load
-    draw $output fast_load_step_tt "[footnote $note]
-set title 'Load step with 100 ns edges at tt'
-set xlabel 'time (us)'
-set ylabel 'vout (V)'
-set y2label 'load (mA)'
-set y2range \[0:6\]
-set y2tics
-set ytics nomirror
-set grid
-plot '$path' using (\$$t*1e6):$vout with lines title 'vout', \\
-     '' using (\$$t*1e6):(\$$load*1e3) axes x1y2 with lines title 'load'
-"
-    return $path
+    return [step_picture $path $output fast_load_step_tt {Load step with 100 ns edges at tt} $note]
 }
 
 # function.dat holds time and value pairs of en, clk, cal, code, ready and
