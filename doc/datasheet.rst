@@ -9,9 +9,14 @@ chertrim regulates the 1.35 V core rail of a microcontroller from a 1.65 to
 1.98 V input. It drives 0.5 to 5 mA into the 1 nF of on-chip decoupling of the
 digital domain and needs no external capacitor. A folded-cascode error
 amplifier with a PMOS input pair drives a pfet_01v8 pass device through a
-native source follower, and a Miller capacitor of 20 pF from the follower's
-input to the output sets the dominant pole. A res_high_po divider of ratio 3
-feeds the output back against the 0.45 V reference.
+native source follower, and a Miller capacitor of 10.8 pF with a 16 kOhm
+series resistor from the follower's input to the output sets the dominant
+pole. A res_high_po divider of ratio 3 feeds the output back against the
+0.45 V reference. Capacitors from the supply and from the output into the
+amplifier's folding node make the pass gate follow supply steps and answer
+load edges at once, a tracker keeps the amplifier out of saturation in a
+supply dip, and a bleeder driven by a replica of the pass device keeps the
+loop stable and the output in band down to no load.
 
 At every power-up the controller calibrates the amplifier's input offset. The
 amplifier is isolated from the pass stage, its inputs are shorted to the
@@ -47,8 +52,9 @@ S_iso are the calibration switches.
    fb --S_fb-+ pair  +-fold-+ folded    +-eo--/--drv+ native follower   +-gate- pfet_01v8 --+-- vout
              +-------+  ^   | cascode   |  |        | pull-up, Miller C |                   |
                         |   +-----------+  |        +--------+----------+              divider /3
-                trim DAC (6 bit + half)  decision            Cm <-------------------------+
-                        ^                inverter                                         fb
+                trim DAC (6 bit + half)  decision            Cm, Rz <---------------------+
+                        ^       ^        inverter                                         fb
+                        |       +-- C_ff (vin), C_sl (vout) on fold_b; dropout tracker, bleeder
               trim[5:0] |                  | cmp
                     chertrim_cal (SAR) <---+ <-- clk 1 MHz, en, bias_ok, vin_ok, ref_ok
                         +--> cal, ready                    ^ in_band
@@ -238,6 +244,22 @@ on. The runs are listed in the first table.
 
    * - Run
      - Command and sources
+   * - W
+     - ``make signoff`` on the sources of commit 2b16988, run before the commit, which changed only the feedforward_side patch and ``signoff/pending`` after it, with the pass
+       stage of section 5.3: core SIGNOFF PASS; for the regulator every
+       row met (53 of 53), the logic_runt and ground_no_load stretch rows
+       missed, and SIGNOFF FAIL on the faults check alone, because the
+       feedforward_side fault's patch no longer applied to the top level;
+       24 min 14 s of wall time
+   * - X
+     - ``.ci/run`` on a clean clone of commit 2f9024d, the sources of run W
+       with the patch made again and two Tcl procedures factored:
+       core and the regulator SIGNOFF PASS, 53 of 53 rows and 5 of 5 planted
+       faults caught
+   * - P
+     - ``signoff sim signoff/chertrim.toml function startup loop load_step
+       psrr line_step fast_load_step --corner tt --samples 0`` on the same
+       sources, for the curves of section 8
    * - U
      - ``make signoff`` on the sources of commit e12b1ec, with the brown-out
        flag and the controller whose done, ready and trim are voted; both
@@ -273,7 +295,8 @@ on. The runs are listed in the first table.
        e5718f5
 
 The table below holds the specification's rows and the project's own, with
-the worst value over the corners and 20 seeds where mismatch is run.
+the worst value over the corners and 20 seeds where mismatch is run. The rows
+of the reworked pass stage are in section 5.3.
 "Extracted core" means that the input pair and trim array are extracted and
 the other blocks are schematics.
 
@@ -289,129 +312,129 @@ the other blocks are schematics.
    * - Offset after calibration
      - 20 seeds at each corner, 0.5 and 5 mA, code held at the corner where it was found
      - within ±1.0 mV
-     - +0.297 mV
+     - +0.296 mV
      - ss_cold, seed 10
-     - U, extracted core
+     - W, extracted core
    * - Offset before calibration
      - 20 seeds at each corner
      - reported
      - -1.88 to +1.83 mV
      - ss_cold
-     - U, extracted core
+     - W, extracted core
    * - Offset with the code held at 1.65 and 1.98 V
      - 20 seeds at each corner, 0.5 and 5 mA
      - within ±1.0 mV
-     - -0.308 mV
-     - ff_hot, seed 8
-     - U, extracted core
+     - -0.542 mV
+     - ff_hot, seed 12
+     - W, extracted core
    * - Offset with the code held over -40 to 85 C
      - 20 seeds at each corner, 0.5 and 5 mA, code found at the corner's temperature, taken at the other ends of the range
      - within ±1.0 mV
-     - -0.350 mV
+     - -0.347 mV
      - ss_cold at 85 C, seed 8
-     - U, extracted core
+     - W, extracted core
    * - Gain error, (eo - trip) / A0
      - 20 seeds at each corner, 0.5 and 5 mA
      - within ±0.15 mV
-     - +0.059 mV
+     - +0.060 mV
      - ff_hot, seed 11
-     - U, extracted core
+     - W, extracted core
    * - Output error from 1.35 V
      - 20 seeds, divider included
      - within ±5 mV (stretch)
-     - +1.70 mV
+     - +1.86 mV
      - tt, seed 20
-     - U, extracted core
+     - W, extracted core
    * - Output at dropout
      - vin 1.65 V, 5 mA
      - at least 1.33 V
-     - 1.3505 V
+     - 1.3501 V
      - ff_hot
-     - U, extracted core
+     - W, extracted core
    * - Load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - at most 200 mV
-     - 28.0 mV
+     - 13.7 mV
      - ff_hot
-     - U, extracted core
+     - W, extracted core
    * - Model against transistors, load-step undershoot
      - 0.5 to 5 mA, 5 us edges
      - within ±20 %
-     - +5.12 %
-     - ss_cold
-     - U, model from block runs on the extracted core
+     - -1.92 %
+     - ff_hot
+     - W, model from block runs on the extracted core
    * - Phase margin
      - 0.5 and 5 mA
      - at least 45 deg
-     - 61.8 deg
+     - 79.8 deg
      - ff_hot, 0.5 mA
-     - U, extracted core
+     - W, extracted core
    * - Ramp start to calibrated and in band
      - 10 us supply ramp, logic acting
      - at most 40 us
      - 38.51 us
      - ss_cold
-     - U, extracted core
+     - W, extracted core
    * - Ground current
      - 0.5 mA
      - at most 160 uA
-     - 134.6 uA, of which 6.9 uA in the flag
+     - 146.0 uA, of which 6.9 uA in the flag and 11.4 uA more than run U in the pass stage's tracker and bleeder
      - tt
-     - U, extracted core
+     - W, extracted core
    * - Output in every load and line state
      - logic acting
      - 1.323 to 1.377 V
      - 1.3506 to 1.3507 V
      - tt
-     - U, extracted core
+     - W, extracted core
    * - Reference settling
      - 1 us, 10 us and 1 ms ramps
      - at most 5 us
      - 2.99 us
      - ff_hot, 1 us ramp
-     - U, schematic
+     - W, schematic
    * - Supply rejection
      - 100 kHz, 5 mA
      - at least 30 dB (stretch)
-     - 9.7 dB, missed
+     - 33.7 dB
      - ss_cold
-     - U, extracted core
+     - W, extracted core
    * - Decision noise, estimate from .noise
      - 0.1 Hz to 250 kHz, input-referred
      - at most 20 uV rms (stretch)
      - 17.2 uV rms
      - tt
-     - U, extracted pair and array, real bias
+     - W, extracted pair and array, real bias
    * - Comparator after a step of 4 or 16 codes
      - decisions read at the sampling edge, onto either side of the crossing
      - no wrong decision
-     - none; settled in 0.45 and 1.49 us
+     - none; settled in 0.43 and 1.49 us
      - ss_cold
-     - U, extracted core
+     - W, extracted core
    * - Peak output at the end of calibration
      - from the fall of cal, 0.5 and 5 mA
      - at most 1.377 V
-     - 1.3555 V
-     - ff_hot, 0.5 mA
-     - U, extracted core
+     - 1.3662 V
+     - tt, 0.5 mA
+     - W, extracted core
    * - Peak supply current above the load
      - from the fall of cal, 0.5 and 5 mA
      - at most 10 mA
-     - 8.02 mA
-     - ff_hot, 5 mA
-     - U, extracted core
+     - 4.08 mA
+     - ff_hot, 0.5 mA
+     - W, extracted core
    * - Code with the reference 10 us late
      - en tied high, 20 us ramp
      - within 1 code
      - 0
      - every corner
-     - U, extracted core
+     - W, extracted core
    * - Offset, code found at the slope of a 1 ms ramp from 1.40 V
      - held at 1.65 and 1.98 V
      - within ±1.0 mV
-     - +0.246 mV
-     - ss_cold
-     - U, extracted core
+     - -0.474 mV
+     - ff_hot
+     - W, extracted core
    * - Controller upsets: trim moved with the loop closed, cal rising, ready
        falling, ready with in_band low, wrong final code
      - every flop flipped alone after each edge, phase and count forced in
@@ -419,77 +442,83 @@ the other blocks are schematics.
      - none
      - none
      - Icarus
-     - U, RTL
+     - W, RTL
    * - Controller upsets that move a decided trim bit
      - the same cases
      - none
      - none
      - Icarus
-     - U, RTL
+     - W, RTL
    * - Controller with one runt clock pulse in the search
      - 30 cases
      - no wrong code (stretch)
      - 15 wrong codes, missed
      - Icarus
-     - U, RTL
+     - W, RTL
    * - pgood falling threshold
      - output falling at 0.5 mV/us, 20 seeds at each corner
      - 1.28 to 1.31 V
      - 1.2865 to 1.3055 V
      - ss_cold, seed 15; ff_hot, seed 20
-     - U, schematic
+     - W, schematic
    * - pgood rising threshold
      - output rising at 0.5 mV/us, 20 seeds at each corner
      - at most 1.323 V
      - 1.3164 V
      - ss_cold, seed 20
-     - U, schematic
+     - W, schematic
    * - pgood hysteresis
      - 20 seeds at each corner
      - at least 5 mV
      - 9.73 mV
      - ff_hot, seed 12
-     - U, schematic
+     - W, schematic
    * - pgood response
      - output 1.35 to 1.25 V in 100 ns and held, 20 seeds at each corner
      - at most 2 us
      - 1.59 us
      - ss_cold, seed 19
-     - U, schematic
+     - W, schematic
    * - pgood through a dip
      - output 1.35 to 1.25 V in 100 ns for 0.6 us and back, 20 seeds at each corner
      - never low
      - never low
      - every corner
-     - U, schematic
+     - W, schematic
    * - pgood with a sagging reference
      - vref 0.45 to 0.40 V in 1 us, ref_ok falling 0.5 us in, 5 mA
      - low within 2 us
      - 0.51 us
      - ss_cold
-     - U, extracted core
+     - W, extracted core
    * - pgood at power-up
      - 10 us and 1 ms supply ramps, from vin = 0.6 V until ready rises
      - at most 0.15 V
      - 0.5 mV
      - ff_hot, 10 us ramp
-     - U, extracted core, logic acting
+     - W, extracted core, logic acting
    * - pgood through the load step
      - 0.5 to 5 mA and back, 5 us edges
      - never low
      - never low
      - every corner
-     - U, extracted core
+     - W, extracted core
+   * - pgood through fast load edges and supply steps
+     - 100 ns load edges; 1.65 to 1.98 V and back in 1 us, 0.5 and 5 mA
+     - never low
+     - never low
+     - every corner
+     - W, extracted core
    * - ready before the flag reads in band
      - power-up, 0.5 and 5 mA
      - never
      - never
      - every corner
-     - U, extracted core, logic acting
+     - W, extracted core, logic acting
 
-The loop gain at 100 kHz is about 5, so the supply rejection there stays near
-10 to 14 dB. The unity-gain frequency is kept near 0.4 MHz because the output
-pole at 0.5 mA forbids a faster loop.
+The supply rejection comes from the feed-forward of section 5.3 more than
+from the loop gain, which is about 3 at 100 kHz. The unity-gain frequency is
+0.37 to 0.63 MHz from no load to 5 mA over the corners (run W).
 
 5.1 Offset budget
 -----------------
@@ -650,6 +679,106 @@ own (design review R33). pgood is not yet judged on the fast-load, line-step
 and dip-recovery cases, which wait for the pass stage's rework; its 1 us
 filter was sized for them from design review R29.
 
+5.3 Supply steps, fast load edges and light load
+------------------------------------------------
+
+The pass gate follows the output through the Miller capacitor, so without
+help a supply step reaches the pass device's Vsg in full. Seven plates from
+vin into the folding node fold_b inject C dvin/dt, which the cascode xcasn_b
+hands to drv, so drv and the pass gate follow the supply above the loop's
+bandwidth. One plate more than the Miller capacitor's six makes up the
+follower's gain of about 0.85, and a 16 kOhm resistor in series with the
+Miller capacitor gives it the phase lag of the cascode's input, so the two
+paths cancel at 100 kHz. The Miller capacitor was halved from 20 pF because
+the cascode stands at 7.5 uA, which the injected current must not exceed on a
+1 us supply step (failure note 39). In calibration the plates are switched from
+fold_b to fold_a, where they do not slow the free output's recovery, and
+they return to fold_b at its own level when cal falls (failure note 43).
+
+Four plates from vout into the same node give drv a path that answers the
+output's slope before the pair has seen the error, so a 100 ns load edge moves
+the pass gate at once. The path answers the slope only, never the size of the
+error, and at the close after calibration it slows the output's rise as the
+Miller capacitor does, so it needs no hold-off (design review R32). While
+ready is low one plate more joins drv straight to vout, and drv is held in
+calibration by an lvt follower, so the close stays soft at ff_hot where the
+series resistor would otherwise let the pass gate jump (failure note 42).
+
+In a supply dip below about 1.45 V the amplifier saturates and drv falls to
+its rail. A tracker compares vout with vin and lifts drv once less than about
+0.1 V of headroom is left, so drv follows vin through the dip and the return
+and the output does not follow the supply up. It adds no current to drv at
+the 0.3 V of headroom that regulation leaves at 1.65 V. pgood falls with
+vin_ok in the dip and rises again only when the flag's comparator reads the
+output above its rising threshold.
+
+Below 0.5 mA the output pole gm/(2 pi 1 nF) falls under the unity-gain
+frequency, and at ff_hot the pass device leaks about 40 uA with its gate at
+vin. A bleeder (``chertrim_bleed``) sinks from vout what a 1/200 replica of
+the pass device leaves of 1.25 uA, times 200. It holds the pass current near
+130 uA at no load, falls as the load rises and is off above about 250 uA of
+pass current, so the ground current at 0.5 mA does not see it. Because the
+bleeder falls as the pass current rises, the output sees twice the pass
+device's gm at light load. The replica's drain is held at vout by a cascode,
+so drain-induced barrier lowering scales it as it does the pass device.
+
+Its figures are given in the table below, from run W (every corner, the
+pair and trim array extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Worst
+     - Corner
+   * - Supply rejection at 100 kHz
+     - 0.5 and 5 mA
+     - at least 30 dB
+     - 33.7 dB at 5 mA, 34.6 dB at 0.5 mA
+     - ss_cold
+   * - Line step
+     - 1.65 to 1.98 V and back, 1 us edges, 0.5 and 5 mA
+     - within 50 mV
+     - 43.4 mV
+     - ss_cold, 0.5 mA
+   * - Dip recovery
+     - 1.30 V for 20 us, 1 us return, 5 mA, peak above settled
+     - at most 50 mV
+     - 35.5 mV, pgood never high with the output under its thresholds
+     - ss_cold
+   * - Load release, 5 us edges
+     - peak output
+     - at most 1.377 V
+     - 1.3677 V
+     - tt
+   * - Fast load step, 100 ns edges
+     - undershoot, overshoot
+     - at most 100 mV each
+     - 91.3 mV, 84.8 mV
+     - ff_hot
+   * - Phase margin below 0.5 mA
+     - no load, 10 uA, 100 uA
+     - at least 45 deg
+     - 77.5 deg
+     - ff_hot, no load
+   * - Gain margin
+     - no load to 5 mA
+     - at least 10 dB
+     - 18.0 dB
+     - ss_cold, 5 mA
+   * - Output at light load
+     - no load and 10 uA
+     - 1.323 to 1.377 V
+     - 1.3508 V
+     - ff_hot, no load
+   * - Ground current at no load
+     - stretch, the 0.5 mA budget
+     - at most 160 uA
+     - 410 uA, missed
+     - ff_hot
+
 6 Calibration sequence
 ======================
 
@@ -757,11 +886,15 @@ the routed controller has a setup slack of 793.80 ns and a hold slack of
 0.48 ns with no violations (run U). The hold slack is below that margin but
 positive.
 
-The close is a soft start. drv is held near vin - Vt during calibration, close
-to the pass device's threshold, so when cal falls the amplifier slews drv
-through the Miller capacitor and the output ramps at 0.31 to 0.81 V/us (20 to
-80 % of 1.35 V, read from the start-up bench's data files of run T). In those
-runs the output enters its band 1.5 us (ff_hot, 0.5 mA) to 4.9 us (ss_cold,
+The close is a soft start. drv is held near vin - Vt during calibration by an
+lvt follower, at the pass device's threshold, so when cal falls the amplifier
+slews drv through the Miller capacitor, the close plate that joins drv to vout
+until ready rises, and the slope plates on the folding node (section 5.3).
+In run T, before the pass stage's rework, the output ramped at 0.31 to
+0.81 V/us (20 to 80 % of 1.35 V, read from the start-up bench's data files).
+The ramp of run W was not read out; its supply peak above the load is 4.08 mA
+at most and ready rises at the same clock edges as in run U. In run T
+the output entered its band 1.5 us (ff_hot, 0.5 mA) to 4.9 us (ss_cold,
 5 mA) after cal falls. In run U in_band rises 1.6 us (ff_hot, 0.5 mA) to
 5.0 us (ss_cold, 5 mA) after cal falls, with the output then at 1.326 to
 1.336 V, and ready and pgood rise together 6 us (tt, ff_hot) or 7 us
@@ -781,17 +914,21 @@ The figure shows the whole sequence of the function bench at tt in run T
 The Verilog-A model ``model/chertrim.va`` is continuous in time, so OpenVAF
 compiles it exactly. Its equations follow the circuit. The amplifier is a
 transconductance gm_ea, limited to i_max, with the folding-node pole f_p2,
-into ro_ea and c_eo at drv. The Miller capacitor c_m joins drv and vout. The
+into ro_ea and c_eo at drv. The Miller capacitor c_m joins drv and vout
+through r_z, and the supply and the output drive c_ff dvin/dt and c_sl
+dvout/dt into the folding node, ahead of its pole. The
 input is fb - vref less the offset vos + lsb (code - 32), with the spare unit's
 half step added in calibration. The native follower puts drv less its drop
 v_sf on the pass gate with gain a_sf and pole f_sf. The pass device is a power
 law in source-gate voltage through its operating points at 0.5 and 5 mA (i_1,
 vsg_1, gm_1 and i_2, vsg_2, gm_2), with an output conductance that follows the
-current through gds_1 and gds_2. The pass stage adds c_out at vout, and the
-divider is k_div and r_div. In calibration the model opens the drv switch,
+current through gds_1 and gds_2. The pass stage adds c_out at vout, read
+with the pass device off, and the divider is k_div and r_div. The model
+leaves out the light-load bleeder, which is off above about 0.3 mA, the
+close capacitor, which is off once ready rises, and the dropout tracker. In calibration the model opens the drv switch,
 pulls the gate to vin and gives cmp from eo against the trip level v_trip.
 
-The model bench of run T (``tools/model_bench.tcl``) simulates the amplifier
+The model bench of run W (``tools/model_bench.tcl``) simulates the amplifier
 with its pass stage, the amplifier's limits, the pass stage and the divider at
 each corner, with the pair and array extracted, then compiles the model, and
 runs the same load-step deck on the transistors and on the model. Its
@@ -822,9 +959,9 @@ parameters are given in the table below.
      - 72.9 dB
    * - f_p2
      - model_ea.sp
-     - 20.0 MHz
-     - 17.6 MHz
-     - 22.0 MHz
+     - 4.83 MHz
+     - 5.11 MHz
+     - 4.75 MHz
    * - i_max
      - model_ea_limits.sp
      - 10.8 uA
@@ -845,11 +982,16 @@ parameters are given in the table below.
      - 0.896 V, 1.001 V
      - 0.603 V, 0.665 V
      - 1.261 V, 1.365 V
-   * - c_m
+   * - c_m, r_z
      - model_pass.sp
-     - 20.0 pF
-     - 22.4 pF
-     - 17.7 pF
+     - 10.9 pF, 16.0 kOhm
+     - 12.2 pF, 17.7 kOhm
+     - 9.6 pF, 14.2 kOhm
+   * - c_ff, c_sl
+     - model_pass.sp
+     - 12.7 pF, 7.3 pF
+     - 14.3 pF, 8.2 pF
+     - 11.3 pF, 6.4 pF
    * - gm_1, gm_2
      - model_pass.sp
      - 7.63 mS, 55.4 mS
@@ -882,24 +1024,28 @@ table below.
      - Model
      - Error
    * - tt
-     - 26.98 mV
-     - 27.56 mV
-     - +2.13 %
+     - 13.29 mV
+     - 13.19 mV
+     - -0.75 %
    * - ss_cold
-     - 23.72 mV
-     - 24.87 mV
-     - +4.82 %
+     - 12.05 mV
+     - 12.19 mV
+     - +1.22 %
    * - ff_hot
-     - 28.16 mV
-     - 28.26 mV
-     - +0.35 %
+     - 13.72 mV
+     - 13.45 mV
+     - -1.92 %
 
-The planted fault miller_plates removes seven of the eleven plates of the
-Miller capacitor and keeps four. In run F, the model bench at tt on a copy
-with the fault applied, c_m fell from 20.0 to 7.27 pF, the transistors'
-undershoot from 27.0 to 15.8 mV, and the model still agreed within 4.6 %
-(-4.54 %). In run T the fault's copy gave a phase margin of 37.1 deg at ff_hot
-and 0.5 mA, which the phase-margin row catches.
+The folding-node pole f_p2 fell from about 20 MHz to 5 MHz because the
+feed-forward and slope plates load fold_b. The planted fault miller_plates
+keeps two of the Miller capacitor's six plates. The feed-forward then lifts
+drv by about three times the step that the Miller branch takes, and the
+fault's copy in run W gave a supply rejection at 100 kHz and 0.5 mA of 19.8 dB (ss_cold) to 24.7 dB (ff_hot), which the row psrr_half_ma catches.
+The planted fault feedforward_side joins the feed-forward plates to fold_a,
+whose current reaches eo through the load mirror with the opposite sign, and
+run W gave line steps of 121 to 320 mV, which the row line_step catches. Run F is the model
+bench on the earlier Miller fault of eleven plates and is kept for its
+record.
 
 The model has no mismatch, no flags and no supply detector, and it holds the
 pass device's operating points of 1.35 V at the output. Its straight trim line
@@ -910,7 +1056,8 @@ the end codes on a mismatch sample (section 9.2).
 ================
 
 The figures below are drawn by ``tools/plots.tcl`` (``make plots-signoff``)
-from the data files of run T. Each carries the run in a footnote.
+from the data files of run P, except the offset picture, which is from run T.
+Each carries the run in a footnote.
 
 .. image:: plots/startup_tt.png
 
@@ -920,19 +1067,28 @@ buffer floating while the supply is below its threshold.
 
 .. image:: plots/load_step_tt.png
 
-Load step at tt. The undershoot is 27.0 mV. The release of the load
-overshoots by 30.9 mV, to 1.381 V, above the 2 % band's 1.377 V for about
-1 us, because the amplifier slews the pass gate back up (design review R22).
+Load step at tt with 5 us edges. The undershoot is 13.3 mV, and the
+release peaks at 1.3677 V, inside the 2 % band.
+
+.. image:: plots/fast_load_step_tt.png
+
+Load step at tt with 100 ns edges. The output falls by 79.2 mV and
+rises by 78.0 mV, and pgood stays high.
+
+.. image:: plots/line_step_tt.png
+
+Supply steps between 1.65 and 1.98 V with 1 us edges at tt and 5 mA. The
+output moves by at most 16.1 mV.
 
 .. image:: plots/loop_gain_tt.png
 
-Loop gain and phase at tt, 0.5 and 5 mA. The phase margin is 68.4 deg at
-0.5 mA and 83.5 deg at 5 mA, with unity gain at 0.38 and 0.40 MHz.
+Loop gain and phase at tt with no load, 0.5 and 5 mA. The phase margin is
+80.5 deg with no load, 86.7 deg at 0.5 mA and 99.5 deg at 5 mA, with unity gain at 0.46 to 0.49 MHz.
 
 .. image:: plots/psrr_tt.png
 
-Supply to output transfer at tt and 5 mA. The rejection is 31.5 dB at 10 kHz
-and 11.7 dB at 100 kHz.
+Supply to output transfer at tt, 0.5 and 5 mA. The rejection at 100 kHz is
+35.9 at 0.5 mA and 35.6 at 5 mA dB.
 
 .. image:: plots/offset_seeds.png
 
@@ -1351,10 +1507,6 @@ T). Before the folding stage of commit 94eec2f the gain at ff_hot was
 The items below are not met or not built. Each stands in ``signoff/pending``,
 which CI prints.
 
-- Supply rejection at 100 kHz (stretch row psrr): 9.7 dB at ss_cold, best
-  13.7 dB at ff_hot, against 30 dB (run T). The pass gate follows the output
-  through the Miller capacitor rather than the supply, and the loop gain at
-  100 kHz is about 5.
 - A runt clock pulse during the search (stretch row logic_runt): 15 wrong
   codes in 30 cases (run T). A runt adds a clock edge, so the next bit is
   read 1.0 us after its trial while the free output needs up to 1.49 us at
@@ -1365,23 +1517,20 @@ which CI prints.
   array's unit mismatch, and temperature (0.186 mV at ss_cold and 0.162 mV
   at ff_hot against 0.10 mV, section 9.3), mostly the untrimmed offset's own
   drift (failure note 34).
-- Not built: a fast pull-up and pull-down of the pass gate for the load
-  release and 100 ns load edges, a pass-gate drive that follows the supply
-  for line steps and the return from a dip, stability and regulation below
-  0.5 mA down to no load (design review R22 to
-  R24); the brown-out flag's rows on the fast-load and line-step benches
-  wait for them. The load release at the specified 5 us step overshoots by 29.2 to
-  30.9 mV, to 1.380 to 1.382 V against the band's 1.377 V, at every corner
-  (the model bench's transistor runs in run T); the locked load_step row,
-  whose limit is on the undershoot, is met.
+- The ground current with no load (stretch row ground_no_load): 410 uA
+  at ff_hot against the 160 uA that the specification allows at 0.5 mA
+  (run W). The light-load bleeder holds about 130 uA in the pass device for
+  the loop's phase margin. The retention mode planned next lowers it.
 - Not built: the folding stage, trim steering, bias and reference, pass stage
-  with its Miller array, divider and brown-out flag are simulated from their schematics
+  with its Miller, feed-forward and slope arrays and its replica bleeder,
+  divider and brown-out flag are simulated from their schematics
   with wire-load estimates; only the input pair and the trim unit array are
   drawn and extracted.
 
 The specification's crossing corners were run again on the sources of
 commit e12b1ec (``make crossings``, ``doc/crossings.rst``), the flag's
-pgood_step bench among them, and every row was met.
+pgood_step bench among them, and every row was met. They were not run
+again on the reworked pass stage.
 
 11 Layout
 =========

@@ -237,9 +237,9 @@ layout scripts and records were read, the controller was run in Icarus with
 its state forced, and the regulator was run in power-up, supply and load cases
 that no row covered. This found R19 to R26. R19 to R21 and R25 are
 repaired; R26 is answered with the clock's limits and its case stays listed
-as missed. R22 to R24 (fast load edges, supply steps and light load) and the
-power-good output are listed in ``signoff/pending`` until the pass stage is
-reworked.
+as missed. R22 to R24 (fast load edges, supply steps and light load) are
+repaired by the pass stage's rework of section 5.3 of the datasheet, whose
+figures below come from run W.
 
 .. list-table::
    :header-rows: 1
@@ -297,20 +297,44 @@ reworked.
        31.7 mV, to 1.381 to 1.383 V), and 100 ns edges gave 116 to 143 mV
        over and 130 to 173 mV under.
      - medium
-     - Not repaired yet: the pass stage is reworked next.
-     - pending ``load_step_overshoot`` and ``fast_load_step``
+     - Four plates from vout into the folding node fold_b give drv a path
+       that answers the output's slope before the pair sees the error, and
+       the Miller capacitor is halved to 10.8 pF (failure note 39). The
+       release now peaks at 1.3677 V on the 5 us step, and 100 ns edges give
+       67.2 to 91.3 mV under and 70.5 to 84.8 mV over (ff_hot).
+     - rows ``load_step_overshoot`` (every corner, within the band) and
+       ``fast_load_step_undershoot`` and ``fast_load_step_overshoot`` (every
+       corner, at most 100 mV)
    * - R23
      - Supply steps and recovery from a dip overshot by 111 to 165 mV and up
        to 0.31 V, and the supply rejection at 100 kHz is 9.1 to 13.6 dB.
      - medium
-     - Not repaired yet: the pass stage is reworked next.
-     - pending ``line_step``, ``dropout_recovery`` and ``stretch_psrr``
+     - Seven plates from vin into fold_b inject C dvin/dt, which the
+       cascode hands to drv, so drv and the pass gate follow the supply; a
+       16 kOhm resistor in series with the Miller capacitor matches the
+       cascode's phase lag, and in calibration the plates move to fold_a
+       (failure notes 38, 39 and 43). A tracker lifts drv
+       once vin - vout falls under about 0.1 V, so the amplifier leaves no
+       long climb for the return from a dip (failure note 41). Run W: supply
+       rejection 33.7 to 35.6 dB at 100 kHz, line steps within 43.4 mV, dip
+       recovery peaks 28.8 to 35.5 mV.
+     - stretch row ``psrr``; rows ``psrr_half_ma``, ``line_step`` (both
+       loads), ``dropout_recovery`` and ``dropout_recovery_pgood``, every
+       corner
    * - R24
      - Below 0.5 mA the loop is near oscillation (12.1 deg at 10 uA, tt) and
        at ff_hot the output floats to 1.4254 V on the pass device's leakage.
      - medium
-     - Not repaired yet: the pass stage is reworked next.
-     - pending ``phase_margin_light`` and ``regulation_light``
+     - A bleeder sinks from vout what a 1/200 replica of the pass device,
+       its drain held at vout, leaves of 1.25 uA, times 200. It holds about
+       130 uA in the pass device at no load and is off above about 250 uA,
+       so the ground current at 0.5 mA does not see it, and it sinks what
+       the pass device leaks at ff_hot. Run W: phase margin 77.5 deg or
+       more from no load to 100 uA, gain margin 18.0 dB or more at every
+       load, output 1.3508 V at no load. The ground current at no load is
+       242 to 410 uA (ff_hot), a missed stretch row.
+     - rows ``phase_margin_light``, ``gain_margin`` and
+       ``regulation_light``, every corner; stretch row ``ground_no_load``
    * - R25
      - The slow-ramp offset row searched at 1.63 to 1.77 V, while a 1 ms
        ramp searches at 1.57 to 1.60 V.
@@ -406,8 +430,8 @@ is not built yet; the rows that guard it stay met.
        output to 1.25 V over the corners and seeds of run U.
      - rows ``pgood_glitch`` (0.6 us dip to 1.25 V) and ``pgood_response``,
        20 seeds at every corner; ``pgood_holds`` on the load-step bench;
-       the four crossings in ``doc/crossings.rst``. The fast-load and
-       line-step cases wait for the pass stage's rework
+       the four crossings in ``doc/crossings.rst``; ``pgood_holds_fast_load``
+       and ``pgood_holds_line_step``, every corner
    * - R30
      - A restart on any illegal combination would break ready: one flip of
        a phase bit in READY restarts the calibration, opens the loop and
@@ -429,10 +453,14 @@ is not built yet; the rows that guard it stay met.
        because the error at the close is twelve times that of a 100 mV
        undershoot.
      - medium
-     - To be held off from the fall of cal until ready rises, once the pass
-       stage gets its fast drive.
-     - rows ``startup_vout_peak`` and ``startup_supply_peak``, met on the
-       present pass stage
+     - The pass stage's fast path answers the output's slope, never the
+       size of the error, and slows the close as the Miller capacitor does,
+       so it needs no hold-off. The series resistor of R23 took the close's
+       softness away at ff_hot (a 20 mA spike when cal fell), so drv is held
+       in calibration by an lvt follower and one more plate joins drv to vout
+       until ready rises (failure note 42). Run W: supply peak 4.08 mA,
+       output peak 1.3662 V.
+     - rows ``startup_vout_peak`` and ``startup_supply_peak``, every corner
    * - R33
      - A rising threshold below the band leaves "ready means in band"
        undelivered: thresholds inside their rows can rise 31 mV below the

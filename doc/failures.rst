@@ -424,3 +424,98 @@ trial pattern in trim is still legal. A parity flop on the count now catches
 the flip and restarts the search. The same bench showed that Yosys merged the
 copies when one keep attribute covered a shared process; each copy now has
 its own process with the attribute, and the routed netlist holds 42 flops.
+
+38. Cascode compensation oscillated at 5 mA
+===========================================
+
+The figures in notes 38 to 42 come from design runs, ``signoff sim`` of
+single benches on the work tree with the nominal sample and the pair and
+trim array extracted.
+
+The first attempt at supply rejection moved the whole Miller capacitor from
+drv to the folding node fold_b, so that drv would carry no capacitance to vout
+and could follow vin. The loop bench then read 90 to 99 deg of phase margin
+and 45 dB of rejection at 100 kHz (tt), but the load-step bench oscillated at
+about 5.5 MHz with 0.1 V of swing. The loop through the capacitor, the
+cascode xcasn_b, eo and the pass device is a second loop that the probe at
+vsense does not break. At 5 mA it crosses unity near 30 MHz, far above the
+pole that the cascode's 1/gm makes with the capacitor (about 1.6 MHz), so it
+has almost no margin of its own. Below 0.5 mA the same loop needs the
+opposite, and the pass device's gm changes by a factor of 100 over the load
+range. The Miller capacitor therefore stays on drv, and the supply is
+cancelled instead (note 39).
+
+39. Feed-forward current clipped by the cascode's standing current
+==================================================================
+
+With the Miller capacitor on drv the pass gate follows vout, so a supply step
+reaches the pass device's Vsg in full. A capacitor from vin into fold_b
+injects C dvin/dt, which xcasn_b passes to drv, and with about 1.2 times the
+Miller capacitance (the follower's gain is 0.85) drv follows vin. A resistor
+of 16 kOhm in series with the Miller capacitor gives it the same phase lag as
+the cascode's input, which took the rejection at 100 kHz from 28 to 36 dB
+(tt). The line step still rose by 96 mV at ss_cold and did not move when the
+feed-forward capacitor was changed by 30 % either way: on a rising supply the
+injected current (8 uA) exceeded the 7.5 uA that xcasn_b carries, so the
+cascode cut off. The Miller capacitor was halved to six plates, which halves
+the current the cancellation needs, with seven feed-forward plates. The
+unity-gain frequency rose from 0.4 to about 0.6 MHz, within the margins.
+
+40. A longer pass device starved in the supply dip
+==================================================
+
+The pass device's output conductance limits the line step once Vsg is held,
+and at L = 0.25 um the line step fell from 42 to 35 mV at ss_cold. In this kit
+pfet_01v8 has a higher threshold at 0.25 um than at 0.15 um, and with the
+supply at 1.30 V and drv at its lowest the longer device could not carry 5 mA
+at ff_hot: the output fell to 0.95 V and below. The pass device stays at
+0.15 um.
+
+41. A replica current limit clamped in the dip, not at the limit
+================================================================
+
+The first dip clamp compared a 2 um replica of the pass device, its drain on
+an nbias sink near 0 V, with a reference. In the dip the pass device runs at
+0.1 to 0.3 V of Vsd near weak inversion, where drain-induced barrier lowering
+at 0.15 um made the replica carry several times its share, so the clamp held
+the gate far too high and the output fell to 0.95 V. The dip is now handled
+by a tracker that compares vout with vin and lifts drv only when less than
+about 0.1 V of headroom is left, which keeps the amplifier out of deep
+saturation (recovery peak 29 to 37 mV against 124 to 153 mV without it).
+The light-load bleeder's replica holds its drain at vout through a cascode
+for the same reason.
+
+42. The close kicked the pass device at ff_hot
+==============================================
+
+With the Miller capacitor behind 16 kOhm, drv lost the instant coupling to
+vout that had kept the close soft. When cal falls, the fb switch shares the
+pair's gate charge with fb, which jumps to 0.33 V, and the pass gate is
+released onto the follower of drv's hold level. At ff_hot that level (vin
+less an nfet_01v8 threshold) left 0.52 V of Vsg, and the supply peaked at 17
+to 20 mA for 20 ns against the 10 mA row. A capacitor on drv to vin cost the
+slope path of the fast load step (134 mV of undershoot at ff_hot), one to
+vout cost supply rejection (26 dB at ss_cold), and a replica current limit
+active while ready was low acted too late (17 mA). The hold device is now an
+nfet_01v8_lvt, so the pass device starts off at ff_hot, and one plate joins
+drv straight to vout until ready rises. The supply peaks at 5.7 mA at ff_hot
+and the close still ends in time at ss_cold (ready at 38.5 us). With the lvt
+hold alone the peak was 10.5 mA, and with two plates ready rose a clock
+cycle later at ss_cold (39.5 us).
+
+43. Plates on the folding node slowed the search
+================================================
+
+A whole sign-off of the work tree with the feed-forward and slope plates
+fixed on fold_b gave offsets after calibration down to -1.38 mV (ss_cold,
+seed 4, code 33 with a residue of -2.7 LSB), seven of the 40 corner samples
+outside ±1 mV. With both sets of plates removed the same four seeds ended
+within -0.04 to +0.16 mV, and with either set alone they still lost up to 2
+LSB. When the free output hits a rail, xcasn_b leaves saturation and fold_b
+swings, and 20 pF on that node must then be recharged by the cascode's
+7.5 uA before the next decision. The plates now share a node that a switch
+joins to fold_b only while cal is low. In calibration a second switch holds
+them on fold_a, which does not swing with eo and which the trim balances
+against fold_b, so the plates meet fold_b at its own level when cal falls.
+The offsets are back within +0.296 mV (run W), and the supply peak at the
+close stays at 4.1 mA.

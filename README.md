@@ -17,8 +17,9 @@ its threshold, the supply and reference are valid and the calibration is done.
  fb ─S_fb──┤ pair  ├─fold─┤ folded    ├─eo──/──drv┤ native follower   ├─gate─ pfet_01v8 ──┬── vout
            └───────┘  ▲   │ cascode   │  │        │ pull-up, Miller C │                   │
                       │   └───────────┘  │        └────────┬──────────┘            divider /3
-              trim DAC (6 bit + half)  decision            Cm ◄──────────────────────┤
-                      ▲                inverter                                      fb
+              trim DAC (6 bit + half)  decision          Cm, Rz ◄────────────────────┤
+                      ▲       ▲        inverter                                      fb
+                      │       └── C_ff (vin), C_sl (vout) on fold_b; dropout tracker, bleeder
             trim[5:0] │                  │ cmp
                   chertrim_cal (SAR) ◄───┘ ◄── clk 1 MHz, en, bias_ok, vin_ok, ref_ok
                       └──► cal, ready ◄── in_band ── flag comparator, filter ──► pgood
@@ -27,29 +28,33 @@ its threshold, the supply and reference are valid and the calibration is done.
 ## 1 Results
 
 The table below gives each row of the specification and of the project's own configurations. Every
-figure comes from `make signoff` on the sources of commit e12b1ec, which runs `signoff run
-signoff/core.toml` and then `signoff run signoff/chertrim.toml`, both SIGNOFF PASS; the datasheet calls
-it run U.
+figure comes from `make signoff` on the sources of commit 2b16988 (the run came before the commit, which changed only the feedforward_side patch and signoff/pending after it), which runs `signoff run
+signoff/core.toml` and then `signoff run signoff/chertrim.toml`; the datasheet calls it run W. core gave
+SIGNOFF PASS. The regulator met every row (53 of 53) and gave SIGNOFF FAIL on its faults check alone,
+because one fault's patch no longer applied to the top level. With the patch made again, `.ci/run` on a
+clean clone of commit 2f9024d (run X) gave SIGNOFF PASS for both, with 53 of 53 rows and 5 of 5 planted
+faults caught.
 The missed stretch rows gate nothing and stand in `signoff/pending`. The input pair and the trim unit
 array are drawn, so every bench simulates their extracted netlists (devices and wiring capacitance). The
-other blocks, the brown-out flag among them, are schematics with junction areas and wire-load estimates. The model's parameters come from
+other blocks, the brown-out flag and the reworked pass stage among them, are schematics with junction
+areas and wire-load estimates. The model's parameters come from
 block runs at each corner on the same netlists. The worst value over the corners is given with the
 corner where it occurred.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| offset_trimmed, \|Vos\| after calibration, 20 seeds | within ±1.0 mV | +0.285 mV | tt, seed 10 | extracted core |
-| offset_trimmed_corners (project), 20 seeds each | within ±1.0 mV | +0.297 mV | ss_cold, seed 10 | extracted core |
-| offset_supply_ends (project), found code held at 1.65 and 1.98 V, 20 seeds | within ±1.0 mV | -0.308 mV | ff_hot, seed 8 | extracted core |
-| offset_temperature_held (project), code found at the corner's temperature held at the other ends of -40 to 85 C, both loads, 20 seeds | within ±1.0 mV | -0.350 mV | ss_cold at 85 C, seed 8 | extracted core |
-| gain_error (project), (eo in regulation - trip) / A0 at that eo, both loads, 20 seeds | within ±0.15 mV | +0.059 mV | ff_hot, seed 11 | extracted core |
+| offset_trimmed, \|Vos\| after calibration, 20 seeds | within ±1.0 mV | +0.284 mV | tt, seed 10 | extracted core |
+| offset_trimmed_corners (project), 20 seeds each | within ±1.0 mV | +0.296 mV | ss_cold, seed 10 | extracted core |
+| offset_supply_ends (project), found code held at 1.65 and 1.98 V, 20 seeds | within ±1.0 mV | -0.542 mV | ff_hot, seed 12 | extracted core |
+| offset_temperature_held (project), code found at the corner's temperature held at the other ends of -40 to 85 C, both loads, 20 seeds | within ±1.0 mV | -0.347 mV | ss_cold at 85 C, seed 8 | extracted core |
+| gain_error (project), (eo in regulation - trip) / A0 at that eo, both loads, 20 seeds | within ±0.15 mV | +0.060 mV | ff_hot, seed 11 | extracted core |
 | offset before trim, 20 seeds (reported) | none | -1.88 to +1.83 mV | ss_cold | extracted core |
-| dropout, VOUT at 1.65 V and 5 mA | at least 1.33 V | 1.3505 V | ff_hot | extracted core |
-| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 28.0 mV | ff_hot | extracted core |
-| phase_margin at 0.5 and 5 mA | at least 45 deg | 61.8 deg | ff_hot, 0.5 mA | extracted core |
+| dropout, VOUT at 1.65 V and 5 mA | at least 1.33 V | 1.3501 V | ff_hot | extracted core |
+| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 13.7 mV | ff_hot | extracted core |
+| phase_margin at 0.5 and 5 mA | at least 45 deg | 79.8 deg | ff_hot, 0.5 mA | extracted core |
 | startup_time, 10 us ramp to calibrated and in band | at most 40 us | 38.51 us | ss_cold | extracted core, logic acting |
-| ground_current at 0.5 mA | at most 160 uA | 134.6 uA, 6.9 uA of it in the flag | tt | extracted core |
-| model_agreement, load-step undershoot of the model against the transistors | within ±20 % | +5.12 % | ss_cold | model from block runs on the extracted core, against the extracted core |
+| ground_current at 0.5 mA | at most 160 uA | 146.0 uA, 6.9 uA of it in the flag | tt | extracted core |
+| model_agreement, load-step undershoot of the model against the transistors | within ±20 % | -1.92 % | ff_hot | model from block runs on the extracted core, against the extracted core |
 | function_tt, every load and line state | 1.323 to 1.377 V | 1.3506 to 1.3507 V | tt | extracted core, logic acting |
 | regulation, settled VOUT after calibration | 1.323 to 1.377 V | 1.3505 to 1.3507 V | all corners | extracted core, logic acting |
 | reference_startup, 1 us, 10 us and 1 ms ramps | at most 5 us | 2.99 us | ff_hot, 1 us ramp | schematic |
@@ -57,18 +62,18 @@ corner where it occurred.
 | logic_upset (project), every flop flipped alone after each edge, and phase and count forced in close and ready, 11235 cases | 0 | 0 | Icarus | RTL |
 | logic_upset_code (project), the same cases moving a decided trim bit | 0 | 0 | Icarus | RTL |
 | logic_route, setup and hold slack | 0, at least 0 ns | 0, 793.80 ns, 0.48 ns | flow's slow and fast corners | routed sky130hd |
-| slow_ramp_en_tied (project), 1 ms slope from 1.0 V, en tied high | 1.323 to 1.377 V | 1.3506 V | ss_cold | extracted core, logic acting |
-| slow_ramp_offset (project), code found at the slope of a 1 ms ramp from 1.40 V, held at 1.65 and 1.98 V | within ±1.0 mV | +0.246 mV | ss_cold | extracted core, logic acting |
+| slow_ramp_en_tied (project), 1 ms slope from 1.0 V, en tied high | 1.323 to 1.377 V | 1.3490 V | ss_cold | extracted core, logic acting |
+| slow_ramp_offset (project), code found at the slope of a 1 ms ramp from 1.40 V, held at 1.65 and 1.98 V | within ±1.0 mV | -0.474 mV | ff_hot | extracted core, logic acting |
 | reference_late_code (project), vref 10 us after a 20 us ramp, en tied high | within 1 code | 0 | every corner | extracted core, logic acting |
 | reference_late_vout (project) | 1.323 to 1.377 V | 1.3507 V | ff_hot | extracted core, logic acting |
 | reference_late_ready (project), ready high with VOUT out of band | 0 us | 0 us | every corner | extracted core, logic acting |
 | calibration_after_settling (project), en 40 us late | equal codes | equal | ss_cold | extracted core, logic acting |
 | startup_en_high (project), en tied to the supply | at most 40 us | 38.51 us | ss_cold | extracted core, logic acting |
-| startup_vout_peak (project), from the fall of cal | at most 1.377 V | 1.3555 V | ff_hot, 0.5 mA | extracted core, logic acting |
-| startup_supply_peak (project), above the load, from the fall of cal | at most 10 mA | 8.02 mA | ff_hot, 5 mA | extracted core, logic acting |
-| comparator_step (project), steps of 4 and 16 codes | 0 wrong decisions | 0 (settled in 0.45 and 1.49 us) | ss_cold | extracted core |
-| vout_accuracy (stretch), 20 seeds | within ±5 mV | +1.70 mV | tt, seed 20 | extracted core |
-| psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 9.7 dB, missed | ss_cold | extracted core |
+| startup_vout_peak (project), from the fall of cal | at most 1.377 V | 1.3662 V | tt, 0.5 mA | extracted core, logic acting |
+| startup_supply_peak (project), above the load, from the fall of cal | at most 10 mA | 4.08 mA | ff_hot, 0.5 mA | extracted core, logic acting |
+| comparator_step (project), steps of 4 and 16 codes | 0 wrong decisions | 0 (settled in 0.43 and 1.49 us) | ss_cold | extracted core |
+| vout_accuracy (stretch), 20 seeds | within ±5 mV | +1.86 mV | tt, seed 20 | extracted core |
+| psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 33.7 dB | ss_cold | extracted core |
 | decision_noise (stretch, estimate from .noise, 0.1 Hz to 250 kHz) | at most 20 uV | 17.2 uV | tt | extracted pair and array, real bias |
 | logic_runt (project, stretch), one runt clock pulse in the search, 30 cases | 0 wrong codes | 15, missed | Icarus | RTL |
 | pgood_falling_threshold (project), output falling at 0.5 mV/us, 20 seeds each | 1.28 to 1.31 V | 1.2865 to 1.3055 V | ss_cold seed 15, ff_hot seed 20 | schematic |
@@ -80,16 +85,27 @@ corner where it occurred.
 | pgood_low_at_power_up (project), 10 us and 1 ms ramps, from vin = 0.6 V until ready | at most 0.15 V | 0.5 mV | ff_hot, 10 us ramp | extracted core, logic acting |
 | pgood_holds (project), load-step bench | 0 us low | 0 us | every corner | extracted core |
 | ready_in_band (project), ready before the flag's comparator reads in band at power-up | 0 us | 0 us | every corner | extracted core, logic acting |
+| pgood_holds_fast_load, pgood_holds_line_step (project), 100 ns load edges and 1 us supply steps | 0 us low | 0 us | every corner | extracted core |
+| load_step_overshoot (project), peak after the 5 us release | at most 1.377 V | 1.3677 V | tt | extracted core |
+| fast_load_step_undershoot and _overshoot (project), 100 ns edges | at most 100 mV each | 91.3 mV, 84.8 mV | ff_hot | extracted core |
+| psrr_half_ma (project), 100 kHz at 0.5 mA | at least 30 dB | 34.6 dB | ss_cold | extracted core |
+| line_step (project), 1.65 to 1.98 V and back in 1 us, 0.5 and 5 mA | within 50 mV | 43.4 mV | ss_cold, 0.5 mA | extracted core |
+| dropout_recovery (project), 20 us at 1.30 V, 1 us return, 5 mA | at most 50 mV | 35.5 mV | ss_cold | extracted core |
+| dropout_recovery_pgood (project), pgood high with the output under the flag's thresholds | 0 us | 0 us | every corner | extracted core |
+| phase_margin_light (project), no load, 10 uA and 100 uA | at least 45 deg | 77.5 deg | ff_hot, no load | extracted core |
+| gain_margin (project), no load to 5 mA | at least 10 dB | 18.0 dB | ss_cold, 5 mA | extracted core |
+| regulation_light (project), no load and 10 uA | 1.323 to 1.377 V | 1.3508 V | ff_hot, no load | extracted core |
+| ground_no_load (stretch) | at most 160 uA | 410 uA, missed | ff_hot | extracted core |
 | pair_offset (core), 20 seeds | within ±9 mV | -3.64 mV | ss_cold, seed 1 | extracted pair |
 | array_step (core), smallest code step, 20 seeds | above 0 LSB | 0.758 LSB | ss_cold, seed 1 | extracted array |
 | array_carry_dnl (core), 20 seeds | within ±0.5 LSB | 0.253 LSB | ss_cold, seed 18 | extracted array |
 | DRC (KLayout deck and Magic), netgen LVS of both cells | clean, matched | clean, matched | | drawn cells |
 
-The planted faults are caught: divider_tap by dropout, miller_plates (seven of the eleven plates of the
-Miller capacitor removed and four kept, which moves the model's c_m from 20.0 to 7.3 pF) by phase_margin
-at ff_hot (37.1 deg in run T), cmp_polarity by logic_bench, pgood_hysteresis (the flag's hysteresis
-switch driven by in_band instead of its complement, so both thresholds fall together) by pgood_hysteresis, and the layout fault pair_drain_via (a drain via on the
-wrong track in the pair's second row) by LVS. What is not met or not built is listed in
+The planted faults are caught: divider_tap by dropout, miller_plates (two of the six plates of the
+Miller capacitor kept) by psrr_half_ma, feedforward_side (the supply feed-forward joined to fold_a) by
+line_step, cmp_polarity by logic_bench, pgood_hysteresis (the flag's hysteresis switch driven by in_band
+instead of its complement, so both thresholds fall together) by pgood_hysteresis, and the layout fault
+pair_drain_via (a drain via on the wrong track in the pair's second row) by LVS. What is not met or not built is listed in
 `signoff/pending`, which CI prints.
 
 ### 1.1 Offset budget
@@ -177,7 +193,7 @@ OPEN means that everything that failed is on the pending list.
 
 The table below gives the CPU time of each bench at tt, as user and system time of
 `signoff sim build/dev/locked_rows.toml BENCH --corner tt` (the part of `signoff/chertrim.toml` before
-its project rows, as `make plots` writes it) on this machine, with one ngspice thread a run, on the
+its project rows) on this machine, with one ngspice thread a run, on the
 sources of commit e5718f5. The times include signoff's own start-up and netlist work. The benches ran in
 three sets side by side: function, startup, dropout and offset; then the other ngspice benches; then the
 Icarus benches and the flow.
@@ -204,16 +220,25 @@ Icarus benches and the flow.
 | pgood_step (project rows, `--samples 0`) | 1 | 4.1 s | 4.1 s |
 | pgood_reference (project row) | 1 | 10.2 s | 10.2 s |
 | cal_flow | 1 | 102 s, 80 s of wall time | |
+| line_step (project row, both loads) | 2 | 77 s | 38 s |
+| dropout_recovery (project row) | 1 | 51 s | 51 s |
+| fast_load_step (project row) | 1 | 74 s | 74 s |
 
 An offset sample holds the found code at both ends of the supply, at the other ends of the temperature
 range and at eight codes of the trim span after its calibration transient, which takes most of its time.
 The three pgood rows were timed on the sources of commit e12b1ec with `signoff sim
-signoff/chertrim.toml BENCH --corner tt --samples 0`. The longest single runs are the start-up runs on a
+signoff/chertrim.toml BENCH --corner tt --samples 0`, and the pass stage's three benches the same way on
+its sources while another sign-off run shared the cores. The longest single runs are the start-up runs on a
 1 ms supply ramp of row pgood_low_at_power_up, 257 to 325 s of wall time each in run U (one thread, read
 from the run folders' file times), then the slow-ramp cases: the start-up run at the slope of a 1 ms ramp from 1.0 V
 (404 us of supply ramp at ss_cold) and the offset bench's slow-ramp and late-reference runs.
 
-`make signoff` (`signoff run signoff/core.toml`, then `signoff run signoff/chertrim.toml`) on the sources
+`make signoff` on the sources of commit 2b16988 (run W) took 24 min 14 s of wall time, of which the
+regulator's rows took 1055 s and its five planted faults 378 s. The pass stage's rows added 30 runs of
+the line-step, dip and fast-load benches and nine light-load loop runs. `.ci/run` on a clean clone of
+commit 2f9024d (run X) took 30 min 47 s of wall time (make function 113 s, make test 1734 s), but a
+faults-only sign-off of the work tree shared the cores for all of it; a run of CI alone was not timed. `make signoff` (`signoff run
+signoff/core.toml`, then `signoff run signoff/chertrim.toml`) on the sources
 of commit e12b1ec (run U) took 20 min 21 s of wall time and 112 min 43 s of user time on 8 cores, of
 which the regulator's rows took 1012 s and its four planted faults 191 s. On the sources of commit e5718f5
 (run T) it took 8 min 10 s, of which the regulator's rows took 466 s. The brown-out flag's rows added the
