@@ -715,8 +715,9 @@ output above its rising threshold.
 Below 0.5 mA the output pole gm/(2 pi 1 nF) falls under the unity-gain
 frequency, and at ff_hot the pass device leaks about 40 uA with its gate at
 vin. A bleeder (``chertrim_bleed``) sinks from vout what a 1/200 replica of
-the pass device leaves of 1.25 uA, times 200. It holds the pass current near
-130 uA at no load, falls as the load rises and is off above about 250 uA of
+the pass device leaves of 1.25 uA, times 200. By its sizes it holds the pass
+current near 130 uA at no load (half of 200 times 1.25 uA, worked out, not
+read from a run), falls as the load rises and is off above about 250 uA of
 pass current, so the ground current at 0.5 mA does not see it. Because the
 bleeder falls as the pass current rises, the output sees twice the pass
 device's gm at light load. The replica's drain is held at vout by a cascode,

@@ -326,8 +326,8 @@ figures below come from run W.
        at ff_hot the output floats to 1.4254 V on the pass device's leakage.
      - medium
      - A bleeder sinks from vout what a 1/200 replica of the pass device,
-       its drain held at vout, leaves of 1.25 uA, times 200. It holds about
-       130 uA in the pass device at no load and is off above about 250 uA,
+       its drain held at vout, leaves of 1.25 uA, times 200. By its sizes it
+       holds about 130 uA in the pass device at no load and is off above about 250 uA,
        so the ground current at 0.5 mA does not see it, and it sinks what
        the pass device leaks at ff_hot. Run W: phase margin 77.5 deg or
        more from no load to 100 uA, gain margin 18.0 dB or more at every
