@@ -24,13 +24,13 @@ build/model/chertrim.osdi: model/chertrim.va
 
 # ---------------------------------------------------------------- generated netlists
 netlists:
-	$(TCLSH) tools/gen_trim_array.tcl spice/chertrim_trim_array.spice
+	$(TCLSH) layout/generators/gen_trim_array.tcl spice/chertrim_trim_array.spice
 
 check-netlists:
 	@mkdir -p build
-	$(TCLSH) tools/gen_trim_array.tcl build/trim_array.spice.check >/dev/null
+	$(TCLSH) layout/generators/gen_trim_array.tcl build/trim_array.spice.check >/dev/null
 	cmp build/trim_array.spice.check spice/chertrim_trim_array.spice
-	$(TCLSH) tools/gen_gate_replicas.tcl > build/gate_replicas.check
+	$(TCLSH) layout/generators/gen_gate_replicas.tcl > build/gate_replicas.check
 	grep '^xgate_d' spice/chertrim_trim_steer.spice | cmp - build/gate_replicas.check
 	grep '^xgate_d' benches/trim_array.sp | cmp - build/gate_replicas.check
 
@@ -43,7 +43,7 @@ LAYOUT_CELLS := chertrim_pair chertrim_trim_array
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/chertrim_pair.gds: layout/chertrim_pair.tcl
-build/layout/chertrim_trim_array.gds: layout/chertrim_trim_array.tcl tools/trim_map.tcl
+build/layout/chertrim_trim_array.gds: layout/chertrim_trim_array.tcl layout/generators/trim_map.tcl
 
 # The old GDS goes first, so a script that stops early cannot leave it in place
 build/layout/%.gds:
@@ -55,7 +55,7 @@ build/layout/%.gds:
 
 # Layout pictures for the datasheet, written by KLayout's Python module
 layout-plots: layout
-	$(PYTHON_EXE) tools/layout_plots.py doc/plots $(LAYOUT_CELLS)
+	$(PYTHON_EXE) tools/plots/layout_plots.py doc/plots $(LAYOUT_CELLS)
 
 # ---------------------------------------------------------------- main job
 # The pair and the trim array are simulated from their layout
@@ -96,14 +96,14 @@ plots: logic layout
 	    exit 1; }
 	mkdir -p build/dev
 	$(PLOTS_SIM)
-	$(TCLSH) tools/plots.tcl $(PLOTS_RUN) $(OFFSET_RUN) $(CONFIG) doc/plots $(PLOTS_LOG) \
+	$(TCLSH) tools/plots/plots.tcl $(PLOTS_RUN) $(OFFSET_RUN) $(CONFIG) doc/plots $(PLOTS_LOG) \
 	    "$(strip $(PLOTS_SIM))"
 
 # The same pictures from the data files of the last whole sign-off run
 plots-signoff:
 	@test -r build/signoff/chertrim/spec/values.csv || { echo "plots-signoff: no sign-off run in build/signoff/chertrim"; exit 1; }
 	mkdir -p build/dev
-	$(TCLSH) tools/plots.tcl build/signoff/chertrim build/signoff/chertrim $(CONFIG) doc/plots \
+	$(TCLSH) tools/plots/plots.tcl build/signoff/chertrim build/signoff/chertrim $(CONFIG) doc/plots \
 	    build/dev/plots_runs.txt "signoff run $(CONFIG)"
 
 # ---------------------------------------------------------------- open-loop gain, outside CI
@@ -170,7 +170,7 @@ RECORD_SOURCES = echo "sources: $$(git rev-parse --short HEAD)$$(git status --po
 dac-transfer: logic layout
 	mkdir -p build/dev
 	cp $(CONFIG) build/dev/rec_dac.toml
-	printf '\n[[bench]]\nname = "dac_transfer"\ndeck = "benches/dac_transfer.sp"\npost = "tclsh tools/dac_transfer.tcl"\n' \
+	printf '\n[[bench]]\nname = "dac_transfer"\ndeck = "benches/dac_transfer.sp"\npost = "tclsh tools/records/dac_transfer.tcl"\n' \
 	    >> build/dev/rec_dac.toml
 	{ $(RECORD_SOURCES); date -u; } > build/dev/rec_dac.log
 	status=0; \
@@ -235,7 +235,7 @@ cal-record: logic layout
 	        --out build/signoff/rec_cal_model_$$corner >> build/dev/rec_cal.log 2>&1 || status=1; \
 	done; \
 	for corner in tt ss_cold ff_hot; do \
-	    sweep="$(TCLSH) tools/cal_record.tcl $$corner build/signoff/rec_cal_model_$$corner/spec/model/$$corner"; \
+	    sweep="$(TCLSH) tools/records/cal_record.tcl $$corner build/signoff/rec_cal_model_$$corner/spec/model/$$corner"; \
 	    sweep="$$sweep build/signoff/rec_cal_sweep_$$corner build/dev/rec_cal_$$corner.dat $(CAL_STEP) $(CAL_JOBS)"; \
 	    echo "---- $$sweep" >> build/dev/rec_cal.log; \
 	    $$sweep >> build/dev/rec_cal.log 2>&1 || status=1; \

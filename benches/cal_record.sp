@@ -2,7 +2,7 @@ chertrim calibration record point through the model
 * ------------------------------------------------------------------------------
 * cal_record.sp    Power-up calibration of the model, then regulation
 * ------------------------------------------------------------------------------
-* tools/cal_record.tcl puts the corner's header, a model card whose vos is
+* tools/records/cal_record.tcl puts the corner's header, a model card whose vos is
 * .param vos_point, and the compiled model ahead of this deck.
 
 .include $ROOT/benches/lib/regulator_model.sp

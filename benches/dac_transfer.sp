@@ -59,7 +59,7 @@ vhold    vout_hold  0  1.35
 
 * ---------------------------------------------------------------- fb servo
 * Clamped to 50 mV as in ea_open.sp. A code that drives the servo to its
-* clamp leaves eo off target, which tools/dac_transfer.tcl rejects.
+* clamp leaves eo off target, which tools/records/dac_transfer.tcl rejects.
 bservo   servo  0    v = v(vref) - 0.05 * tanh(200 * (v(drv) - eotarget))
 lservo   servo  fb   1g
 

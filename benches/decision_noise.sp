@@ -83,7 +83,7 @@ if abs(eo_op - eo_target) < 0.05
   set wr_singlescale
   wrdata decision_noise.dat all
   setplot noise2
-  shell tclsh $ROOT/tools/noise_split.tcl decision_noise.dat $&onoise_total 0.1 50e3 250e3
+  shell tclsh $ROOT/benches/post/noise_split.tcl decision_noise.dat $&onoise_total 0.1 50e3 250e3
 else
   echo "decision_noise: the servo left eo at $&eo_op V"
 end

@@ -6,7 +6,7 @@ chertrim trim array bit currents
 * gate line is biased as chertrim_trim_steer biases it, a sink of about 5 uA
 * into 106 replica diodes; the sink here is an nbias 2/2 pair, the steering's
 * an 8/8 copy of the ntrim diode at about the same current, and the gate level
-* is set by the current and the replicas. tools/trim_array_post.tcl turns the
+* is set by the current and the replicas. benches/post/trim_array_post.tcl turns the
 * currents into steps.
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
@@ -19,7 +19,7 @@ xnb      nbias  nbias  0  0  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=
 
 * ---------------------------------------------------------------- gate line
 xgate_snk  gate  nbias  0  0  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* xgate_d1 to xgate_d106 are typed out by tools/gen_gate_replicas.tcl
+* xgate_d1 to xgate_d106 are typed out by layout/generators/gen_gate_replicas.tcl
 xgate_d1   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
 xgate_d2   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
 xgate_d3   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it

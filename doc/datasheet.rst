@@ -929,7 +929,7 @@ leaves out the light-load bleeder, which is off above about 0.3 mA, the
 close capacitor, which is off once ready rises, and the dropout tracker. In calibration the model opens the drv switch,
 pulls the gate to vin and gives cmp from eo against the trip level v_trip.
 
-The model bench of run W (``tools/model_bench.tcl``) simulates the amplifier
+The model bench of run W (``benches/commands/model_bench.tcl``) simulates the amplifier
 with its pass stage, the amplifier's limits, the pass stage and the divider at
 each corner, with the pair and array extracted, then compiles the model, and
 runs the same load-step deck on the transistors and on the model. Its
@@ -1056,7 +1056,7 @@ the end codes on a mismatch sample (section 9.2).
 8 Typical curves
 ================
 
-The figures below are drawn by ``tools/plots.tcl`` (``make plots-signoff``)
+The figures below are drawn by ``tools/plots/plots.tcl`` (``make plots-signoff``)
 from the data files of run P, except the offset picture, which is from run T.
 Each carries the run in a footnote.
 

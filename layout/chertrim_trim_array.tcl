@@ -2,7 +2,7 @@
 # chertrim_trim_array.tcl    Trim DAC unit array drawn in Magic
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] .. tools trim_map.tcl]
+source [file join [file dirname [file normalize [info script]]] generators trim_map.tcl]
 
 set cell chertrim_trim_array
 set nets {b5 b4 b3 b2 b1 b0 half}

@@ -56,7 +56,7 @@ test-logic: $(CAL_BENCHES:%=$(LOGIC_BUILD)/%.vvp) $(CAL_UPSET_BENCHES:%=$(LOGIC_
 # ------------------------------------------------------------------ OpenROAD flow
 
 flow:
-	tclsh tools/cal_flow.tcl
+	tclsh benches/commands/cal_flow.tcl
 
 # ------------------------------------------------------------------ routed netlist
 # Both benches again on the flow's netlist with the kit's cell models

@@ -1,7 +1,7 @@
 // ------------------------------------------------------------------------------
 // chertrim.va    Behavioural model of the trimmed regulator
 // ------------------------------------------------------------------------------
-// The model bench (tools/model_bench.tcl) takes every parameter from a block
+// The model bench (benches/commands/model_bench.tcl) takes every parameter from a block
 // simulation at the corner it runs at and writes them on a model card. The
 // defaults are its figures at tt.
 

@@ -15,7 +15,7 @@
 * three times the current per micron of a wide one, so a wide diode would
 * miss the ratio by 15 to 40 % and vary with corner.
 xgate_snk  gate  ntrim vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ copies the ntrim diode (XMTN), long for matching
-* xgate_d1 to xgate_d106 are typed out by tools/gen_gate_replicas.tcl
+* xgate_d1 to xgate_d106 are typed out by layout/generators/gen_gate_replicas.tcl
 xgate_d1   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
 xgate_d2   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it
 xgate_d3   gate  gate  vin  vin  sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as the array unit, so Iu tracks it

@@ -4,7 +4,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tools cal_logic.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches commands cal_logic.tcl]
 namespace import ::chertrim::cal_logic::*
 
 set cases [file join [file dirname [file normalize [info script]]] cases]

@@ -4,7 +4,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tools cal_record.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tools records cal_record.tcl]
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 

@@ -4,7 +4,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tools offset_drift.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches commands offset_drift.tcl]
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 

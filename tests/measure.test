@@ -4,7 +4,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tools measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tools measure measure.tcl]
 namespace import ::chertrim::measure::*
 
 set cases [file join [file dirname [file normalize [info script]]] cases]

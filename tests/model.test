@@ -5,9 +5,9 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. tools measure.tcl]
-source [file join $here .. tools decks.tcl]
-source [file join $here .. tools model_fit.tcl]
+source [file join $here .. tools measure measure.tcl]
+source [file join $here .. tools measure decks.tcl]
+source [file join $here .. tools measure model_fit.tcl]
 namespace import ::chertrim::measure::* ::chertrim::decks::* ::chertrim::model_fit::*
 
 set cases [file join $here cases]

@@ -4,8 +4,8 @@
 
 package require tcltest
 namespace import ::tcltest::*
-set tools [file join [file dirname [file normalize [info script]]] .. tools]
-source [file join $tools noise_split.tcl]
+set post [file join [file dirname [file normalize [info script]]] .. benches post]
+source [file join $post noise_split.tcl]
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
@@ -227,13 +227,13 @@ test split_figures-5 {band edges out of order fail} -body {
 } -returnCodes error -match glob -result {*out of order}
 
 test script-1 {a failed check prints one error line and no figure} -body {
-    set code [catch {exec [info nameofexecutable] [file join $tools noise_split.tcl] \
+    set code [catch {exec [info nameofexecutable] [file join $post noise_split.tcl] \
         $base 1.0 0.1 50e3 250e3} output]
     list $code [regexp {=} $output] [string match "noise_split: *" $output]
 } -result {1 0 1}
 
 test script-2 {a good run prints six figures} -body {
-    set output [exec [info nameofexecutable] [file join $tools noise_split.tcl] \
+    set output [exec [info nameofexecutable] [file join $post noise_split.tcl] \
         $base [sweep_output 1e-12 1e-16 2.5e-17] 0.1 50e3 250e3]
     dict keys [figures [split $output "\n"]]
 } -result {vn_uv vn_flicker_uv vn_thermal_uv vn_inband_uv f_corner_khz vn_3sigma_uv}

@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tools plots.tcl]
+source [file join $root tools plots plots.tcl]
 
 set cases [file join $root tests cases]
 set config [file join $cases plots_config.toml]

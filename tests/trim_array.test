@@ -4,8 +4,8 @@
 
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tools trim_array_post.tcl]
-source [file join [file dirname [file normalize [info script]]] .. tools trim_map.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches post trim_array_post.tcl]
+source [file join [file dirname [file normalize [info script]]] .. layout generators trim_map.tcl]
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 

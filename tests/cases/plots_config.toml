@@ -2,7 +2,7 @@ include = "tests/cases/plots_limits.toml"
 
 [[bench]]
 name = "offset"
-command = "tclsh tools/offset_bench.tcl"
+command = "tclsh benches/commands/offset_bench.tcl"
 
 [[spec]]
 name    = "offset_corners"

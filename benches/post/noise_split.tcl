@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------------
 # noise_split.tcl    Decision-noise figures from the noise densities
 # ------------------------------------------------------------------------------
-# Usage: tclsh tools/noise_split.tcl DATA ONOISE_TOTAL F_LOW F_INBAND F_HIGH
+# Usage: tclsh benches/post/noise_split.tcl DATA ONOISE_TOTAL F_LOW F_INBAND F_HIGH
 # ngspice's inoise_total divides each point's previous density by the present
 # point's gain, so it reads high where the gain falls. The input density is
 # integrated here instead, and checked through onoise_total, which has no gain
 # in it. When a check fails, only an error line is printed.
 
-source [file join [file dirname [file normalize [info script]]] noise.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools measure noise.tcl]
 namespace import ::chertrim::noise::*
 
 proc figure {name value} {

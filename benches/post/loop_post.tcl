@@ -2,7 +2,7 @@
 # loop_post.tcl    Phase margin from the two Tian injection runs
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools measure measure.tcl]
 namespace import ::chertrim::measure::*
 
 set path [file join $env(SIGNOFF_DIR) loop.dat]

@@ -2,7 +2,7 @@
 # startup_post.tcl    Ready time and output figures of a power-up
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools measure measure.tcl]
 namespace import ::chertrim::measure::*
 
 # 2 % band around 1.35 V

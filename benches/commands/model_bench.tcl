@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here measure.tcl]
-source [file join $here decks.tcl]
-source [file join $here model_fit.tcl]
+set library [file join $here .. .. tools measure]
+source [file join $library measure.tcl]
+source [file join $library decks.tcl]
+source [file join $library model_fit.tcl]
 namespace import ::chertrim::measure::* ::chertrim::decks::* ::chertrim::model_fit::*
 
 set root    [pwd]

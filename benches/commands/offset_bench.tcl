@@ -2,8 +2,8 @@
 # offset_bench.tcl    Calibrate one sample, then measure offset held
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join [file dirname [file normalize [info script]]] decks.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools measure measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools measure decks.tcl]
 source [file join [file dirname [file normalize [info script]]] offset_drift.tcl]
 namespace import ::chertrim::measure::*
 

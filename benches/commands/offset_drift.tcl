@@ -2,7 +2,7 @@
 # offset_drift.tcl    Held offset against temperature
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools measure measure.tcl]
 
 namespace eval drift {
     namespace import ::chertrim::measure::figure ::chertrim::measure::worst_abs

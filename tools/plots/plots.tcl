@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # plots.tcl    Draws the datasheet's curves in doc/plots
 # ------------------------------------------------------------------------------
-# Usage: tclsh tools/plots.tcl RUN OFFSET_RUN CONFIG OUTPUT RECORD COMMAND
+# Usage: tclsh tools/plots/plots.tcl RUN OFFSET_RUN CONFIG OUTPUT RECORD COMMAND
 # Each picture names its run in a footnote, and RECORD lists the runs and the
 # sim command, so that a caption can cite them.
 
@@ -474,7 +474,7 @@ proc plots::main {run offset_run config output record command} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 6} {
-        puts stderr "usage: tclsh tools/plots.tcl RUN OFFSET_RUN CONFIG OUTPUT RECORD COMMAND"
+        puts stderr "usage: tclsh tools/plots/plots.tcl RUN OFFSET_RUN CONFIG OUTPUT RECORD COMMAND"
         exit 2
     }
     if {[catch {plots::main {*}$argv} message]} {

@@ -2,7 +2,7 @@
 # trim_array_post.tcl    Code steps and carry DNL of the trim array
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools measure measure.tcl]
 
 namespace eval trim_array {
     variable bits    6

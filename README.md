@@ -252,11 +252,16 @@ minutes.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
-| layout/ | Magic scripts of the drawn pair and trim array |
+| layout/ | one Magic script a drawn cell |
+| layout/generators/ | the trim array's map and the scripts that type out netlists from it |
 | model/ | Verilog-A model of the regulator |
 | rtl/, tb/ | calibration controller and its Icarus benches |
 | benches/ | ngspice testbenches, with shared sources in benches/lib/ |
-| tools/ | Tcl measurement code, command benches, netlist generators and the array map, flow script, layout pictures |
+| benches/commands/ | command benches in Tcl: calibration search, reset, upset and runt benches, flow, offset and model benches |
+| benches/post/ | post-processors that the configurations name beside their decks |
+| tools/measure/ | Tcl measurement library: waveform measures, noise split, model fit, deck expansion |
+| tools/records/ | records behind the make targets dac-transfer and cal-record |
+| tools/plots/ | datasheet curves and layout pictures |
 | tests/ | tcltest files, cases in tests/cases/, planted faults in tests/faults/ |
 | flow/ | OpenROAD flow configuration and constraints of the controller |
 | signoff/ | sign-off configurations of the regulator and of the drawn core, the locked rows and the pending list |
