@@ -24,6 +24,9 @@ XI0   sub    pbias  vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 
 XBD   sub    sub    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58            $ bleeder diode
 
 * ------------------------------------------------------------------ bleeder
-XBL   vout   sub    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=200 as=0.29 ad=0.29 ps=2.58 pd=2.58      $ 200 times XBD, 250 uA at no load
+* Four wide fingers in place of 200 of 1 um, so the extracted netlist stays
+* small. The wide bin carries 1.4 times the current of XBD's at tt, so the
+* width is 144 um, not 200, to keep the bleed current at 375 uA at tt.
+XBL   vout   sub    vss    vss  sky130_fd_pr__nfet_01v8 w=36 l=0.5 m=4 as=10.44 ad=10.44 ps=72.58 pd=72.58   $ four fingers, bleed at tt as 200 of XBD
 
 .ends chertrim_bleed
