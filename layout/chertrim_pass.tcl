@@ -12,7 +12,10 @@ set cell chertrim_pass
 # close column and the two resistors. The bleeder sits at the right end of
 # the channel. Plate arrays, spines and resistors reach their channel tracks
 # by metal4 drops.
-
+#
+# Device list: name, type, w, l, stripe nets left to right, gate net. XMTR
+# and XMTP stand side by side in one orientation, because XMTP copies
+# XMTR's current eight times. The switch pairs sit side by side as well.
 set pfets {
     XICP pfet_01v8     1   0.15 {calb vin}     cal
     XIDP pfet_01v8     1   0.15 {calh vin}     calb
@@ -274,6 +277,9 @@ set vout_x1  [expr {$c1_x - $plate_half_x + 0.4}]
 set c2_x     [expr {$c1_x + $plate_dx}]
 
 # ---------------------------------------------------------------- pass rows
+# Every finger's gate runs vertically, as the replica XRP's does in the
+# bleeder, so the replica shares the pass device's orientation.
+#
 # Metal for the pass current. Sky130's average-current limits at 90 C are
 # 2.8 mA/um on metal1 and metal2, 6.8 mA/um on metal3 and 0.29 mA a via1,
 # 0.48 mA a via2. Each 0.23 um finger stripe carries two fingers' share,
@@ -332,7 +338,9 @@ drop gate $spine_g [expr {$pass_low - 1.6}]
 
 # ---------------------------------------------------------------- plates
 # Columns hold one pair of nets each, so bottom plates join in metal3 and
-# top plates in metal4 straight up the column.
+# top plates in metal4 straight up the column. The Miller and feed-forward
+# plates are the same cell joined the same way, so their fringe adds the
+# same fraction to each (4.6 % extracted) and the supply cancellation holds.
 set columns [list \
     c4 $c4_x {XCF5 XCF6 XCF7}           vin  ffn \
     c3 $c3_x {XCF1 XCF2 XCF3 XCF4}      vin  ffn \
