@@ -38,12 +38,14 @@ check-netlists:
 # Magic runs in build/layout, so the device cells that the kit's generators
 # place are written beside the top cells.
 MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := chertrim_pair chertrim_trim_array
+LAYOUT_CELLS := chertrim_pair chertrim_trim_array chertrim_fold chertrim_trim_steer
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/chertrim_pair.gds: layout/chertrim_pair.tcl
 build/layout/chertrim_trim_array.gds: layout/chertrim_trim_array.tcl tools/trim_map.tcl
+build/layout/chertrim_fold.gds: layout/chertrim_fold.tcl
+build/layout/chertrim_trim_steer.gds: layout/chertrim_trim_steer.tcl
 
 # The old GDS goes first, so a script that stops early cannot leave it in place
 build/layout/%.gds:

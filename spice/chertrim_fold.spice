@@ -35,6 +35,16 @@ xsink_b2  fold_b nsink vss vss  sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 as=2.32 ad=
 xsink_b3  fold_b nsink vss vss  sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58                  $ long L for flicker, shared drain
 xsink_b4  fold_b nsink vss vss  sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58                  $ long L for flicker, shared drain
 
+* dummies at the row ends, one finger each
+xdummy_sink1 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58                        $ row end, as a sink finger
+xdummy_sink2 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58                        $ row end, as a sink finger
+xdummy_sink3 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58                        $ row end, as a sink finger
+xdummy_sink4 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58                        $ row end, as a sink finger
+xdummy_sink5 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58                        $ row end, as a sink finger
+xdummy_sink6 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58                        $ row end, as a sink finger
+xdummy_sink7 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58                        $ row end, as a sink finger
+xdummy_sink8 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58                        $ row end, as a sink finger
+
 * sink reference, 2.5 uA
 xsref_top nsrc  pbias vin  vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58                      $ stacked pbias units, as the pbias diode
 xsref_bot nsink pbias nsrc vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58                      $ stacked pbias units, as the pbias diode
@@ -47,12 +57,26 @@ xsref     nsink nsink vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=17 nf=2 as=2.32 ad
 * The free output recovers from a rail with a time constant of the gain
 * times eo's capacitance over gm1, so every device on eo has a shared drain
 * (nf=2) and the decision stage is small.
-xcasn_a   diode  vcn   fold_a vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58            $ 12/1.5, 0.08 V saturation
+* The a side is split into halves either side of b, so both share a
+* centroid while eo keeps one shared drain. Dummies close each row.
+xcasn_a1  diode  vcn   fold_a vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58                 $ half of 12/1.5, 0.08 V saturation
+xcasn_a2  diode  vcn   fold_a vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58                 $ half of 12/1.5, 0.08 V saturation
 xcasn_b   eo     vcn   fold_b vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58            $ 12/1.5, 0.08 V saturation
-xcasp_a   diode  vcp   load_a vin sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 as=6.96 ad=3.48 ps=49.16 pd=24.58              $ 24/1, 0.09 V saturation
+xdummy_casn1 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58                    $ row end, as a cascode finger
+xdummy_casn2 vss vss vss vss  sky130_fd_pr__nfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58                    $ row end, as a cascode finger
+xcasp_a1  diode  vcp   load_a vin sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58                   $ half of 24/1, 0.09 V saturation
+xcasp_a2  diode  vcp   load_a vin sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58                   $ half of 24/1, 0.09 V saturation
 xcasp_b   eo     vcp   load_b vin sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 as=6.96 ad=3.48 ps=49.16 pd=24.58              $ 24/1, 0.09 V saturation
-xload_a   load_a diode vin    vin sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 as=9.28 ad=4.64 ps=65.16 pd=32.58          $ wide lvt, saturated at 0.18 V
-xload_b   load_b diode vin    vin sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 as=9.28 ad=4.64 ps=65.16 pd=32.58          $ matches xload_a
+xdummy_casp1 vin vin vin vin  sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58                     $ row end, as a cascode finger
+xdummy_casp2 vin vin vin vin  sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58                     $ row end, as a cascode finger
+
+* Loads in halves, ABBA
+xload_a1  load_a diode vin    vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58               $ half of 32/2 lvt, saturated at 0.18 V
+xload_a2  load_a diode vin    vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58               $ half of 32/2 lvt, saturated at 0.18 V
+xload_b1  load_b diode vin    vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58               $ matches xload_a1
+xload_b2  load_b diode vin    vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58               $ matches xload_a2
+xdummy_load1 vin vin vin vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58                 $ row end, as a load
+xdummy_load2 vin vin vin vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58                 $ row end, as a load
 
 * ---------------------------------------------------------------- cascode bias
 * Each gate line comes from a diode stacked on a triode replica, so the

@@ -173,4 +173,8 @@ xsteer0_b  b0    t0b   fold_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0
 xspare_b   half  calp  fold_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58                    $ as the bit switches
 xspare_d   half  calb  vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58                    $ as the bit switches
 
+* dummies at the ends of the switch row
+xdummy_sw1 vss   vss   vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58                    $ row end, as a switch
+xdummy_sw2 vss   vss   vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58                    $ row end, as a switch
+
 .ends chertrim_trim_steer
