@@ -30,15 +30,22 @@ set row_loads [list \
     [list xdummy_load2 $pfetlvt 16 2 1 {vin vin}       vin]]
 
 # PMOS cascodes: b keeps one shared drain on eo in the centre, a is split
-# into halves on either side, so both share a centroid. The bias replica
-# sits in the same row at the same size.
+# into halves on either side, so both share a centroid. The output switch
+# and the decision stage follow the dummy, so every device on eo and on
+# the decision nodes sits in this row or the NMOS cascode row below it. The
+# bias replica closes the row at the cascodes' size.
 set row_casp [list \
-    [list xdummy_casp1 $pfet 12 1 1 {vin vin}              vin] \
-    [list xcasp_a1     $pfet 12 1 1 {diode load_a}         vcp] \
-    [list xcasp_b      $pfet 12 1 2 {load_b eo load_b}     vcp] \
-    [list xcasp_a2     $pfet 12 1 1 {diode load_a}         vcp] \
-    [list xdummy_casp2 $pfet 12 1 1 {vin vin}              vin] \
-    [list xbiasp_cas   $pfet 12 1 2 {stackp vcp stackp}    vcp]]
+    [list xdummy_casp1 $pfet    12  1    1 {vin vin}              vin] \
+    [list xcasp_a1     $pfet    12  1    1 {diode load_a}         vcp] \
+    [list xcasp_b      $pfet    12  1    2 {load_b eo load_b}     vcp] \
+    [list xcasp_a2     $pfet    12  1    1 {diode load_a}         vcp] \
+    [list xdummy_casp2 $pfet    12  1    1 {vin vin}              vin] \
+    [list xsiso_p      $pfetlvt 4   0.35 1 {drv eo}               calp] \
+    [list xdec_p       $pfet    1   0.15 1 {decide head}          eo] \
+    [list xdhead       $pfetlvt 4   0.35 1 {head vin}             calb] \
+    [list xbuf1_p      $pfet    1   0.15 1 {decide_b vin}         decide] \
+    [list xbuf2_p      $pfet    1   0.15 1 {cmp vin}              decide_b] \
+    [list xbiasp_cas   $pfet    12  1    2 {stackp vcp stackp}    vcp]]
 
 # pbias units: tail, sink reference stack and NMOS cascode feed
 set row_units [list \
@@ -51,17 +58,12 @@ set row_units [list \
     [list xsref_bot  $pfet 8 2 1 {nsink nsrc}   pbias] \
     [list xbiasn_src $pfet 8 2 1 {vcn vin}      pbias]]
 
-# Small PMOS: switches, decision stage, buffers and the cal inverters
+# Small PMOS: input switches, cal inverters and a cascode bias triode
 set row_small_p [list \
-    [list xcalb_p    $pfet    1   0.15 1 {calb vin}      cal] \
-    [list xcalp_p    $pfet    1   0.15 1 {calp vin}      calb] \
     [list xsfb_p     $pfetlvt 1   0.35 1 {gate_fb fb}    calp] \
     [list xsshort_p  $pfetlvt 1   0.35 1 {gate_fb vref}  calb] \
-    [list xsiso_p    $pfetlvt 4   0.35 1 {drv eo}        calp] \
-    [list xdhead     $pfetlvt 4   0.35 1 {head vin}      calb] \
-    [list xdec_p     $pfet    1   0.15 1 {decide head}   eo] \
-    [list xbuf1_p    $pfet    1   0.15 1 {decide_b vin}  decide] \
-    [list xbuf2_p    $pfet    1   0.15 1 {cmp vin}       decide_b] \
+    [list xcalb_p    $pfet    1   0.15 1 {calb vin}      cal] \
+    [list xcalp_p    $pfet    1   0.15 1 {calp vin}      calb] \
     [list xbiasp_top $pfet    4.5 2    1 {stackp vin}    vcp]]
 
 # Folding sinks, common centroid in four rows: AB, BA, BA, AB
@@ -96,27 +98,28 @@ set row_casn [list \
     [list xcasn_b      $nfet 6 1.5 2 {fold_b eo fold_b}   vcn] \
     [list xcasn_a2     $nfet 6 1.5 1 {diode fold_a}       vcn] \
     [list xdummy_casn2 $nfet 6 1.5 1 {vss vss}            vss] \
+    [list xsiso_n      $nfetlvt 2    0.15 1 {drv eo}      calb] \
+    [list xdec_n       $nfet    2    2    1 {decide vss}  nbias] \
+    [list xdhold       $nfet    0.42 0.15 1 {decide vss}  calb] \
+    [list xbuf1_n      $nfet    0.42 0.15 1 {decide_b vss} decide] \
+    [list xbuf2_n      $nfet    0.42 0.15 1 {cmp vss}     decide_b] \
     [list xbiasn_cas   $nfet 6 1.5 2 {stackn vcn stackn}  vcn]]
 
 # Small NMOS and the sink reference
 set row_small_n [list \
-    [list xsref      $nfet    4    17   2 {vss nsink vss}  nsink] \
-    [list xbiasn_bot $nfet    1    3.3  1 {stackn vss}     vcn] \
-    [list xbiasp_snk $nfet    2    2    1 {vcp vss}        nbias] \
-    [list xdec_n     $nfet    2    2    1 {decide vss}     nbias] \
-    [list xdhold     $nfet    0.42 0.15 1 {decide vss}     calb] \
     [list xsfb_n     $nfetlvt 1    0.15 1 {gate_fb fb}     calb] \
     [list xsshort_n  $nfetlvt 1    0.15 1 {gate_fb vref}   calp] \
-    [list xsiso_n    $nfetlvt 2    0.15 1 {drv eo}         calb] \
     [list xcalb_n    $nfet    0.42 0.15 1 {calb vss}       cal] \
     [list xcalp_n    $nfet    0.42 0.15 1 {calp vss}       calb] \
-    [list xbuf1_n    $nfet    0.42 0.15 1 {decide_b vss}   decide] \
-    [list xbuf2_n    $nfet    0.42 0.15 1 {cmp vss}        decide_b]]
+    [list xbiasp_snk $nfet    2    2    1 {vcp vss}        nbias] \
+    [list xbiasn_bot $nfet    1    3.3  1 {stackn vss}     vcn] \
+    [list xsref      $nfet    4    17   2 {vss nsink vss}  nsink]]
 
-# Rows from top to bottom, each {type devices}
+# Rows from top to bottom, each {type devices}, the two cascode rows
+# adjacent
 set rows [list \
-    p $row_loads p $row_casp p $row_units p $row_small_p \
-    n $row_small_n n $row_casn n $row_sinks_1 n $row_sinks_2 \
+    p $row_small_p p $row_units p $row_loads p $row_casp \
+    n $row_casn n $row_small_n n $row_sinks_1 n $row_sinks_2 \
     n $row_sinks_3 n $row_sinks_4]
 
 # ---------------------------------------------------------------- rules (um)
@@ -126,6 +129,12 @@ set track_pitch  0.6
 set track_w      0.3
 set spine_pitch  1.0
 set spine_w      0.5
+set local_w      0.3
+
+# The capacitance of eo and of the decision nodes sets the comparator's
+# recovery, so they take the tracks nearest each row and narrow spines over
+# their own devices.
+set local_nets {eo decide decide_b}
 set channel_gap  0.9
 
 # Offsets of a generated device from its bounding box: the PMOS box is its
@@ -233,6 +242,16 @@ foreach {kind devices} $rows {
         if {$gate ni $lower_nets} { lappend lower_nets $gate }
     }
 
+    # local nets take the track nearest the row
+    foreach list_name {upper_nets lower_nets} {
+        set near {}
+        set far {}
+        foreach net [set $list_name] {
+            if {$net in $local_nets} { lappend near $net } else { lappend far $net }
+        }
+        set $list_name [concat $near $far]
+    }
+
     set y_top [expr {$y_cursor - [llength $upper_nets] * $track_pitch - 0.3}]
     set upper_pins {}
     set lower_pins {}
@@ -292,7 +311,8 @@ foreach {kind devices} $rows {
 
 # ---------------------------------------------------------------- spines
 # A net gets a metal3 spine left of the rows when it has tracks in more than
-# one channel or is a port.
+# one channel or is a port. A local net's spine runs over its own devices
+# instead, a column clear of the other local spines.
 set uses {}
 foreach channel $channels {
     foreach net [dict keys [lindex $channel 0]] {
@@ -303,6 +323,22 @@ set spine_x {}
 set column 0
 foreach net [lsort [dict keys $uses]] {
     if {[llength [dict get $uses $net]] < 2 && $net ni $ports} continue
+    if {$net in $local_nets} {
+        set xs {}
+        foreach channel $channels {
+            foreach pin [lindex $channel 1] {
+                if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] }
+            }
+        }
+        set x [grid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+        foreach other [dict values $spine_x] {
+            if {abs($other - $x) < $spine_pitch} {
+                set x [expr {$other + $spine_pitch}]
+            }
+        }
+        dict set spine_x $net $x
+        continue
+    }
     incr column
     dict set spine_x $net [expr {-1.0 - $column * $spine_pitch}]
 }
@@ -323,7 +359,8 @@ foreach channel $channels {
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
         if {[dict exists $spine_x $net]} {
-            set x0 [expr {[dict get $spine_x $net] - 0.2}]
+            set x0 [expr {min($x0, [dict get $spine_x $net] - 0.2)}]
+            set x1 [expr {max($x1, [dict get $spine_x $net] + 0.2)}]
             via2 [dict get $spine_x $net] $y
         }
         rect metal2 $x0 [expr {$y - $track_w / 2.0}] $x1 [expr {$y + $track_w / 2.0}]
@@ -334,7 +371,8 @@ dict for {net x} $spine_x {
     set ys [dict get $uses $net]
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    rect metal3 [expr {$x - $spine_w / 2.0}] $y0 [expr {$x + $spine_w / 2.0}] $y1
+    set half [expr {($net in $local_nets ? $local_w : $spine_w) / 2.0}]
+    rect metal3 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
 # ---------------------------------------------------------------- ports

@@ -7,7 +7,6 @@
 xpair   tail gate_fb vref fold_a fold_b  chertrim_pair
 xfold   vin vss vref fb drv cmp cal nbias pbias tail gate_fb fold_a fold_b eo  chertrim_fold
 
-* wire load estimate, eo only
-* The pair is drawn, so tail and gate_fb carry their extracted capacitance.
-cweo    eo      vss  10f
+* The pair and the fold are drawn, so tail, gate_fb and eo carry their
+* extracted capacitance and have no estimates here.
 .ends chertrim_ea
