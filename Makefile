@@ -38,7 +38,7 @@ check-netlists:
 # Magic runs in build/layout, so the device cells that the kit's generators
 # place are written beside the top cells.
 MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := chertrim_pair chertrim_trim_array chertrim_bleed chertrim_pass
+LAYOUT_CELLS := chertrim_pair chertrim_trim_array chertrim_bleed chertrim_pass chertrim_fold chertrim_trim_steer
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
@@ -46,6 +46,8 @@ build/layout/chertrim_pair.gds: layout/chertrim_pair.tcl
 build/layout/chertrim_trim_array.gds: layout/chertrim_trim_array.tcl layout/generators/trim_map.tcl
 build/layout/chertrim_bleed.gds: layout/chertrim_bleed.tcl
 build/layout/chertrim_pass.gds: layout/chertrim_pass.tcl build/layout/chertrim_bleed.gds
+build/layout/chertrim_fold.gds: layout/chertrim_fold.tcl
+build/layout/chertrim_trim_steer.gds: layout/chertrim_trim_steer.tcl
 
 # The old GDS goes first, so a script that stops early cannot leave it in place
 build/layout/%.gds:
