@@ -38,7 +38,7 @@ check-netlists:
 # Magic runs in build/layout, so the device cells that the kit's generators
 # place are written beside the top cells.
 MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := chertrim_pair chertrim_trim_array chertrim_divider chertrim_pgood
+LAYOUT_CELLS := chertrim_pair chertrim_trim_array chertrim_divider chertrim_pgood chertrim_bias
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
@@ -46,6 +46,7 @@ build/layout/chertrim_pair.gds: layout/chertrim_pair.tcl
 build/layout/chertrim_trim_array.gds: layout/chertrim_trim_array.tcl tools/trim_map.tcl
 build/layout/chertrim_divider.gds: layout/chertrim_divider.tcl
 build/layout/chertrim_pgood.gds: layout/chertrim_pgood.tcl
+build/layout/chertrim_bias.gds: layout/chertrim_bias.tcl
 
 # The old GDS goes first, so a script that stops early cannot leave it in place
 build/layout/%.gds:
