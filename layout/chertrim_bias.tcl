@@ -209,8 +209,14 @@ for {set k 0} {$k < 40} {incr k} {
 
 # nbias units: the diode pair sits in the middle of the eight pairs of the
 # degenerated side, so both sides of the core share a centroid, with a dummy
-# at each end. The pbias and start-up copies follow.
-set core_row [list [list xdummy_n1 $nfet 2 2 {vss vss vss}]]
+# at each end. The start-up copy stands at the left, the pbias copy at the
+# right.
+set core_row [list \
+    [list xmns4 $nfet 2 2 {ns3 nbias vss}] \
+    [list xmns3 $nfet 2 2 {ns2 nbias ns3}] \
+    [list xmns2 $nfet 2 2 {ns1 nbias ns2}] \
+    [list xmns1 $nfet 2 2 {sense nbias ns1}] \
+    [list xdummy_n1 $nfet 2 2 {vss vss vss}]]
 foreach pair {a c e g} {
     set upper [string toupper $pair]
     set lower [string toupper [format %c [expr {[scan $pair %c] + 1}]]]
@@ -228,12 +234,9 @@ foreach pair {i k m o} {
 lappend core_row [list xdummy_n2 $nfet 2 2 {vss vss vss}]
 lappend core_row [list xmnpa $nfet 2 2 {pbias nbias np}]
 lappend core_row [list xmnpb $nfet 2 2 {np nbias vss}]
-lappend core_row [list xmns1 $nfet 2 2 {sense nbias ns1}]
-lappend core_row [list xmns2 $nfet 2 2 {ns1 nbias ns2}]
-lappend core_row [list xmns3 $nfet 2 2 {ns2 nbias ns3}]
-lappend core_row [list xmns4 $nfet 2 2 {ns3 nbias vss}]
 
 set nfet_row [list \
+    [list xisn  $nfet 0.5 0.15 {okay sense vss}] \
     [list xmtc  $nlvt 8   2    {tmir tmir vss}] \
     [list xmtd  $nlvt 8   2    {tout tmir vss}] \
     [list xmtn  $nfet 8   8    {ntrim ntrim vss}] \
@@ -242,31 +245,31 @@ set nfet_row [list \
     [list xmcd  $nfet 2   2    {compare mirror vss}] \
     [list xmh   $nfet 2   0.5  {rhys low vss}] \
     [list xmg   $nfet 1   0.5  {supply compare vss}] \
-    [list xisn  $nfet 0.5 0.15 {okay sense vss}] \
     [list xibn  $nfet 0.5 0.15 {okayb okay vss}] \
     [list xion  $nfet 0.5 0.15 {bias_ok okayb vss}] \
     [list xiln  $nfet 0.5 0.15 {low supply vss}] \
     [list xivn  $nfet 0.5 0.15 {vin_ok low vss}]]
 
+# Start-up devices first, beside the strap column, so the sense net stays short
 set pfet_row [list \
+    [list xmps  $lvt  5.33 8    {sense pgate vin}] \
+    [list xisp  $pfet 1    0.15 {okay sense vin}] \
+    [list xibp  $pfet 1    0.15 {okayb okay vin}] \
+    [list xiop  $pfet 1    0.15 {bias_ok okayb vin}] \
+    [list xmk1  $pfet 0.42 15   {sense okay pk1}] \
+    [list xmk2  $pfet 0.42 15   {pk1 okay pk2}] \
+    [list xmk3  $pfet 0.42 15   {pk2 okay pk3}] \
+    [list xmk4  $pfet 0.42 15   {pk3 okay vin}] \
+    [list xmj   $pfet 2    1    {nbias okay vin}] \
     [list xmppa $pfet 8    2    {pbias pbias pp}] \
     [list xmppb $pfet 8    2    {pp pbias vin}] \
     [list xmtt  $pfet 4    2    {ttail pbias vin}] \
     [list xmta  $lvt  8    4    {tmir vref ttail}] \
     [list xmtb  $lvt  8    4    {tout rtrim ttail}] \
     [list xmts  $pfet 2    2.3  {ntrim pbias vin}] \
-    [list xmps  $lvt  5.33 8    {sense pgate vin}] \
-    [list xmk1  $pfet 0.42 15   {sense okay pk1}] \
-    [list xmk2  $pfet 0.42 15   {pk1 okay pk2}] \
-    [list xmk3  $pfet 0.42 15   {pk2 okay pk3}] \
-    [list xmk4  $pfet 0.42 15   {pk3 okay vin}] \
-    [list xmj   $pfet 2    1    {nbias okay vin}] \
     [list xmca  $lvt  4    2    {compare tap tail}] \
     [list xmcb  $lvt  4    2    {mirror vref tail}] \
     [list xmgl  $pfet 0.42 4    {supply vss vin}] \
-    [list xisp  $pfet 1    0.15 {okay sense vin}] \
-    [list xibp  $pfet 1    0.15 {okayb okay vin}] \
-    [list xiop  $pfet 1    0.15 {bias_ok okayb vin}] \
     [list xilp  $pfet 1    0.15 {low supply vin}] \
     [list xivp  $pfet 1    0.15 {vin_ok low vin}]]
 
@@ -497,15 +500,16 @@ foreach row $rows {
 }
 
 # ---------------------------------------------------------------- capacitors
-# The MIM capacitors stand in a column right of the detector row. A top
+# The MIM capacitors stand in a column right of the mirror row, near the
+# start-up devices, so the sense net stays short. A top
 # plate runs to its strap on metal4 from its left edge, a bottom plate from
 # the metal4 strip on its right, up and over the top.
 set caps {
-    xctc  10  tout  vss
     xcsn  3   sense vin
+    xctc  10  tout  vss
 }
-set cap_x [expr {[dict get $row_right detector] + 12.0}]
-set cap_low [dict get $row_base detector]
+set cap_x [expr {[dict get $row_right mirror] + 12.0}]
+set cap_low [dict get $row_base mirror]
 foreach {instance size top bottom} $caps {
     set half [expr {$size / 2.0}]
     set cap_y [expr {$cap_low + $half + 0.2}]
