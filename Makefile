@@ -38,7 +38,7 @@ check-netlists:
 # Magic runs in build/layout, so the device cells that the kit's generators
 # place are written beside the top cells.
 MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := chertrim_pair chertrim_trim_array chertrim_bleed chertrim_pass chertrim_fold chertrim_trim_steer
+LAYOUT_CELLS := chertrim_pair chertrim_trim_array chertrim_bleed chertrim_pass chertrim_fold chertrim_trim_steer chertrim_divider chertrim_pgood chertrim_bias
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
@@ -48,6 +48,9 @@ build/layout/chertrim_bleed.gds: layout/chertrim_bleed.tcl
 build/layout/chertrim_pass.gds: layout/chertrim_pass.tcl build/layout/chertrim_bleed.gds
 build/layout/chertrim_fold.gds: layout/chertrim_fold.tcl
 build/layout/chertrim_trim_steer.gds: layout/chertrim_trim_steer.tcl
+build/layout/chertrim_divider.gds: layout/chertrim_divider.tcl
+build/layout/chertrim_pgood.gds: layout/chertrim_pgood.tcl
+build/layout/chertrim_bias.gds: layout/chertrim_bias.tcl
 
 # The old GDS goes first, so a script that stops early cannot leave it in place
 build/layout/%.gds:
