@@ -26,9 +26,9 @@ XMCL  vin    calh   drv    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 a
 * ------------------------------------------------------------------ pass device
 * 30 fingers of 50 um in three rows, 1500 um in all. Wide fingers keep the
 * extracted netlist at 30 devices, and put the fingers in the replica's bin.
-XMP1  vout   gate   vin    vin  sky130_fd_pr__pfet_01v8 w=50 l=0.15 m=10 as=14.5 ad=14.5 ps=100.58 pd=100.58          $ 5 mA at 0.59 V, ss cold
-XMP2  vout   gate   vin    vin  sky130_fd_pr__pfet_01v8 w=50 l=0.15 m=10 as=14.5 ad=14.5 ps=100.58 pd=100.58          $ 5 mA at 0.59 V, ss cold
-XMP3  vout   gate   vin    vin  sky130_fd_pr__pfet_01v8 w=50 l=0.15 m=10 as=14.5 ad=14.5 ps=100.58 pd=100.58          $ 5 mA at 0.59 V, ss cold
+XMP1  vout   gate   vin    vin  sky130_fd_pr__pfet_01v8 w=50 l=0.15 m=10 as=14.5 ad=14.5 ps=100.58 pd=100.58          $ 5 mA at 0.58 V, ss cold
+XMP2  vout   gate   vin    vin  sky130_fd_pr__pfet_01v8 w=50 l=0.15 m=10 as=14.5 ad=14.5 ps=100.58 pd=100.58          $ 5 mA at 0.58 V, ss cold
+XMP3  vout   gate   vin    vin  sky130_fd_pr__pfet_01v8 w=50 l=0.15 m=10 as=14.5 ad=14.5 ps=100.58 pd=100.58          $ 5 mA at 0.58 V, ss cold
 
 * ------------------------------------------------------------------ Miller capacitor
 * Six plates of 30 x 30 um, 10.8 pF at tt, bottom plates on vout. The series
