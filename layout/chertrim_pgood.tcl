@@ -12,10 +12,13 @@ set ports {vin vss vsense vref pbias ntrim ready vin_ok ref_ok in_band pgood}
 # their own in a column of straps on the left; joints within one bank stay
 # on short tracks of the bank. Rows from the bottom:
 #   sense   sense divider, hysteresis resistor, pgood pull-down
+#   pair_b  comparator pair, lower row
+#   pair_a  comparator pair, upper row
 #   nfet    comparator load and gain stage, filter, gates
 #   pfet    tail, gain stage load, filter, gates
-#   pair_a  comparator pair, upper row
-#   pair_b  comparator pair, lower row
+# The pair's drains (cmirror) load the comparator's slowest node, so the pair
+# sits next to its load row, and the filter's nodes stay between the two
+# transistor rows of the output stage.
 set track_pitch  0.7
 set track_w      0.3
 set bank_gap     1.0
@@ -184,7 +187,7 @@ set nfet_row [list \
     [list xibn  $nfet 0.5 0.15 {in_band band_n vss}] \
     [list xmfs  $nfet 1   0.15 {hold band_n fsink}] \
     [list xmfi  $nfet 2   16   {fsink ntrim vss}] \
-    [list xcf   $nfet 10  9    {vss hold vss}] \
+    [list xcf   $nfet 10  8    {vss hold vss}] \
     [list xihn  $nfet 0.5 0.15 {held_n hold vss}] \
     [list xign  $nfet 0.5 0.15 {held held_n vss}] \
     [list xnn1  $nfet 1   0.15 {pgood_n ready n1}] \
@@ -231,10 +234,10 @@ set pair_b [pair_row {B A A B B A A B}]
 # name, tap type and body net, device gap, devices
 set rows [list \
     [list sense  p vss 1.3 $sense_row] \
-    [list nfet   p vss 1.0 $nfet_row] \
-    [list pfet   n vin 1.0 $pfet_row] \
+    [list pair_b n vin 1.0 $pair_b] \
     [list pair_a n vin 1.0 $pair_a] \
-    [list pair_b n vin 1.0 $pair_b]]
+    [list nfet   p vss 1.0 $nfet_row] \
+    [list pfet   n vin 1.0 $pfet_row]]
 
 # ---------------------------------------------------------------- placement in x
 # Devices sit in a line from x = 0, each at its reference point.
@@ -268,11 +271,29 @@ dict for {name row_terminals} $terminals {
         dict lappend banks_of $net $name/$side
     }
 }
-set strapped $ports
+set inner {}
 dict for {net banks} $banks_of {
-    if {[llength [lsort -unique $banks]] > 1 && $net ni $strapped} {
-        lappend strapped $net
+    if {[llength [lsort -unique $banks]] > 1 && $net ni $ports} {
+        lappend inner $net
     }
+}
+
+# Column order of the straps, which the bank tracks follow too. A node and
+# the inverter or gain stage that reads it must not run side by side, since
+# the coupling then acts as a Miller capacitance and slows the flag. A net
+# that holds still during a fall stands between every two straps that move,
+# and a bank leaves an empty level between two moving tracks.
+set order {
+    vin cmirror vss above vref band_n pbias hold ntrim held_n ready ctail
+    vin_ok cdiode ref_ok held vsense pgood_n in_band tap pgood hys
+}
+set moving {cmirror cdiode ctail above band_n hold held_n held pgood_n in_band tap}
+set strapped {}
+foreach net $order {
+    if {$net in $ports || $net in $inner} { lappend strapped $net }
+}
+foreach net [concat $ports $inner] {
+    if {$net ni $strapped} { lappend strapped $net }
 }
 set strap_left -[expr {[llength $strapped] * $strap_pitch + 2.0}]
 proc strap_x {net} {
@@ -300,9 +321,17 @@ dict for {name row_terminals} $terminals {
         }
         set level 0
         set local {}
-        dict for {net range} $span {
+        set by_strap [lsort -command {apply {{a b} {
+            expr {[lsearch -exact $::strapped $a] - [lsearch -exact $::strapped $b]}}}} [dict keys $span]]
+        set last_moving 0
+        foreach net $by_strap {
+            set range [dict get $span $net]
             lassign $range x0 x1
             if {$net in $strapped} {
+                # an empty level between two moving nets
+                set is_moving [expr {$net in $moving}]
+                if {$is_moving && $last_moving} { incr level }
+                set last_moving $is_moving
                 dict set levels $name/$side/$net $level
                 dict set spans $name/$side/$net [list [strap_x $net] [expr {$x1 + 0.2}]]
                 incr level
@@ -425,19 +454,21 @@ foreach row $rows {
     via1 $x $y
     via2 $x $y
     dict lappend strap_ends $body $y
-    # The tall nfets lie beyond latch-up reach of the lower strip, so the
-    # nfet row gets a second strip along its top. Gate stubs cross it on
-    # metal1, so it carries li only and meets the lower strip at the left.
-    if {$name eq "nfet"} {
+    # The wide devices lie beyond latch-up reach of the lower strip, so the
+    # transistor rows get a second strip along their top. Gate stubs cross
+    # it on metal1, so it carries li only and meets the lower strip at the
+    # left.
+    set well_top [expr {[dict get $row_high $name] + 0.2}]
+    if {$name in {nfet pfet}} {
         set upper [expr {[dict get $row_high $name] + 0.45}]
-        tap_strip p -0.8 $right $upper 0
+        tap_strip $tap -0.8 $right $upper 0
         rect locali -0.8 [expr {$upper - 0.17}] -0.2 [expr {$upper + 0.17}]
         rect mcon -0.6 [expr {$upper - 0.085}] -0.43 [expr {$upper + 0.085}]
         rect metal1 -0.66 [expr {$y - 0.15}] -0.37 [expr {$upper + 0.15}]
+        set well_top [expr {$upper + $tap_half + 0.2}]
     }
     if {$tap eq "n"} {
-        rect nwell -1.0 [expr {$y - $tap_half - 0.2}] [expr {$right + 0.5}] \
-            [expr {[dict get $row_high $name] + 0.2}]
+        rect nwell -1.0 [expr {$y - $tap_half - 0.2}] [expr {$right + 0.5}] $well_top
     }
 }
 

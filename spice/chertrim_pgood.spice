@@ -87,7 +87,7 @@ XIBN  in_band band_n vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad
 XMFC  hold    band_n vin    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58      $ recharges hold in a few ns
 XMFS  hold    band_n fsink  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58      $ switch
 XMFI  fsink   ntrim  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ 0.11 of the ntrim diode, 0.55 uA at tt
-XCF   vss     hold   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=9 as=2.9 ad=2.9 ps=20.58 pd=20.58     $ gate capacitor, 0.7 pF
+XCF   vss     hold   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58     $ gate capacitor, 0.62 pF; the drawn hold node adds 45 fF and the drawn comparator 0.17 us, so l=9 left 2 % of the 2 us response at ss_cold
 
 * hold read by two inverters
 XIHP  held_n  hold   vin    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58      $ minimum
