@@ -22,14 +22,14 @@ xdiv    vsense fb vss  chertrim_divider
 xpgood  vin vss vsense vref pbias ntrim ready vin_ok ref_ok in_band pgood  chertrim_pgood
 
 * wire load estimates between blocks
-* fold_a and fold_b run from the drawn pair to the fold and the steering
-* switches, which are not drawn, so their estimates stay.
-cwfb    fb     vss  40f
-cwdrv   drv    vss  60f
-cwnb    nbias  vss  150f
-cwpb    pbias  vss  150f
-cwnt    ntrim  vss  100f
-cwfa    fold_a vss  20f
-cwfbb   fold_b vss  20f
-cwib    in_band vss  20f
+* Every leaf is drawn, but no top level joins them, so the wiring between the
+* cells is estimated from the floor plan's distances.
+cwfb    fb      vss  40f     $ divider to the pair's gate and the fold
+cwdrv   drv     vss  60f     $ fold output to the pass stage
+cwnb    nbias   vss  150f    $ reference to the fold, pass and tracker sinks
+cwpb    pbias   vss  150f    $ reference to the tail, bleeder and flag
+cwnt    ntrim   vss  100f    $ reference to the steering and the flag
+cwfa    fold_a  vss  20f     $ pair to the fold, steering and pass plates
+cwfbb   fold_b  vss  20f     $ pair to the fold, steering and pass plates
+cwib    in_band vss  20f     $ flag to the controller
 .ends chertrim
