@@ -68,10 +68,14 @@ test-tcl:
 
 test: all check-netlists test-tcl test-logic signoff
 
-# The drawn core is judged on its own first, then the regulator on it
+# The drawn cells are judged on their own beside the regulator's run, whose
+# faults leave most cores idle, and their log is printed after it.
 signoff: logic layout
-	$(SIGNOFF) run signoff/core.toml; core=$$?; \
+	@mkdir -p build
+	$(SIGNOFF) run signoff/core.toml > build/signoff_core.log 2>&1 & core_job=$$!; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	wait $$core_job; core=$$?; \
+	echo "---- $(SIGNOFF) run signoff/core.toml"; cat build/signoff_core.log; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
 
