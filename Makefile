@@ -60,7 +60,7 @@ layout-plots: layout
 	$(PYTHON_EXE) tools/layout_plots.py doc/plots $(LAYOUT_CELLS)
 
 # ---------------------------------------------------------------- main job
-# The pair and the trim array are simulated from their layout
+# The drawn cells are simulated from their layout
 function: logic layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 

@@ -22,8 +22,8 @@ xdiv    vsense fb vss  chertrim_divider
 xpgood  vin vss vsense vref pbias ntrim ready vin_ok ref_ok in_band pgood  chertrim_pgood
 
 * wire load estimates between blocks
-* fold_a and fold_b run from the drawn pair to the fold and the steering
-* switches, which are not drawn, so their estimates stay.
+* fold_a and fold_b run between the drawn pair, fold and steering and on to
+* the pass stage. That wiring is not drawn, so their estimates stay.
 cwfb    fb     vss  40f
 cwdrv   drv    vss  60f
 cwnb    nbias  vss  150f

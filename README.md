@@ -157,9 +157,9 @@ every load and line state, and prints its figures:
     make function
 
 The tests build the logic image, check the generated netlists, run the tcltest and Icarus benches, draw
-the pair and the trim array (`make layout`, written to `build/layout/`), and then run
-`signoff run signoff/core.toml` (DRC, LVS, extraction and the rows of the drawn cells) and
-`signoff run signoff/chertrim.toml` whole:
+the pair, the trim array, the folding stage and the trim steering (`make layout`, written to
+`build/layout/`), and then run `signoff run signoff/core.toml` (DRC, LVS, extraction and the rows of
+the drawn cells) and `signoff run signoff/chertrim.toml` whole:
 
     make test
 
