@@ -22,8 +22,8 @@ xdiv    vsense fb vss  chertrim_divider
 xpgood  vin vss vsense vref pbias ntrim ready vin_ok ref_ok in_band pgood  chertrim_pgood
 
 * wire load estimates between blocks
-* Every leaf is drawn, but no top level joins them, so the wiring between the
-* cells is estimated from the floor plan's distances.
+* Every leaf is drawn, but no top level joins them, so the wiring between
+* the cells stays as estimates.
 cwfb    fb      vss  40f     $ divider to the pair's gate and the fold
 cwdrv   drv     vss  60f     $ fold output to the pass stage
 cwnb    nbias   vss  150f    $ reference to the fold, pass and tracker sinks
