@@ -13,6 +13,8 @@ set ports {vin vss vref nbias pbias ntrim bias_ok vin_ok}
 # on short tracks of the bank. Rows from the bottom:
 #   detector  supply detector divider
 #   rcore     core and trim resistors, detector tail resistor
+# The long resistors are snakes of the kit's generator, one device for each
+# resistor of the schematic.
 #   core      nbias units of the beta multiplier
 #   nfet      trim amplifier, detector and output nfets
 #   pfet      pbias line, trim amplifier, start-up and output pfets
@@ -73,42 +75,68 @@ proc tap_strip {type x0 x1 y {mcon 1}} {
 # Offsets from a device's reference point as the kit's generators draw it
 # (no guard ring, one gate contact on top). A transistor's reference is the
 # lower edge of its channel at the gate's centre, a resistor's its centre.
-proc model_kind {model} {
-    if {[string match *res_* $model]} { return res }
+# A snake resistor has an odd count of fingers nx, each l long with its
+# heads; its first head is at the bottom of the left finger, its last at the
+# top of the right one.
+set finger_space 0.48
+
+proc model_kind {model {nx 1}} {
+    if {[string match *res_* $model]} { return [expr {$nx > 1 ? "snake" : "res"}] }
     if {[string match *pfet* $model]} { return pfet }
     return nfet
 }
 
+proc snake_width {w nx} {
+    global finger_space
+    return [expr {($nx - 1) * ($w + $finger_space) + $w}]
+}
+
+# Finger length of a 0.35 um snake that Magic extracts as one device of the
+# given length. Each finger counts 0.13 um more than drawn and the two heads
+# 4.29 um less in all, as measured on the kit's generator.
+proc snake_finger {length nx} {
+    return [expr {round((($length + 4.29) / $nx - 0.13) * 100) / 100.0}]
+}
+
 # Lower left corner of the generator's cell
-proc device_corner {model w l} {
-    switch [model_kind $model] {
-        pfet { return [list [expr {-$l / 2.0 - 0.47}] -0.31] }
-        nfet { return [list [expr {-$l / 2.0 - 0.29}] -0.13] }
-        res  {
+proc device_corner {model w l {nx 1}} {
+    switch [model_kind $model $nx] {
+        pfet  { return [list [expr {-$l / 2.0 - 0.47}] -0.31] }
+        nfet  { return [list [expr {-$l / 2.0 - 0.29}] -0.13] }
+        res   {
             set half_h [expr {($l - 0.16) / 2.0 + 2.16}]
             return [list [expr {-$w / 2.0}] [expr {-$half_h}]]
         }
+        snake { return [list [expr {-[snake_width $w $nx] / 2.0}] [expr {-$l / 2.0}]] }
     }
 }
 
 # Width a device takes in its row
-proc device_width {model w l} {
-    switch [model_kind $model] {
-        pfet { return [expr {$l + 0.94}] }
-        nfet { return [expr {$l + 0.58}] }
-        res  { return $w }
+proc device_width {model w l {nx 1}} {
+    switch [model_kind $model $nx] {
+        pfet  { return [expr {$l + 0.94}] }
+        nfet  { return [expr {$l + 0.58}] }
+        res   { return $w }
+        snake { return [snake_width $w $nx] }
     }
 }
 
 # Terminals as {net x y side}: a stub runs from x,y to the bank on that side
-proc device_terminals {model w l nets} {
-    switch [model_kind $model] {
+proc device_terminals {model w l nets {nx 1}} {
+    switch [model_kind $model $nx] {
         res {
             lassign $nets upper lower
             set half_h [expr {($l - 0.16) / 2.0 + 2.16}]
             return [list \
                 [list $upper 0 [expr {$half_h - 1.0}] top] \
                 [list $lower 0 [expr {-$half_h + 1.0}] bottom]]
+        }
+        snake {
+            lassign $nets upper lower
+            set end_x [expr {([snake_width $w $nx] - $w) / 2.0}]
+            return [list \
+                [list $upper $end_x [expr {$l / 2.0 - 1.0}] top] \
+                [list $lower -$end_x [expr {-$l / 2.0 + 1.0}] bottom]]
         }
         default {
             lassign $nets drain gate source
@@ -123,16 +151,30 @@ proc device_terminals {model w l nets} {
 }
 
 # Top and bottom of a device about its reference
-proc device_span {model w l} {
-    switch [model_kind $model] {
+proc device_span {model w l {nx 1}} {
+    switch [model_kind $model $nx] {
         res {
             set half_h [expr {($l - 0.16) / 2.0 + 2.16}]
             return [list [expr {-$half_h}] $half_h]
         }
-        pfet { return [list -0.31 [expr {$w + 0.5}]] }
-        nfet { return [list -0.13 [expr {$w + 0.44}]] }
+        snake { return [list [expr {-$l / 2.0}] [expr {$l / 2.0}]] }
+        pfet  { return [list -0.31 [expr {$w + 0.5}]] }
+        nfet  { return [list -0.13 [expr {$w + 0.44}]] }
     }
 }
+
+# A snake's heads get li, contacts and metal1 as the straight generator
+# draws them, since the snake generator leaves its heads bare.
+proc snake_heads {x0 y0 w l nx} {
+    set x1 [expr {$x0 + [snake_width $w $nx] - $w}]
+    foreach {x y} [list $x0 $y0 $x1 [expr {$y0 + $l - 2.16}]] {
+        set middle [expr {$x + $w / 2.0}]
+        rect locali $x $y [expr {$x + $w}] [expr {$y + 2.16}]
+        rect mcon   [expr {$middle - 0.095}] [expr {$y + 0.085}] [expr {$middle + 0.095}] [expr {$y + 2.07}]
+        rect metal1 [expr {$middle - 0.125}] [expr {$y + 0.025}] [expr {$middle + 0.125}] [expr {$y + 2.135}]
+    }
+}
+
 # ---------------------------------------------------------------- devices
 set pfet  sky130_fd_pr__pfet_01v8
 set lvt   sky130_fd_pr__pfet_01v8_lvt
@@ -141,71 +183,34 @@ set nlvt  sky130_fd_pr__nfet_01v8_lvt
 set nvt   sky130_fd_pr__nfet_03v3_nvt
 set rhigh sky130_fd_pr__res_high_po
 
-# A unit of a chain of series units; units alternate in direction, so the
-# joints of a chain fall on alternate ends.
-proc chain_unit {nodes k} {
-    set a [lindex $nodes $k]
-    set b [lindex $nodes [expr {$k + 1}]]
-    return [expr {$k % 2 == 0 ? [list $a $b] : [list $b $a]}]
-}
+# Supply detector divider, one snake for each of XRT1 to XRT3 and for each
+# half of XRB, placed T1 B T2 B T3 so both sides of the tap share a centroid.
+# Devices stand at the finger pitch, so every finger inside the dummies has
+# the same neighbours. A straight dummy's l is a finger less its 4.16 um of
+# heads.
+set upper_finger [snake_finger 471 11]
+set lower_finger [snake_finger 287.02 7]
+set detector_row [list \
+    [list xrdl $rhigh 0.35 [expr {$upper_finger - 4.16}] {vss vss}] \
+    [list xrt1 $rhigh 0.35 $upper_finger {rt1 vin} 11] \
+    [list xrba $rhigh 0.35 $lower_finger {tap rb1} 7] \
+    [list xrt2 $rhigh 0.35 $upper_finger {rt1 rt2} 11] \
+    [list xrbb $rhigh 0.35 $lower_finger {rhys rb1} 7] \
+    [list xrt3 $rhigh 0.35 $upper_finger {tap rt2} 11] \
+    [list xrdr $rhigh 0.35 [expr {$upper_finger - 4.16}] {vss vss}] \
+    [list xrh  $rhigh 0.35 27.4 {rhys vss}]]
 
-# Nodes of a resistor drawn as count units in series, ends named, inner
-# joints numbered, with named taps after given units
-proc chain_nodes {prefix from to count {taps {}}} {
-    set nodes [list $from]
-    for {set k 1} {$k < $count} {incr k} {
-        if {[dict exists $taps $k]} {
-            lappend nodes [dict get $taps $k]
-        } else {
-            lappend nodes $prefix$k
-        }
-    }
-    lappend nodes $to
-    return $nodes
-}
-
-# Supply detector divider. The long resistors are drawn as units near 40 um
-# in series: XRT1 to XRT3 (3 x 471) as 36 units of 39.25, XRB (575) as 15 of
-# 38.35. The two chains are spread evenly through one row so the tap ratio
-# shares a centroid, with a dummy at each end.
-set upper_nodes [chain_nodes rtu vin tap 36 {12 rt1 24 rt2}]
-set lower_nodes [chain_nodes rtb tap rhys 15]
-set detector_row [list [list xrdl $rhigh 0.35 39.25 {vss vss}]]
-set upper_count 0
-set lower_count 0
-for {set k 0} {$k < 51} {incr k} {
-    if {($k + 1) * 15 / 51 > $k * 15 / 51} {
-        lappend detector_row [list xrb[incr lower_count] $rhigh 0.35 38.35 \
-            [chain_unit $lower_nodes [expr {$lower_count - 1}]]]
-    } else {
-        lappend detector_row [list xrt[incr upper_count] $rhigh 0.35 39.25 \
-            [chain_unit $upper_nodes [expr {$upper_count - 1}]]]
-    }
-}
-lappend detector_row [list xrdr $rhigh 0.35 39.25 {vss vss}]
-lappend detector_row [list xrh $rhigh 0.35 27.4 {rhys vss}]
-
-# Core resistor (2.6 units) among the six units of the trim resistor, both of
-# one kind and in one place, since the trim step follows their ratio. The
-# detector's tail resistor (1500) follows as 40 units of 37.5.
-set core_nodes [list core rcore rc2 vss]
-set trim_nodes [list rtrim rtr1 rtr2 rtr3 rtr4 rtr5 vss]
+# Core resistor between the two halves of the trim resistor, both of one
+# kind and in one place, since the trim step follows their ratio. The
+# detector's tail resistor follows as one snake.
+set trim_finger [snake_finger 61.93 3]
 set rcore_row [list \
-    [list xrdc1 $rhigh 0.35 20 {vss vss}] \
-    [list xrtr1 $rhigh 0.35 20 [chain_unit $trim_nodes 0]] \
-    [list xrtr2 $rhigh 0.35 20 [chain_unit $trim_nodes 1]] \
-    [list xrc1  $rhigh 0.35 20 [chain_unit $core_nodes 0]] \
-    [list xrtr3 $rhigh 0.35 20 [chain_unit $trim_nodes 2]] \
-    [list xrc3  $rhigh 0.35 12.5 [chain_unit $core_nodes 2]] \
-    [list xrtr4 $rhigh 0.35 20 [chain_unit $trim_nodes 3]] \
-    [list xrc2  $rhigh 0.35 20 [chain_unit $core_nodes 1]] \
-    [list xrtr5 $rhigh 0.35 20 [chain_unit $trim_nodes 4]] \
-    [list xrtr6 $rhigh 0.35 20 [chain_unit $trim_nodes 5]] \
-    [list xrdc2 $rhigh 0.35 20 {vss vss}]]
-set tail_nodes [chain_nodes rtl vin tail 40]
-for {set k 0} {$k < 40} {incr k} {
-    lappend rcore_row [list xrtl[expr {$k + 1}] $rhigh 0.35 37.5 [chain_unit $tail_nodes $k]]
-}
+    [list xrdc1 $rhigh 0.35 [expr {$trim_finger - 4.16}] {vss vss}] \
+    [list xrtra $rhigh 0.35 $trim_finger {rtrim rtr} 3] \
+    [list xrc   $rhigh 0.35 [snake_finger 54.43 3] {core vss} 3] \
+    [list xrtrb $rhigh 0.35 $trim_finger {vss rtr} 3] \
+    [list xrdc2 $rhigh 0.35 [expr {$trim_finger - 4.16}] {vss vss}] \
+    [list xrtl  $rhigh 0.35 [snake_finger 1500 41] {vin tail} 41]]
 
 # nbias units: the diode pair sits in the middle of the eight pairs of the
 # degenerated side, so both sides of the core share a centroid, with a dummy
@@ -285,8 +290,8 @@ set mirror_row [list \
 
 # name, tap type and body net, device gap, devices
 set rows [list \
-    [list detector p vss 1.3 $detector_row] \
-    [list rcore    p vss 1.3 $rcore_row] \
+    [list detector p vss $finger_space $detector_row] \
+    [list rcore    p vss $finger_space $rcore_row] \
     [list core     p vss 1.0 $core_row] \
     [list nfet     p vss 1.2 $nfet_row] \
     [list pfet     n vin 1.0 $pfet_row] \
@@ -302,11 +307,12 @@ foreach row $rows {
     set x 0.0
     set row_terminals {}
     foreach device $devices {
-        lassign $device instance model w l nets
-        set width [device_width $model $w $l]
+        lassign $device instance model w l nets nx
+        if {$nx eq ""} { set nx 1 }
+        set width [device_width $model $w $l $nx]
         set center [expr {$x + $width / 2.0}]
         dict set places $name $instance $center
-        foreach terminal [device_terminals $model $w $l $nets] {
+        foreach terminal [device_terminals $model $w $l $nets $nx] {
             lassign $terminal net dx dy side
             lappend row_terminals [list $net [expr {$center + $dx}] $dy $side]
         }
@@ -395,8 +401,9 @@ foreach row $rows {
     set low 0.0
     set high 0.0
     foreach device $devices {
-        lassign $device instance model w l nets
-        lassign [device_span $model $w $l] bottom top
+        lassign $device instance model w l nets nx
+        if {$nx eq ""} { set nx 1 }
+        lassign [device_span $model $w $l $nx] bottom top
         set low [expr {min($low, $bottom)}]
         set high [expr {max($high, $top)}]
     }
@@ -432,17 +439,25 @@ foreach row $rows {
     lassign $row name tap body gap devices
     set base [dict get $row_base $name]
     foreach device $devices {
-        lassign $device instance model w l nets
+        lassign $device instance model w l nets nx
+        if {$nx eq ""} { set nx 1 }
         set center [dict get $places $name $instance]
-        lassign [device_corner $model $w $l] dx dy
+        lassign [device_corner $model $w $l $nx] dx dy
         set x0 [expr {$center + $dx}]
         set y0 [expr {$base + $dy}]
         box values [um $x0] [um $y0] [um $x0] [um $y0]
-        if {[model_kind $model] eq "res"} {
-            set width [string map {. p} [format %.2f $w]]
-            magic::gencell sky130::${model}_$width $instance w $w l $l guard 0
-        } else {
-            magic::gencell sky130::$model $instance w $w l $l nf 1 guard 0 topc 1 botc 0
+        set width [string map {. p} [format %.2f $w]]
+        switch [model_kind $model $nx] {
+            res {
+                magic::gencell sky130::${model}_$width $instance w $w l $l guard 0
+            }
+            snake {
+                magic::gencell sky130::${model}_$width $instance w $w l $l nx $nx snake 1 guard 0
+                snake_heads $x0 $y0 $w $l $nx
+            }
+            default {
+                magic::gencell sky130::$model $instance w $w l $l nf 1 guard 0 topc 1 botc 0
+            }
         }
     }
 }

@@ -75,42 +75,68 @@ proc tap_strip {type x0 x1 y {mcon 1}} {
 # Offsets from a device's reference point as the kit's generators draw it
 # (no guard ring, one gate contact on top). A transistor's reference is the
 # lower edge of its channel at the gate's centre, a resistor's its centre.
-proc model_kind {model} {
-    if {[string match *res_* $model]} { return res }
+# A snake resistor has an odd count of fingers nx, each l long with its
+# heads; its first head is at the bottom of the left finger, its last at the
+# top of the right one.
+set finger_space 0.48
+
+proc model_kind {model {nx 1}} {
+    if {[string match *res_* $model]} { return [expr {$nx > 1 ? "snake" : "res"}] }
     if {[string match *pfet* $model]} { return pfet }
     return nfet
 }
 
+proc snake_width {w nx} {
+    global finger_space
+    return [expr {($nx - 1) * ($w + $finger_space) + $w}]
+}
+
+# Finger length of a 0.35 um snake that Magic extracts as one device of the
+# given length. Each finger counts 0.13 um more than drawn and the two heads
+# 4.29 um less in all, as measured on the kit's generator.
+proc snake_finger {length nx} {
+    return [expr {round((($length + 4.29) / $nx - 0.13) * 100) / 100.0}]
+}
+
 # Lower left corner of the generator's cell
-proc device_corner {model w l} {
-    switch [model_kind $model] {
-        pfet { return [list [expr {-$l / 2.0 - 0.47}] -0.31] }
-        nfet { return [list [expr {-$l / 2.0 - 0.29}] -0.13] }
-        res  {
+proc device_corner {model w l {nx 1}} {
+    switch [model_kind $model $nx] {
+        pfet  { return [list [expr {-$l / 2.0 - 0.47}] -0.31] }
+        nfet  { return [list [expr {-$l / 2.0 - 0.29}] -0.13] }
+        res   {
             set half_h [expr {($l - 0.16) / 2.0 + 2.16}]
             return [list [expr {-$w / 2.0}] [expr {-$half_h}]]
         }
+        snake { return [list [expr {-[snake_width $w $nx] / 2.0}] [expr {-$l / 2.0}]] }
     }
 }
 
 # Width a device takes in its row
-proc device_width {model w l} {
-    switch [model_kind $model] {
-        pfet { return [expr {$l + 0.94}] }
-        nfet { return [expr {$l + 0.58}] }
-        res  { return $w }
+proc device_width {model w l {nx 1}} {
+    switch [model_kind $model $nx] {
+        pfet  { return [expr {$l + 0.94}] }
+        nfet  { return [expr {$l + 0.58}] }
+        res   { return $w }
+        snake { return [snake_width $w $nx] }
     }
 }
 
 # Terminals as {net x y side}: a stub runs from x,y to the bank on that side
-proc device_terminals {model w l nets} {
-    switch [model_kind $model] {
+proc device_terminals {model w l nets {nx 1}} {
+    switch [model_kind $model $nx] {
         res {
             lassign $nets upper lower
             set half_h [expr {($l - 0.16) / 2.0 + 2.16}]
             return [list \
                 [list $upper 0 [expr {$half_h - 1.0}] top] \
                 [list $lower 0 [expr {-$half_h + 1.0}] bottom]]
+        }
+        snake {
+            lassign $nets upper lower
+            set end_x [expr {([snake_width $w $nx] - $w) / 2.0}]
+            return [list \
+                [list $upper $end_x [expr {$l / 2.0 - 1.0}] top] \
+                [list $lower -$end_x [expr {-$l / 2.0 + 1.0}] bottom]]
         }
         default {
             lassign $nets drain gate source
@@ -125,14 +151,27 @@ proc device_terminals {model w l nets} {
 }
 
 # Top and bottom of a device about its reference
-proc device_span {model w l} {
-    switch [model_kind $model] {
+proc device_span {model w l {nx 1}} {
+    switch [model_kind $model $nx] {
         res {
             set half_h [expr {($l - 0.16) / 2.0 + 2.16}]
             return [list [expr {-$half_h}] $half_h]
         }
-        pfet { return [list -0.31 [expr {$w + 0.5}]] }
-        nfet { return [list -0.13 [expr {$w + 0.44}]] }
+        snake { return [list [expr {-$l / 2.0}] [expr {$l / 2.0}]] }
+        pfet  { return [list -0.31 [expr {$w + 0.5}]] }
+        nfet  { return [list -0.13 [expr {$w + 0.44}]] }
+    }
+}
+
+# A snake's heads get li, contacts and metal1 as the straight generator
+# draws them, since the snake generator leaves its heads bare.
+proc snake_heads {x0 y0 w l nx} {
+    set x1 [expr {$x0 + [snake_width $w $nx] - $w}]
+    foreach {x y} [list $x0 $y0 $x1 [expr {$y0 + $l - 2.16}]] {
+        set middle [expr {$x + $w / 2.0}]
+        rect locali $x $y [expr {$x + $w}] [expr {$y + 2.16}]
+        rect mcon   [expr {$middle - 0.095}] [expr {$y + 0.085}] [expr {$middle + 0.095}] [expr {$y + 2.07}]
+        rect metal1 [expr {$middle - 0.125}] [expr {$y + 0.025}] [expr {$middle + 0.125}] [expr {$y + 2.135}]
     }
 }
 
@@ -170,13 +209,8 @@ foreach part $pattern {
 lappend sense_row [list xrdr $rhigh 0.69 40 {vss vss}]
 lappend sense_row [list xrh $rhigh 0.69 3.7 {hys vss}]
 
-# 1 MOhm pull-down as 25 units of 40 in series
-set pulldown [list pgood]
-for {set k 1} {$k < 25} {incr k} { lappend pulldown rpd$k }
-lappend pulldown vss
-for {set k 0} {$k < 25} {incr k} {
-    lappend sense_row [list xrpd[expr {$k + 1}] $rhigh 0.35 40 [chain_unit $pulldown $k]]
-}
+# 1 MOhm pull-down as one snake, as tall as the divider units
+lappend sense_row [list xrpd $rhigh 0.35 [snake_finger 1000 23] {pgood vss} 23]
 
 set nfet_row [list \
     [list xmld  $nfet 2   8    {cdiode cdiode vss}] \
@@ -248,11 +282,12 @@ foreach row $rows {
     set x 0.0
     set row_terminals {}
     foreach device $devices {
-        lassign $device instance model w l nets
-        set width [device_width $model $w $l]
+        lassign $device instance model w l nets nx
+        if {$nx eq ""} { set nx 1 }
+        set width [device_width $model $w $l $nx]
         set center [expr {$x + $width / 2.0}]
         dict set places $name $instance $center
-        foreach terminal [device_terminals $model $w $l $nets] {
+        foreach terminal [device_terminals $model $w $l $nets $nx] {
             lassign $terminal net dx dy side
             lappend row_terminals [list $net [expr {$center + $dx}] $dy $side]
         }
@@ -367,8 +402,9 @@ foreach row $rows {
     set low 0.0
     set high 0.0
     foreach device $devices {
-        lassign $device instance model w l nets
-        lassign [device_span $model $w $l] bottom top
+        lassign $device instance model w l nets nx
+        if {$nx eq ""} { set nx 1 }
+        lassign [device_span $model $w $l $nx] bottom top
         set low [expr {min($low, $bottom)}]
         set high [expr {max($high, $top)}]
     }
@@ -404,17 +440,25 @@ foreach row $rows {
     lassign $row name tap body gap devices
     set base [dict get $row_base $name]
     foreach device $devices {
-        lassign $device instance model w l nets
+        lassign $device instance model w l nets nx
+        if {$nx eq ""} { set nx 1 }
         set center [dict get $places $name $instance]
-        lassign [device_corner $model $w $l] dx dy
+        lassign [device_corner $model $w $l $nx] dx dy
         set x0 [expr {$center + $dx}]
         set y0 [expr {$base + $dy}]
         box values [um $x0] [um $y0] [um $x0] [um $y0]
-        if {[model_kind $model] eq "res"} {
-            set width [string map {. p} [format %.2f $w]]
-            magic::gencell sky130::${model}_$width $instance w $w l $l guard 0
-        } else {
-            magic::gencell sky130::$model $instance w $w l $l nf 1 guard 0 topc 1 botc 0
+        set width [string map {. p} [format %.2f $w]]
+        switch [model_kind $model $nx] {
+            res {
+                magic::gencell sky130::${model}_$width $instance w $w l $l guard 0
+            }
+            snake {
+                magic::gencell sky130::${model}_$width $instance w $w l $l nx $nx snake 1 guard 0
+                snake_heads $x0 $y0 $w $l $nx
+            }
+            default {
+                magic::gencell sky130::$model $instance w $w l $l nf 1 guard 0 topc 1 botc 0
+            }
         }
     }
 }

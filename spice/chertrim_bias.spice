@@ -44,10 +44,10 @@ XMN2P n2o    nbias  core   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 
 
 * core resistor
 * 2.6 units for K = 8, set so the pbias unit carries what it did with K = 4
-* and two units (4.76 against 4.73 uA at tt)
-XRC1  core   rcore  vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ unit
-XRC2  rcore  rc2    vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ unit
-XRC3  rc2    vss    vss         sky130_fd_pr__res_high_po w=0.35 l=12.5                                 $ the remaining 0.6 unit
+* and two units (4.76 against 4.73 uA at tt). It is drawn as one snake, so
+* it has one head where the three units of 20, 20 and 12.5 had three; l
+* takes the two heads' worth of body back (0.97 um each at tt).
+XRC   core   vss    vss         sky130_fd_pr__res_high_po w=0.35 l=54.43                                $ 52.5 um of units and two heads
 
 * ------------------------------------------------------------------ pbias line
 XMNPA pbias  nbias  np     vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit
@@ -72,12 +72,8 @@ XCTC  tout   vss                sky130_fd_pr__cap_mim_m3_1 w=10 l=10            
 
 * follower and resistor, 3.6 uA at tt
 XMTF  tdrn   tout   rtrim  vss  sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ native, narrow so its gate sits near the mirror level
-XRTR1 rtrim  rtr1   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
-XRTR2 rtr1   rtr2   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
-XRTR3 rtr2   rtr3   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
-XRTR4 rtr3   rtr4   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
-XRTR5 rtr4   rtr5   vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
-XRTR6 rtr5   vss    vss         sky130_fd_pr__res_high_po w=0.35 l=20                                   $ as XRC1
+XRTRA rtrim  rtr    vss         sky130_fd_pr__res_high_po w=0.35 l=61.93                                $ half of six units of 20, drawn either side of XRC; l holds two of the four heads saved
+XRTRB rtr    vss    vss         sky130_fd_pr__res_high_po w=0.35 l=61.93                                $ matches XRTRA
 
 * sum into the ntrim diode
 XMTP  tdrn   tdrn   vin    vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ lvt, follower drain clear of rtrim at ss cold; 16x area, as XMPD, for matching
@@ -131,7 +127,8 @@ XION  bias_ok okayb vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=
 XRT1  vin    rt1    vss         sky130_fd_pr__res_high_po w=0.35 l=471                                  $ 17.2 units
 XRT2  rt1    rt2    vss         sky130_fd_pr__res_high_po w=0.35 l=471                                  $ 17.2 units
 XRT3  rt2    tap    vss         sky130_fd_pr__res_high_po w=0.35 l=471                                  $ 17.2 units
-XRB   tap    rhys   vss         sky130_fd_pr__res_high_po w=0.35 l=575                                  $ 21 units
+XRBA  tap    rb1    vss         sky130_fd_pr__res_high_po w=0.35 l=287.02                               $ half of 21 units, drawn either side of XRT2; the halves give back the head they add
+XRBB  rb1    rhys   vss         sky130_fd_pr__res_high_po w=0.35 l=287.02                               $ matches XRBA
 XRH   rhys   vss    vss         sky130_fd_pr__res_high_po w=0.35 l=27.4                                 $ 1 unit, 50 mV hysteresis
 XMH   rhys   low    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ Ron well below XRH
 
