@@ -519,3 +519,82 @@ them on fold_a, which does not swing with eo and which the trim balances
 against fold_b, so the plates meet fold_b at its own level when cal falls.
 The offsets are back within +0.296 mV (run W), and the supply peak at the
 close stays at 4.1 mA.
+
+44. Schematic faults went blind on the drawn cells
+==================================================
+
+Once a leaf carries its layout key, every regulator bench simulates the
+netlist extracted from its layout, and its schematic serves only the LVS
+match of the cell's own configuration. The planted faults divider_tap,
+miller_plates and pgood_hysteresis patched the schematics, so they changed
+nothing that was simulated. With the divider_tap patch applied, the dropout
+bench still gave 1.3506 V at tt, and the miller_plates patch still met
+psrr_half_ma. The three faults are now planted in the layout scripts and
+rebuild the cell's GDS. The hysteresis fault is judged on the drawn flag
+alone (row pgood_hysteresis_fb), which runs in seconds where the
+regulator's threshold bench would run 60 samples one after another.
+
+45. The drawn folding stage slowed the comparator
+=================================================
+
+The first routing of chertrim_fold ran every net on a long metal3 spine at
+the cell's left edge. eo picked up 44.6 fF of wiring, and the slowest
+crossing of the comparator bench went from 1.49 to 3.4 us at tt, with two
+wrong decisions. Removing the extracted capacitors one group at a time
+showed that the decision nodes alone cost about 0.35 us. The cascode rows
+are now adjacent, and eo and the decision nodes take the nearest track and
+short spines over their own devices, which brings eo to 14.2 fF and the
+decision node to 9.7 fF. The slow crossing is 1.65 us at tt on the drawn
+cell, inside the 2 us before the sample is read.
+
+46. The first drawn reference did not start
+===========================================
+
+The start-up of chertrim_bias is kicked by the capacitor XCSN from vin to
+the sense node. In the first layout the sense node carried 27 fF to ground
+against XCSN's 19 fF, so the kick was too small, and the reference stayed
+off on the 1 us and 10 us supply ramps at tt. The start-up devices and
+capacitors now sit beside the strap column, the sense node has 10 fF to
+ground, and the reference starts at every corner on every ramp.
+
+47. The drawn flag answered late at ss_cold
+===========================================
+
+The drawn comparator's drains carry about 63 fF of wiring and the filter's
+hold node 45 fF. With the filter capacitor at l=9 the flag's response on
+the drawn cell reached 1.98 us at ss_cold against the 2 us row. The pair
+rows now sit beside their load row and the filter capacitor is l=8, which
+gives 1.81 us at ss_cold while the glitch and hold rows stay met.
+
+48. The divider's units were too small for its ratio
+====================================================
+
+With units of w=1.41 and l=96.5 the ratio's mismatch gave 1.0 mV of sigma
+at VOUT, and 20 seeds reached -2.28 mV on the drawn divider and +2.72 mV
+on the schematic against the ±2 mV row on the divider alone. The units are
+now w=2.85 and l=196.3, the same resistance with four times the area.
+
+49. Wide pass fingers moved the bleeder
+=======================================
+
+The pass device is drawn as 30 fingers of 50 um, because extraction keeps
+every finger as its own device and 300 fingers of 5 um would have tripled
+the pass stage's simulation. The wide fingers fall in another model bin,
+and so would a bleeder mirror drawn as few wide fingers. At the old 200 um
+in the wide bin the bleeder drew 40 % more current at no load at tt and
+72 % more at ss_cold. It is now four fingers of 36 um (144 um), which keeps
+the no-load bleed current near its old value at tt (375 uA), with 466 uA
+at ss_cold and 317 uA at ff_hot.
+
+50. Resistors drawn as straight units slowed every bench
+========================================================
+
+The first drawings of the reference and the flag folded their long
+res_high_po resistors into straight units joined in metal, and extraction
+wrote each unit as a device of its own, 105 resistors in the reference
+against 15 in the schematic and 57 in the flag against 31. Each kit
+resistor is a subcircuit with an inner node and two capacitors, so the
+function bench took 203 s of CPU time against 136 s with the schematic
+reference. The long resistors are now the PDK generator's serpentines, one
+device for each resistor of the schematic, and only the matched units of
+the dividers stay separate.

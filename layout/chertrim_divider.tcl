@@ -10,9 +10,9 @@ set cell chertrim_divider
 # Segments a (vout to mid), b (mid to fb) and c (fb to vss) are placed
 # a b c c b a a b c c b a, so each has its centroid at the row's centre and
 # every unit has a unit on either side.
-set unit_w     2.85
-set unit_l     196.3
-set pitch      4.5
+set unit_w     5.73
+set unit_l     197.2
+set pitch      7.4
 set map        {dummy_top a b c c b a a b c c b a dummy_bottom}
 
 # Generator geometry: the unit's lower left corner sits this far from its
@@ -96,7 +96,7 @@ set column 0
 foreach segment $map {
     set x [expr {$column * $pitch}]
     box values [um [expr {$x - $half_w}]] [um -$half_h] [um [expr {$x - $half_w}]] [um -$half_h]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 xr_${segment}_c$column \
+    magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xr_${segment}_c$column \
         w $unit_w l $unit_l guard 0
     incr column
 }
