@@ -532,7 +532,11 @@ bench still gave 1.3506 V at tt, and the miller_plates patch still met
 psrr_half_ma. The three faults are now planted in the layout scripts and
 rebuild the cell's GDS. The hysteresis fault is judged on the drawn flag
 alone (row pgood_hysteresis_fb), which runs in seconds where the
-regulator's threshold bench would run 60 samples one after another.
+regulator's threshold bench would run 60 samples one after another. For the
+same reason feedforward_side is now caught by psrr_half_ma (8.6 dB at
+ss_cold with the patch, three runs of a few seconds) in place of line_step,
+whose six runs of about 40 s each ran one after another at the end of the
+sign-off.
 
 45. The drawn folding stage slowed the comparator
 =================================================
@@ -545,7 +549,7 @@ showed that the decision nodes alone cost about 0.35 us. The cascode rows
 are now adjacent, and eo and the decision nodes take the nearest track and
 short spines over their own devices, which brings eo to 14.2 fF and the
 decision node to 9.7 fF. The slow crossing is 1.65 us at tt on the drawn
-cell, inside the 2 us before the sample is read.
+cell, inside the 2 us before the sample is read. The figures are from ``signoff sim`` runs of the comparator bench at tt while the cell was drawn.
 
 46. The first drawn reference did not start
 ===========================================
@@ -555,7 +559,7 @@ the sense node. In the first layout the sense node carried 27 fF to ground
 against XCSN's 19 fF, so the kick was too small, and the reference stayed
 off on the 1 us and 10 us supply ramps at tt. The start-up devices and
 capacitors now sit beside the strap column, the sense node has 10 fF to
-ground, and the reference starts at every corner on every ramp.
+ground, and the reference starts at every corner on every ramp. The figures are from ``signoff sim`` runs of the ref_startup bench and from the extracted netlist while the cell was drawn.
 
 47. The drawn flag answered late at ss_cold
 ===========================================
@@ -564,15 +568,16 @@ The drawn comparator's drains carry about 63 fF of wiring and the filter's
 hold node 45 fF. With the filter capacitor at l=9 the flag's response on
 the drawn cell reached 1.98 us at ss_cold against the 2 us row. The pair
 rows now sit beside their load row and the filter capacitor is l=8, which
-gives 1.81 us at ss_cold while the glitch and hold rows stay met.
+gives 1.81 us at ss_cold while the glitch and hold rows stay met. The figures are from ``signoff sim`` runs of the pgood_step bench over 20 seeds while the cell was drawn.
 
 48. The divider's units were too small for its ratio
 ====================================================
 
 With units of w=1.41 and l=96.5 the ratio's mismatch gave 1.0 mV of sigma
 at VOUT, and 20 seeds reached -2.28 mV on the drawn divider and +2.72 mV
-on the schematic against the ±2 mV row on the divider alone. The units are
-now w=2.85 and l=196.3, the same resistance with four times the area.
+on the schematic against the ±2 mV row on the divider alone. The units
+became w=2.85 and l=196.3, the same resistance with four times the area,
+and then w=5.73 and l=197.2 (note 51). The figures are from ``signoff sim`` runs of the divider_ratio bench over 20 seeds while the cell was drawn.
 
 49. Wide pass fingers moved the bleeder
 =======================================
@@ -584,7 +589,7 @@ and so would a bleeder mirror drawn as few wide fingers. At the old 200 um
 in the wide bin the bleeder drew 40 % more current at no load at tt and
 72 % more at ss_cold. It is now four fingers of 36 um (144 um), which keeps
 the no-load bleed current near its old value at tt (375 uA), with 466 uA
-at ss_cold and 317 uA at ff_hot.
+at ss_cold and 317 uA at ff_hot. The figures are from the bleed_dc bench on the schematic while the cell was drawn.
 
 50. Resistors drawn as straight units slowed every bench
 ========================================================
@@ -597,4 +602,42 @@ resistor is a subcircuit with an inner node and two capacitors, so the
 function bench took 203 s of CPU time against 136 s with the schematic
 reference. The long resistors are now the PDK generator's serpentines, one
 device for each resistor of the schematic, and only the matched units of
-the dividers stay separate.
+the dividers stay separate. The CPU times are ``/usr/bin/time`` of the function bench's deck at tt, run one after another. With the serpentines the function bench takes 163 s, against 162 s with the schematic reference and flag.
+
+51. The drawn divider delayed fb on a fast load edge
+====================================================
+
+With every leaf drawn, the fast load step's undershoot reached 100.3 mV at
+ff_hot against the 100 mV row, where the schematics had given 91.3 mV (run
+W). Putting the schematic back for the reference, the flag or the divider
+one at a time left it at 100.0 to 100.4 mV, so no single drawn cell caused
+it. The rise came from the divider's larger units of note 48, whose
+distributed capacitance and the pair's gate behind 22 kOhm units delay fb
+on a 100 ns edge. On the schematic divider the undershoot was 93.6 mV with
+the old 1.41 x 96.5 units and 90.8 mV with units of half the resistance
+(2.85 x 98.15), but the shorter units missed the ratio row (-2.53 mV at
+ss_cold, seed 16). The units are now w=5.73 and l=197.2, about 12 kOhm
+each, which halves the divider's resistance at twice the area. The drawn
+regulator then gives 97.9 mV at ff_hot, the ratio error stays within -0.73
+to +0.58 mV over 20 seeds at three corners, and the divider's 10 uA brings
+the ground current at tt to 151.6 uA against 160 uA. These figures are
+from ``signoff sim`` runs of the work tree before commit c8c77c0 (bench
+fast_load_step at ff_hot, ground at tt, divider_ratio over 20 seeds).
+
+52. The drawn decision stage oscillates on a slow ff_hot ramp
+=============================================================
+
+In the sign-off of commit c8c77c0 within ``.ci/run`` (run Y) the start-up
+run on a 1 ms supply ramp at ff_hot ran into signoff's 30-minute time-out,
+where the schematics had needed 6.5 minutes (run X). The run's data file
+shows the solver taking about 800 steps a microsecond from a supply of
+1.38 V on, and a run of the same deck with the amplifier's nodes saved
+(stopped at 706 us) shows the reason. Before calibration, with vin_ok
+still low, the decision output cmp swings rail to rail with a half-period
+of 29 ns, drv and the supply current follow it (80 uA peak to peak), and
+fold_b moves by 7 mV. The schematic fold did not do this at the same
+point, so the coupling of the drawn decision nodes to eo is the likely
+path. No row reads the power-up before vin_ok, and every row is met, but
+the oscillation is a defect. It stands in ``signoff/pending`` until the
+decision stage is given hysteresis or its nodes are shielded from eo, and
+the regulator's configuration doubles signoff's time-outs meanwhile.
