@@ -42,19 +42,19 @@ meas dc gate_half_ma_v when ipass=0.5m   rise=1
 meas dc bleed_off_v    when ibleed=10u   fall=1
 let bleed_idle_ua    = 1e6 * ibleed[0]
 let pass_idle_ua     = 1e6 * ipass[0]
-let bleed_half_ma_ua = -1
-let pass_off_ua      = -1
+echo "bleed_idle_ua = $&bleed_idle_ua"
+echo "pass_idle_ua = $&pass_idle_ua"
+
+* A crossing that is not found prints nothing, so its row is not measured
 if gate_half_ma_v gt 0
   meas dc bleed_half_ma_a find ibleed at=$&gate_half_ma_v
   let bleed_half_ma_ua = 1e6 * bleed_half_ma_a
+  echo "bleed_half_ma_ua = $&bleed_half_ma_ua"
 end
 if bleed_off_v gt 0
   meas dc pass_off_a find ipass at=$&bleed_off_v
   let pass_off_ua = 1e6 * pass_off_a
+  echo "pass_off_ua = $&pass_off_ua"
 end
-echo "bleed_idle_ua = $&bleed_idle_ua"
-echo "bleed_half_ma_ua = $&bleed_half_ma_ua"
-echo "pass_off_ua = $&pass_off_ua"
-echo "pass_idle_ua = $&pass_idle_ua"
 .endc
 .end

@@ -32,10 +32,10 @@ reference are valid, and the output is above the flag's falling threshold
 follows it, so the core's own load edges do not reset it. ready rises only
 once the flag's comparator reads the output above its rising threshold.
 
-The input pair and the trim unit array are drawn, and every bench simulates
-their extracted netlists (devices and wiring capacitance). The rest of the
-regulator is simulated on the schematic with junction areas and wire-load
-estimates. A Verilog-A model, whose parameters come from block simulations at
+Every block is drawn (section 11), and every bench simulates the netlists
+extracted from the layouts, with their devices and wiring capacitance. Only
+the wiring between the cells, which no top level draws yet, is given as
+wire-load estimates. A Verilog-A model, whose parameters come from block simulations at
 each corner, serves the records that are too long for transistors.
 
 2 Block diagram
@@ -244,6 +244,14 @@ on. The runs are listed in the first table.
 
    * - Run
      - Command and sources
+   * - Y
+     - ``.ci/run`` on a clean clone of commit c8c77c0, with every block
+       drawn and extracted: core and the regulator SIGNOFF PASS, 53 of 53
+       rows, 4 of 4 planted faults of the regulator and 3 of 3 of the drawn
+       cells caught; 37 min 44 s of wall time
+   * - Z
+     - ``.ci/run`` on a clean clone of commit f7e1e7e, the sources of run Y
+       with signoff's time-outs doubled and two more pending rows
    * - W
      - ``make signoff`` on the sources of commit 2b16988, run before the commit, which changed only the feedforward_side patch and ``signoff/pending`` after it, with the pass
        stage of section 5.3: core SIGNOFF PASS; for the regulator every
@@ -298,7 +306,10 @@ The table below holds the specification's rows and the project's own, with
 the worst value over the corners and 20 seeds where mismatch is run. The rows
 of the reworked pass stage are in section 5.3.
 "Extracted core" means that the input pair and trim array are extracted and
-the other blocks are schematics.
+the other blocks are schematics. These figures are those of run W and the
+runs before it. Run Y judged every row again with every block drawn and
+extracted, and its worst figures are given in the README's results table
+and, for the rows that moved most, in section 5.4.
 
 .. list-table::
    :header-rows: 1
@@ -779,6 +790,77 @@ pair and trim array extracted).
      - at most 160 uA
      - 410 uA, missed
      - ff_hot
+
+5.4 Figures on the drawn cells
+==============================
+
+Run Y judged every row again with every block drawn, and every row was met.
+The table below gives the rows that moved by more than their last digit
+against run W, with the worst value over the corners and seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Run W, schematics
+     - Run Y, drawn
+   * - fast_load_step_undershoot
+     - at most 100 mV
+     - 91.3 mV, ff_hot
+     - 97.9 mV, ff_hot
+   * - fast_load_step_overshoot
+     - at most 100 mV
+     - 84.8 mV, ff_hot
+     - 89.5 mV, ff_hot
+   * - line_step
+     - within 50 mV
+     - 43.4 mV, ss_cold
+     - 44.7 mV, ss_cold, 0.5 mA
+   * - psrr (stretch)
+     - at least 30 dB
+     - 33.7 dB, ss_cold
+     - 32.1 dB, ss_cold
+   * - psrr_half_ma
+     - at least 30 dB
+     - 34.6 dB, ss_cold
+     - 32.8 dB, ss_cold
+   * - startup_time
+     - at most 40 us
+     - 38.51 us, ss_cold
+     - 39.51 us, ss_cold, 5 mA
+   * - phase_margin_light
+     - at least 45 deg
+     - 77.5 deg, ff_hot
+     - 73.6 deg, ff_hot, no load
+   * - ground_current
+     - at most 160 uA
+     - 146.0 uA, tt
+     - 151.6 uA, tt
+   * - pgood_response
+     - at most 2 us
+     - 1.59 us, ss_cold
+     - 1.80 us, ss_cold
+   * - offset_supply_ends
+     - within ±1.0 mV
+     - -0.542 mV, ff_hot
+     - -0.507 mV, ff_hot
+   * - offset_trimmed_corners
+     - within ±1.0 mV
+     - +0.296 mV, ss_cold
+     - +0.407 mV, ss_cold
+   * - model_agreement
+     - within ±20 %
+     - -1.92 %, ff_hot
+     - -3.16 %, ff_hot
+
+The divider's units were halved in resistance for the fast load step
+(failure note 51), which adds 5 uA to the ground current. The start-up
+close ends one clock cycle later at ss_cold with 5 mA. The untrimmed
+offset spreads from -2.94 to +4.77 mV over the seeds (ss_cold), wider than
+the -1.88 to +1.83 mV of run W, because the drawn folding stage adds its
+own offset (row fold_offset, -1.57 to +1.24 mV); the trim's span covers it
+and the trimmed offset stays within ±0.51 mV.
 
 6 Calibration sequence
 ======================
@@ -1518,56 +1600,180 @@ which CI prints.
   array's unit mismatch, and temperature (0.186 mV at ss_cold and 0.162 mV
   at ff_hot against 0.10 mV, section 9.3), mostly the untrimmed offset's own
   drift (failure note 34).
-- The ground current with no load (stretch row ground_no_load): 410 uA
+- The ground current with no load (stretch row ground_no_load): 393 uA
   at ff_hot against the 160 uA that the specification allows at 0.5 mA
-  (run W). The light-load bleeder holds about 130 uA in the pass device for
+  (run Y). The light-load bleeder holds about 130 uA in the pass device for
   the loop's phase margin. The retention mode planned next lowers it.
-- Not built: the folding stage, trim steering, bias and reference, pass stage
-  with its Miller, feed-forward and slope arrays and its replica bleeder,
-  divider and brown-out flag are simulated from their schematics
-  with wire-load estimates; only the input pair and the trim unit array are
-  drawn and extracted.
+
+- The drawn decision stage oscillates at about 17 MHz on a slow supply
+  ramp at ff_hot, from a supply of 1.38 V until calibration starts
+  (failure note 52). No row reads that phase, and every row is met.
+- CI takes 37 min 44 s on a clean clone (run Y) against its 30 minutes,
+  mostly because the runs on slow supply ramps at ff_hot follow that
+  oscillation.
 
 The specification's crossing corners were run again on the sources of
 commit e12b1ec (``make crossings``, ``doc/crossings.rst``), the flag's
 pgood_step bench among them, and every row was met. They were not run
-again on the reworked pass stage.
+again on the reworked pass stage or on the drawn cells.
 
 11 Layout
 =========
 
-The input pair and the trim unit array are drawn by the Magic scripts in
-``layout/`` from the PDK's device generators, and are DRC clean in the PDK's
-KLayout deck and in Magic and match their schematics in netgen. Their figures
-from run C are given in the table below.
+Every leaf of the regulator is drawn by its own Magic script in
+``layout/``, placed from the PDK's device generators with the wiring drawn
+as tracks, straps and vias in the script. Every cell is DRC clean in the
+PDK's KLayout deck and in Magic and matches its schematic in netgen, and
+every regulator bench simulates the flat netlists that Magic extracts from
+the cells, with their devices and wiring capacitance. No top level is
+drawn, so the nets between the cells keep the wire-load estimates of
+``spice/chertrim.spice``, each with the cells it joins. The figures below
+are from run Y (``signoff run signoff/core.toml`` within ``.ci/run``).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Area
-     - Row on the extracted cell, 20 seeds at each corner
+     - Row on the cell alone
      - Worst
    * - chertrim_pair
      - 1042.8 um2
-     - input offset, within ±9 mV
-     - -3.64 mV, ss_cold
+     - input offset, within ±9 mV, 20 seeds
+     - -3.64 mV, ss_cold, seed 1
    * - chertrim_trim_array
      - 5449.3 um2
-     - smallest code step, positive
-     - 0.758 LSB, ss_cold
+     - smallest code step, positive, 20 seeds
+     - 0.758 LSB, ss_cold, seed 1
    * - chertrim_trim_array
      - 5449.3 um2
-     - DNL at the major carries, within ±0.5 LSB
-     - 0.253 LSB, ss_cold
+     - DNL at the major carries, within ±0.5 LSB, 20 seeds
+     - 0.253 LSB, ss_cold, seed 18
+   * - chertrim_fold
+     - 11014 um2
+     - input offset with an ideal pair, within ±3 mV, 20 seeds
+     - -1.57 mV, ss_cold, seed 18
+   * - chertrim_trim_steer
+     - 20384 um2
+     - current to fold_a against fold_b over the bits, at most 0.05 LSB, 20 seeds
+     - 0.00013 LSB, ss_cold, seed 3
+   * - chertrim_bias
+     - 32442 um2
+     - spread of the pbias unit current, sigma/mean at most 8 %, 20 seeds
+     - 5.34 %, ss_cold
+   * - chertrim_bias
+     - 32442 um2
+     - bias_ok high at the operating point, 20 seeds
+     - 1.65 V (the supply), ss_cold
+   * - chertrim_divider
+     - 23252 um2
+     - output error from the ratio, within ±2 mV, 20 seeds
+     - -0.730 mV, ff_hot, seed 4
+   * - chertrim_pgood
+     - 20525 um2
+     - falling threshold at fb, 0.4267 to 0.4367 V, 20 seeds
+     - 0.42839 V, ss_cold, seed 7
+   * - chertrim_pgood
+     - 20525 um2
+     - rising threshold at fb, at most 0.4410 V, 20 seeds
+     - 0.43797 V, ff_hot, seed 6
+   * - chertrim_pgood
+     - 20525 um2
+     - hysteresis at fb, at least 1.667 mV, 20 seeds
+     - 3.26 mV, ff_hot, seed 9
+   * - chertrim_pass
+     - 43154 um2
+     - Miller capacitance over six plates, 0.9 to 1.1
+     - 1.055, ff_hot (11.4 pF at tt)
+   * - chertrim_bleed
+     - 1358.8 um2
+     - bleed current with the pass device off, at least 140 uA
+     - 317 uA, ff_hot
+   * - chertrim_bleed
+     - 1358.8 um2
+     - bleed current at 0.5 mA, at most 5 uA
+     - 2.46 uA, ff_hot
+
+The cells are drawn as follows.
+
+- chertrim_pair: two rows of six fingers, ABBA over BAAB with a dummy at
+  each end, in one n-well with its tap ring carrying the tail.
+- chertrim_trim_array: the 8 x 8 common-centroid map inside a ring of
+  dummies. The map has one source, which both the netlist generator and the
+  layout script read.
+- chertrim_fold: the sinks in four rows as a common centroid (AB, BA, BA,
+  AB), the loads as ABBA halves and each cascode pair with the b device's
+  shared drain on eo between the halves of the a device, every row with a
+  dummy at each end. eo and the decision nodes take the nearest track and
+  short spines, which keeps eo at 14 fF (failure note 45).
+- chertrim_trim_steer: the 106 replica diodes in rows of six, each in its
+  own diffusion like an array unit, then the bit drivers, and the steering
+  switches with each bit's a and b switch side by side in the same
+  orientation.
+- chertrim_bias: the degenerated pairs with the diode pair in the middle,
+  the mirror row with dummies, the detector divider placed T1 B T2 B T3 so
+  both sides of its tap share a centroid, and the core resistor between the
+  two halves of the trim resistor. Long resistors are the PDK's
+  serpentines, one device each (failure note 50).
+- chertrim_divider: one row of fourteen units, a b c c b a a b c c b a
+  between two dummies, so the three segments share the row's centre and
+  every unit has a unit on each side.
+- chertrim_pgood: the sense divider's units placed about the centre so both
+  parts of the tap ratio share a centroid, the comparator pair as ABBAABBA
+  over BAABBAAB with lvt dummies, and the load, gain, filter and output
+  rows beside it.
+- chertrim_pass: three rows of ten 50 um fingers between the vin and vout
+  spines, the feed-forward plates in two columns on the vin side and the
+  Miller, slope and close plates on the vout side, all 30 x 30 um plates of
+  the same cell joined alike, so the extracted fringe adds the same share to
+  the Miller and feed-forward capacitors. The metal from the spines to the
+  fingers is sized from the PDK's current limits at 90 C for more than the
+  10 mA start-up limit. The small devices stand under a channel of tracks
+  with the bleeder placed as a subcell.
+- chertrim_bleed: one row of devices whose gates run as the pass fingers
+  do, so the replica has the pass device's orientation, with XBL as four
+  fingers of 36 um (failure note 49).
+
+Two planted faults of the drawn cells' configuration are patches of layout
+scripts: divider_unit hangs the divider's lower segment from mid and is
+caught by LVS, and pgood_hysteresis drives the flag's hysteresis switch
+from in_band and is caught by the row pgood_hysteresis_fb. The regulator's
+faults divider_tap and miller_plates are patches of the layout scripts as
+well (failure note 44). The pictures below are written by
+``make layout-plots``.
 
 .. image:: plots/layout_chertrim_pair.png
 
-The pair as two rows of six fingers, ABBA over BAAB with a dummy at each end,
-in one n-well with its tap ring carrying the tail.
+chertrim_pair
 
 .. image:: plots/layout_chertrim_trim_array.png
 
-The trim array as its 8 x 8 common-centroid map inside a ring of dummies. The
-map has one source, which both the netlist generator and the layout script
-read. Both pictures are written by ``make layout-plots``.
+chertrim_trim_array
+
+.. image:: plots/layout_chertrim_fold.png
+
+chertrim_fold
+
+.. image:: plots/layout_chertrim_trim_steer.png
+
+chertrim_trim_steer
+
+.. image:: plots/layout_chertrim_bias.png
+
+chertrim_bias
+
+.. image:: plots/layout_chertrim_divider.png
+
+chertrim_divider
+
+.. image:: plots/layout_chertrim_pgood.png
+
+chertrim_pgood
+
+.. image:: plots/layout_chertrim_pass.png
+
+chertrim_pass
+
+.. image:: plots/layout_chertrim_bleed.png
+
+chertrim_bleed

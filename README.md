@@ -28,85 +28,91 @@ its threshold, the supply and reference are valid and the calibration is done.
 ## 1 Results
 
 The table below gives each row of the specification and of the project's own configurations. Every
-figure comes from `make signoff` on the sources of commit 2b16988 (the run came before the commit, which changed only the feedforward_side patch and signoff/pending after it), which runs `signoff run
-signoff/core.toml` and then `signoff run signoff/chertrim.toml`; the datasheet calls it run W. core gave
-SIGNOFF PASS. The regulator met every row (53 of 53) and gave SIGNOFF FAIL on its faults check alone,
-because one fault's patch no longer applied to the top level. With the patch made again, `.ci/run` on a
-clean clone of commit 2f9024d (run X) gave SIGNOFF PASS for both, with 53 of 53 rows and 5 of 5 planted
-faults caught.
-The missed stretch rows gate nothing and stand in `signoff/pending`. The input pair and the trim unit
-array are drawn, so every bench simulates their extracted netlists (devices and wiring capacitance). The
-other blocks, the brown-out flag and the reworked pass stage among them, are schematics with junction
-areas and wire-load estimates. The model's parameters come from
-block runs at each corner on the same netlists. The worst value over the corners is given with the
-corner where it occurred.
+figure comes from `.ci/run` on a clean clone of commit c8c77c0 (run Y), whose `make test` runs `signoff
+run signoff/chertrim.toml` with `signoff run signoff/core.toml` beside it. Both gave SIGNOFF PASS: the
+regulator met 53 of 53 rows and caught 4 of 4 planted faults, and the drawn cells met 15 of 15 rows
+with 3 of 3 planted faults caught. `.ci/run` on a clean clone of commit f7e1e7e (run Z), which adds the
+doubled time-outs and the pending rows of the oscillation and the CI time, repeats the verdict (section
+4). Every leaf is drawn, so every bench simulates the netlists extracted from the layouts, with devices
+and wiring capacitance; the wiring between the cells, which no top level draws, keeps its wire-load
+estimates. The missed stretch rows gate nothing and stand in `signoff/pending`. The model's parameters
+come from block runs at each corner on the same netlists. The worst value over the corners is given
+with the corner where it occurred.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| offset_trimmed, \|Vos\| after calibration, 20 seeds | within ±1.0 mV | +0.284 mV | tt, seed 10 | extracted core |
-| offset_trimmed_corners (project), 20 seeds each | within ±1.0 mV | +0.296 mV | ss_cold, seed 10 | extracted core |
-| offset_supply_ends (project), found code held at 1.65 and 1.98 V, 20 seeds | within ±1.0 mV | -0.542 mV | ff_hot, seed 12 | extracted core |
-| offset_temperature_held (project), code found at the corner's temperature held at the other ends of -40 to 85 C, both loads, 20 seeds | within ±1.0 mV | -0.347 mV | ss_cold at 85 C, seed 8 | extracted core |
-| gain_error (project), (eo in regulation - trip) / A0 at that eo, both loads, 20 seeds | within ±0.15 mV | +0.060 mV | ff_hot, seed 11 | extracted core |
-| offset before trim, 20 seeds (reported) | none | -1.88 to +1.83 mV | ss_cold | extracted core |
-| dropout, VOUT at 1.65 V and 5 mA | at least 1.33 V | 1.3501 V | ff_hot | extracted core |
-| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 13.7 mV | ff_hot | extracted core |
-| phase_margin at 0.5 and 5 mA | at least 45 deg | 79.8 deg | ff_hot, 0.5 mA | extracted core |
-| startup_time, 10 us ramp to calibrated and in band | at most 40 us | 38.51 us | ss_cold | extracted core, logic acting |
-| ground_current at 0.5 mA | at most 160 uA | 146.0 uA, 6.9 uA of it in the flag | tt | extracted core |
-| model_agreement, load-step undershoot of the model against the transistors | within ±20 % | -1.92 % | ff_hot | model from block runs on the extracted core, against the extracted core |
-| function_tt, every load and line state | 1.323 to 1.377 V | 1.3506 to 1.3507 V | tt | extracted core, logic acting |
-| regulation, settled VOUT after calibration | 1.323 to 1.377 V | 1.3505 to 1.3507 V | all corners | extracted core, logic acting |
-| reference_startup, 1 us, 10 us and 1 ms ramps | at most 5 us | 2.99 us | ff_hot, 1 us ramp | schematic |
+| offset_trimmed, \|Vos\| after calibration, 20 seeds | within ±1.0 mV | -0.358 mV | tt, seed 11 | drawn cells |
+| offset_trimmed_corners (project), 20 seeds each | within ±1.0 mV | +0.407 mV | ss_cold, seed 3 | drawn cells |
+| offset_supply_ends (project), found code held at 1.65 and 1.98 V, 20 seeds | within ±1.0 mV | -0.507 mV | ff_hot, seed 12 | drawn cells |
+| offset_temperature_held (project), code found at the corner's temperature held at the other ends of -40 to 85 C, both loads, 20 seeds | within ±1.0 mV | -0.433 mV | tt, seed 11 | drawn cells |
+| gain_error (project), (eo in regulation - trip) / A0 at that eo, both loads, 20 seeds | within ±0.15 mV | +0.0488 mV | ff_hot, seed 16 | drawn cells |
+| offset before trim, 20 seeds (reported) | none | -2.94 to +4.77 mV | ss_cold | drawn cells |
+| dropout, VOUT at 1.65 V and 5 mA | at least 1.33 V | 1.3500 V | ff_hot | drawn cells |
+| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 14.4 mV | ff_hot | drawn cells |
+| phase_margin at 0.5 and 5 mA | at least 45 deg | 78.6 deg | ff_hot, 0.5 mA | drawn cells |
+| startup_time, 10 us ramp to calibrated and in band | at most 40 us | 39.5 us | ss_cold, 5 mA | drawn cells, logic acting |
+| ground_current at 0.5 mA | at most 160 uA | 151.6 uA | tt | drawn cells |
+| model_agreement, load-step undershoot of the model against the transistors | within ±20 % | -3.16 % | ff_hot | drawn cells |
+| function_tt, every load and line state | 1.323 to 1.377 V | 1.3507 V | tt | drawn cells, logic acting |
+| regulation, settled VOUT after calibration | 1.323 to 1.377 V | 1.3505 to 1.3507 V | all corners | drawn cells, logic acting |
+| reference_startup, 1 us, 10 us and 1 ms ramps | at most 5 us | 2.25 us | ff_hot, 1 us ramp | drawn cells |
 | logic_bench, logic_reset, logic_states | 0 | 0 | Icarus | RTL |
 | logic_upset (project), every flop flipped alone after each edge, and phase and count forced in close and ready, 11235 cases | 0 | 0 | Icarus | RTL |
 | logic_upset_code (project), the same cases moving a decided trim bit | 0 | 0 | Icarus | RTL |
 | logic_route, setup and hold slack | 0, at least 0 ns | 0, 793.80 ns, 0.48 ns | flow's slow and fast corners | routed sky130hd |
-| slow_ramp_en_tied (project), 1 ms slope from 1.0 V, en tied high | 1.323 to 1.377 V | 1.3490 V | ss_cold | extracted core, logic acting |
-| slow_ramp_offset (project), code found at the slope of a 1 ms ramp from 1.40 V, held at 1.65 and 1.98 V | within ±1.0 mV | -0.474 mV | ff_hot | extracted core, logic acting |
-| reference_late_code (project), vref 10 us after a 20 us ramp, en tied high | within 1 code | 0 | every corner | extracted core, logic acting |
-| reference_late_vout (project) | 1.323 to 1.377 V | 1.3507 V | ff_hot | extracted core, logic acting |
-| reference_late_ready (project), ready high with VOUT out of band | 0 us | 0 us | every corner | extracted core, logic acting |
-| calibration_after_settling (project), en 40 us late | equal codes | equal | ss_cold | extracted core, logic acting |
-| startup_en_high (project), en tied to the supply | at most 40 us | 38.51 us | ss_cold | extracted core, logic acting |
-| startup_vout_peak (project), from the fall of cal | at most 1.377 V | 1.3662 V | tt, 0.5 mA | extracted core, logic acting |
-| startup_supply_peak (project), above the load, from the fall of cal | at most 10 mA | 4.08 mA | ff_hot, 0.5 mA | extracted core, logic acting |
-| comparator_step (project), steps of 4 and 16 codes | 0 wrong decisions | 0 (settled in 0.43 and 1.49 us) | ss_cold | extracted core |
-| vout_accuracy (stretch), 20 seeds | within ±5 mV | +1.86 mV | tt, seed 20 | extracted core |
-| psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 33.7 dB | ss_cold | extracted core |
-| decision_noise (stretch, estimate from .noise, 0.1 Hz to 250 kHz) | at most 20 uV | 17.2 uV | tt | extracted pair and array, real bias |
-| logic_runt (project, stretch), one runt clock pulse in the search, 30 cases | 0 wrong codes | 15, missed | Icarus | RTL |
-| pgood_falling_threshold (project), output falling at 0.5 mV/us, 20 seeds each | 1.28 to 1.31 V | 1.2865 to 1.3055 V | ss_cold seed 15, ff_hot seed 20 | schematic |
-| pgood_rising_threshold (project), 20 seeds each | at most 1.323 V | 1.3164 V | ss_cold, seed 20 | schematic |
-| pgood_hysteresis (project), 20 seeds each | at least 5 mV | 9.73 mV | ff_hot, seed 12 | schematic |
-| pgood_response (project), output to 1.25 V in 100 ns and held, 20 seeds each | at most 2 us | 1.59 us | ss_cold, seed 19 | schematic |
-| pgood_glitch (project), 0.6 us dip to 1.25 V, 20 seeds each | 0 us low | 0 us | every corner | schematic |
-| pgood_reference (project), vref 0.45 to 0.40 V with ref_ok falling | at most 2 us | 0.51 us | ss_cold | extracted core |
-| pgood_low_at_power_up (project), 10 us and 1 ms ramps, from vin = 0.6 V until ready | at most 0.15 V | 0.5 mV | ff_hot, 10 us ramp | extracted core, logic acting |
-| pgood_holds (project), load-step bench | 0 us low | 0 us | every corner | extracted core |
-| ready_in_band (project), ready before the flag's comparator reads in band at power-up | 0 us | 0 us | every corner | extracted core, logic acting |
-| pgood_holds_fast_load, pgood_holds_line_step (project), 100 ns load edges and 1 us supply steps | 0 us low | 0 us | every corner | extracted core |
-| load_step_overshoot (project), peak after the 5 us release | at most 1.377 V | 1.3677 V | tt | extracted core |
-| fast_load_step_undershoot and _overshoot (project), 100 ns edges | at most 100 mV each | 91.3 mV, 84.8 mV | ff_hot | extracted core |
-| psrr_half_ma (project), 100 kHz at 0.5 mA | at least 30 dB | 34.6 dB | ss_cold | extracted core |
-| line_step (project), 1.65 to 1.98 V and back in 1 us, 0.5 and 5 mA | within 50 mV | 43.4 mV | ss_cold, 0.5 mA | extracted core |
-| dropout_recovery (project), 20 us at 1.30 V, 1 us return, 5 mA | at most 50 mV | 35.5 mV | ss_cold | extracted core |
-| dropout_recovery_pgood (project), pgood high with the output under the flag's thresholds | 0 us | 0 us | every corner | extracted core |
-| phase_margin_light (project), no load, 10 uA and 100 uA | at least 45 deg | 77.5 deg | ff_hot, no load | extracted core |
-| gain_margin (project), no load to 5 mA | at least 10 dB | 18.0 dB | ss_cold, 5 mA | extracted core |
-| regulation_light (project), no load and 10 uA | 1.323 to 1.377 V | 1.3508 V | ff_hot, no load | extracted core |
-| ground_no_load (stretch) | at most 160 uA | 410 uA, missed | ff_hot | extracted core |
-| pair_offset (core), 20 seeds | within ±9 mV | -3.64 mV | ss_cold, seed 1 | extracted pair |
-| array_step (core), smallest code step, 20 seeds | above 0 LSB | 0.758 LSB | ss_cold, seed 1 | extracted array |
-| array_carry_dnl (core), 20 seeds | within ±0.5 LSB | 0.253 LSB | ss_cold, seed 18 | extracted array |
-| DRC (KLayout deck and Magic), netgen LVS of both cells | clean, matched | clean, matched | | drawn cells |
+| slow_ramp_en_tied (project), 1 ms slope from 1.0 V, en tied high | 1.323 to 1.377 V | 1.349 V | ss_cold | drawn cells, logic acting |
+| slow_ramp_offset (project), code found at the slope of a 1 ms ramp from 1.40 V, held at 1.65 and 1.98 V | within ±1.0 mV | -0.500 mV | ff_hot | drawn cells, logic acting |
+| reference_late_code (project), vref 10 us after a 20 us ramp, en tied high | within 1 code | 0 | every corner | drawn cells, logic acting |
+| reference_late_vout (project) | 1.323 to 1.377 V | 1.3507 V | tt | drawn cells, logic acting |
+| reference_late_ready (project), ready high with VOUT out of band | 0 us | 0 us | every corner | drawn cells, logic acting |
+| calibration_after_settling (project), en 40 us late | equal codes | equal | ss_cold | drawn cells, logic acting |
+| startup_en_high (project), en tied to the supply | at most 40 us | 39.5 us | ss_cold, en tied, 5 mA | drawn cells, logic acting |
+| startup_vout_peak (project), from the fall of cal | at most 1.377 V | 1.3626 V | ss_cold, 5 mA | drawn cells, logic acting |
+| startup_supply_peak (project), above the load, from the fall of cal | at most 10 mA | 4.82 mA | ff_hot, 0.5 mA | drawn cells, logic acting |
+| comparator_step (project), steps of 4 and 16 codes | 0 wrong decisions | 0 | ss_cold | drawn cells |
+| vout_accuracy (stretch), 20 seeds | within ±5 mV | -1.02 mV | tt, seed 18 | drawn cells |
+| psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 32.1 dB | ss_cold | drawn cells |
+| decision_noise (stretch, estimate from .noise, 0.1 Hz to 250 kHz) | at most 20 uV | 17.2 uV | tt | drawn cells |
+| logic_runt (project, stretch), one runt clock pulse in the search, 30 cases | 0 wrong codes | 15, missed | tt | drawn cells |
+| pgood_falling_threshold (project), output falling at 0.5 mV/us, 20 seeds each | 1.28 to 1.31 V | 1.2849 V | ss_cold, seed 18 | drawn cells |
+| pgood_rising_threshold (project), 20 seeds each | at most 1.323 V | 1.3104 V | ss_cold, seed 12 | drawn cells |
+| pgood_hysteresis (project), 20 seeds each | at least 5 mV | 10.5 mV | ff_hot, seed 8 | drawn cells |
+| pgood_response (project), output to 1.25 V in 100 ns and held, 20 seeds each | at most 2 us | 1.8 us | ss_cold, seed 9 | drawn cells |
+| pgood_glitch (project), 0.6 us dip to 1.25 V, 20 seeds each | 0 us low | 0 us | every corner | drawn cells |
+| pgood_reference (project), vref 0.45 to 0.40 V with ref_ok falling | at most 2 us | 0.507 us | ss_cold | drawn cells |
+| pgood_low_at_power_up (project), 10 us and 1 ms ramps, from vin = 0.6 V until ready | at most 0.15 V | 2.7 mV | tt, 10 us ramp | drawn cells, logic acting |
+| pgood_holds (project), load-step bench | 0 us low | 0 us | every corner | drawn cells |
+| ready_in_band (project), ready before the flag's comparator reads in band at power-up | 0 us | 0 us | every corner | drawn cells, logic acting |
+| pgood_holds_fast_load, pgood_holds_line_step (project), 100 ns load edges and 1 us supply steps | 0 us low | 0 us | every corner | drawn cells |
+| load_step_overshoot (project), peak after the 5 us release | at most 1.377 V | 1.3684 V | tt | drawn cells |
+| fast_load_step_undershoot and _overshoot (project), 100 ns edges | at most 100 mV each | 97.9 mV, 89.5 mV | ff_hot | drawn cells |
+| psrr_half_ma (project), 100 kHz at 0.5 mA | at least 30 dB | 32.8 dB | ss_cold, 0.5 mA | drawn cells |
+| line_step (project), 1.65 to 1.98 V and back in 1 us, 0.5 and 5 mA | within 50 mV | 44.7 mV | ss_cold, 0.5 mA | drawn cells |
+| dropout_recovery (project), 20 us at 1.30 V, 1 us return, 5 mA | at most 50 mV | 35.8 mV | ss_cold | drawn cells |
+| dropout_recovery_pgood (project), pgood high with the output under the flag's thresholds | 0 us | 0 us | every corner | drawn cells |
+| phase_margin_light (project), no load, 10 uA and 100 uA | at least 45 deg | 73.6 deg | ff_hot, no load | drawn cells |
+| gain_margin (project), no load to 5 mA | at least 10 dB | 17.2 dB | ff_hot, 5 mA | drawn cells |
+| regulation_light (project), no load and 10 uA | 1.323 to 1.377 V | 1.3508 V | ff_hot, no load | drawn cells |
+| ground_no_load (stretch) | at most 160 uA | 392.8 uA, missed | ff_hot, no load | drawn cells |
+| pair_offset (core), 20 seeds | within ±9 mV | -3.64 mV | ss_cold, seed 1 | drawn cells |
+| array_step (core), smallest code step, 20 seeds | above 0 LSB | 0.758 LSB | ss_cold, seed 1 | drawn cells |
+| array_carry_dnl (core), 20 seeds | within ±0.5 LSB | 0.253 LSB | ss_cold, seed 18 | drawn cells |
+| fold_offset (core), input offset of the folding stage with an ideal pair, 20 seeds | within ±3 mV | -1.57 mV | ss_cold, seed 18 | drawn fold |
+| steer_match (core), current to fold_a against fold_b over the bits, 20 seeds | at most 0.05 LSB | 0.00013 LSB | ss_cold, seed 3 | drawn steering |
+| bias_spread, bias_running (core), 20 seeds | sigma/mean at most 8 %, bias_ok high | 5.34 %, high | ss_cold | drawn reference |
+| divider_ratio (core), output error from the ratio, 20 seeds | within ±2 mV | -0.730 mV | ff_hot, seed 4 | drawn divider |
+| pgood_falling_fb, pgood_rising_fb, pgood_hysteresis_fb (core), 20 seeds | 0.4267 to 0.4367 V, at most 0.4410 V, at least 1.667 mV | 0.42839 V, 0.43797 V, 3.26 mV | ss_cold seed 7, ff_hot seed 6, ff_hot seed 9 | drawn flag |
+| pass_miller (core), Miller capacitance over six plates | 0.9 to 1.1 | 1.055 (11.4 pF at tt) | ff_hot | drawn pass stage |
+| bleed_idle, bleed_half_ma (core) | at least 140 uA, at most 5 uA | 317 uA, 2.46 uA | ff_hot | drawn bleeder |
+| DRC (KLayout deck and Magic), netgen LVS of the nine cells | clean, matched | clean, matched | | drawn cells |
 
-The planted faults are caught: divider_tap by dropout, miller_plates (two of the six plates of the
-Miller capacitor kept) by psrr_half_ma, feedforward_side (the supply feed-forward joined to fold_a) by
-line_step, cmp_polarity by logic_bench, pgood_hysteresis (the flag's hysteresis switch driven by in_band
-instead of its complement, so both thresholds fall together) by pgood_hysteresis, and the layout fault
-pair_drain_via (a drain via on the wrong track in the pair's second row) by LVS. What is not met or not built is listed in
-`signoff/pending`, which CI prints.
+The planted faults are caught: divider_tap (the divider's lower segment one unit too high, in its
+layout script) by dropout, miller_plates (two of the six Miller plates kept, in the pass stage's layout
+script) by psrr_half_ma, feedforward_side (the supply feed-forward joined to fold_a at the top level) by
+psrr_half_ma, cmp_polarity by logic_bench, and in the drawn cells' configuration pair_drain_via (a drain
+via on the wrong track in the pair) and divider_unit (the divider's lower segment hung from mid) by LVS,
+and pgood_hysteresis (the flag's hysteresis switch driven by in_band, in its layout script) by
+pgood_hysteresis_fb. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ### 1.1 Offset budget
 
@@ -157,13 +163,14 @@ every load and line state, and prints its figures:
     make function
 
 The tests build the logic image, check the generated netlists, run the tcltest and Icarus benches, draw
-the pair, the trim array, the folding stage and the trim steering (`make layout`, written to
-`build/layout/`), and then run `signoff run signoff/core.toml` (DRC, LVS, extraction and the rows of
-the drawn cells) and `signoff run signoff/chertrim.toml` whole:
+every cell (`make layout`, written to `build/layout/`), and then run `signoff run signoff/chertrim.toml`
+whole with `signoff run signoff/core.toml` (DRC, LVS, extraction and the rows of each drawn cell alone)
+beside it, whose log is printed after the regulator's:
 
     make test
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. `make model` compiles the
+CI runs `.ci/run`, which installs what it needs, draws the cells, and calls `make test` with
+`make function` running beside it on one core. `make model` compiles the
 Verilog-A model with OpenVAF; the model bench of the sign-off run compiles its own copy at each corner.
 
 Longer targets run outside CI and write logs under `build/dev/`:
@@ -232,6 +239,36 @@ its sources while another sign-off run shared the cores. The longest single runs
 1 ms supply ramp of row pgood_low_at_power_up, 257 to 325 s of wall time each in run U (one thread, read
 from the run folders' file times), then the slow-ramp cases: the start-up run at the slope of a 1 ms ramp from 1.0 V
 (404 us of supply ramp at ss_cold) and the offset bench's slow-ramp and late-reference runs.
+
+With every block drawn, `.ci/run` on a clean clone of commit c8c77c0 (run Y) took 37 min 44 s of wall
+time against the 30 minutes it is given, so the CI budget is not met and stands in `signoff/pending`.
+The regulator's rows took 2202 s, its four planted faults 41 s, and the drawn cells' configuration,
+which ran beside it, 5 min 23 s. A diagnostic ngspice run of the oscillation below shared the cores for
+about 7 minutes of it. The table below gives the wall time of single runs in run Y against run X, the
+last CI run with only the pair and the array drawn (both read from the run folders' file times, with
+eight runs side by side, and run X shared the cores with a faults-only sign-off).
+
+| Run | Run X, schematics | Run Y, every block drawn |
+|---|---|---|
+| function, tt | 140 s | 201 s |
+| offset, one sample (median) | about 72 s | 104 s |
+| start-up, one 10 us ramp | 39 to 45 s | 54 to 81 s |
+| fast_load_step, one corner | 87 to 89 s | 121 to 128 s |
+| line_step, one load and corner | 35 to 40 s | 43 to 61 s |
+| load_step, one corner | 21 to 22 s | 29 to 32 s |
+| start-up on a 1 ms ramp, tt and ss_cold | 329 to 374 s | 705 and 829 s |
+| start-up on a 1 ms ramp, ff_hot | 391 s | 1709 s |
+| offset bench's slow-ramp case, ff_hot | 166 s | 1068 s |
+
+The extracted netlists make the typical run about 40 % slower: the wiring capacitors, the layout's
+dummies and the pass device's 30 fingers (three instances with m=10 in the schematic). Two runs are
+slower by four to six times: on a slow supply ramp at ff_hot the drawn decision stage oscillates at
+about 17 MHz between a supply of 1.38 V and the start of calibration (failure note 52), and the
+solver follows it in steps of a few ns. The 1 ms start-up run at ff_hot ended 29 s inside signoff's
+30-minute time-out, so the regulator's configuration now doubles every time-out (`patience = 2`).
+These two runs are scheduled first among the project's rows, and they still end last. Extraction
+itself is quick: the drawn cells' configuration took 40 s of DRC, 5 s of LVS and 4 s of extraction for
+the nine cells.
 
 `make signoff` on the sources of commit 2b16988 (run W) took 24 min 14 s of wall time, of which the
 regulator's rows took 1055 s and its five planted faults 378 s. The pass stage's rows added 30 runs of
