@@ -251,7 +251,8 @@ on. The runs are listed in the first table.
        cells caught; 37 min 44 s of wall time
    * - Z
      - ``.ci/run`` on a clean clone of commit f7e1e7e, the sources of run Y
-       with signoff's time-outs doubled and two more pending rows
+       with signoff's time-outs doubled and two more pending rows: core
+       and the regulator SIGNOFF PASS again, 35 min 48 s of wall time
    * - W
      - ``make signoff`` on the sources of commit 2b16988, run before the commit, which changed only the feedforward_side patch and ``signoff/pending`` after it, with the pass
        stage of section 5.3: core SIGNOFF PASS; for the regulator every

@@ -244,7 +244,9 @@ With every block drawn, `.ci/run` on a clean clone of commit c8c77c0 (run Y) too
 time against the 30 minutes it is given, so the CI budget is not met and stands in `signoff/pending`.
 The regulator's rows took 2202 s, its four planted faults 41 s, and the drawn cells' configuration,
 which ran beside it, 5 min 23 s. A diagnostic ngspice run of the oscillation below shared the cores for
-about 7 minutes of it. The table below gives the wall time of single runs in run Y against run X, the
+about 7 minutes of it. Run Z, `.ci/run` on a clean clone of commit f7e1e7e with nothing else running,
+was green in 35 min 48 s (make test 2132 s; the regulator's rows 2098 s and faults 25 s, both
+configurations SIGNOFF PASS). The table below gives the wall time of single runs in run Y against run X, the
 last CI run with only the pair and the array drawn (both read from the run folders' file times, with
 eight runs side by side, and run X shared the cores with a faults-only sign-off).
 
