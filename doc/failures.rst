@@ -627,9 +627,10 @@ fast_load_step at ff_hot, ground at tt, divider_ratio over 20 seeds).
 52. The drawn decision stage oscillates on a slow ff_hot ramp
 =============================================================
 
-In the sign-off of commit c8c77c0 within ``.ci/run`` (run Y) the start-up
-run on a 1 ms supply ramp at ff_hot ran into signoff's 30-minute time-out,
-where the schematics had needed 6.5 minutes (run X). The run's data file
+In a whole sign-off of the work tree before the reference's serpentines
+the start-up run on a 1 ms supply ramp at ff_hot ran into signoff's
+30-minute time-out, and in run Y (commit c8c77c0) it ended 29 s inside it
+(1709 s), where the schematics had needed 6.5 minutes (run X). The run's data file
 shows the solver taking about 800 steps a microsecond from a supply of
 1.38 V on, and a run of the same deck with the amplifier's nodes saved
 (stopped at 706 us) shows the reason. Before calibration, with vin_ok
