@@ -173,6 +173,31 @@ test logic_levels-3 {garbled sample fails} -body {
     logic_levels {0.3 high} {1.8 1.8}
 } -returnCodes error -match glob -result {*not a number pair*}
 
+test worst_clock_delay-1 {edge lands the margin before the last input} -body {
+    format %.4f [worst_clock_delay {3.2 10.19 1.0} 9.504 0.5 1.0 0.02]
+} -result 0.1660
+
+test worst_clock_delay-2 {the last input wins in either order} -body {
+    list [format %.4f [worst_clock_delay {10.03 9.94} 9.504 0.5 1.0 0.02]] \
+         [format %.4f [worst_clock_delay {9.94 10.03} 9.504 0.5 1.0 0.02]]
+} -result {0.0060 0.0060}
+
+test worst_clock_delay-3 {delay wraps into one period} -body {
+    format %.4f [worst_clock_delay {10.01} 9.504 0.5 1.0 0.02]
+} -result 0.9860
+
+test worst_clock_delay-4 {an edge far from the source's phase fails} -body {
+    worst_clock_delay {10.19} 9.9 0.5 1.0 0.02
+} -returnCodes error -match glob -result {*not an edge*}
+
+test worst_clock_delay-5 {garbled time fails} -body {
+    worst_clock_delay {10.19 nan?} 9.504 0.5 1.0 0.02
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst_clock_delay-6 {no inputs fail} -body {
+    worst_clock_delay {} 9.504 0.5 1.0 0.02
+} -returnCodes error -match glob -result {*no input*}
+
 test peak_after-1 {highest from a time on, not before} -body {
     peak_after {0 1 2 3 4} {2.0 0.5 1.4 1.1 0.9} 1.5
 } -result 1.4

@@ -8,7 +8,7 @@ package provide chertrim::measure 1.0
 namespace eval chertrim::measure {
     namespace export read_table column loop_gain unwrap_phase phase_margin gain_margin t_ready \
         logic_levels last_rise peak_after peak_between first_reach time_out_of_band \
-        worst_abs mean_between figure read_figures finite gain_error
+        worst_abs mean_between figure read_figures finite gain_error worst_clock_delay
 }
 
 # ------------------------------------------------------------------ tables
@@ -247,6 +247,32 @@ proc chertrim::measure::logic_levels {level supply {min_supply 1.0}} {
         lappend result [expr {$rail >= $min_supply && $value > 0.5 * $rail}]
     }
     return $result
+}
+
+# Delay of a clock source whose edge reaches the logic margin before the
+# last of its inputs turns valid, so that input is first sampled a whole
+# period later. edge is an edge seen by the logic with the source delayed by
+# delay, which gives the lag from the source to the logic.
+proc chertrim::measure::worst_clock_delay {valid edge delay period margin} {
+    foreach value [concat $valid [list $edge $delay $period $margin]] {
+        if {![string is double -strict $value]} {
+            error "worst_clock_delay: '$value' is not a number"
+        }
+    }
+    if {[llength $valid] == 0} {
+        error "worst_clock_delay: no input times"
+    }
+    if {$period <= 0.0 || $margin <= 0.0 || $margin >= $period / 2.0} {
+        error "worst_clock_delay: margin $margin outside half the period $period"
+    }
+    set cycles [expr {floor(($edge - $delay) / $period)}]
+    set lag [expr {$edge - $delay - $cycles * $period}]
+    if {$cycles < 0 || $lag > $period / 10.0} {
+        error "worst_clock_delay: edge at $edge is not an edge of a source delayed by $delay"
+    }
+    set release [tcl::mathfunc::max {*}$valid]
+    set wanted [expr {$release - $margin - $lag}]
+    return [expr {$wanted - floor($wanted / $period) * $period}]
 }
 
 # Highest v from t_start to the end of the record.
