@@ -867,12 +867,15 @@ and the trimmed offset stays within ±0.51 mV.
 ======================
 
 The controller is held in reset while en or bias_ok is low. The release passes
-two flops on clk, so a power-up with en already high still calibrates. The
+a flop on clk, so a power-up with en already high still calibrates. The
 supply detector compares a divided supply with vref, so its vin_ok means
 nothing until the reference is present. The controller therefore waits for
-vin_ok and ref_ok together, through two flops, before settling starts. vin_ok
+vin_ok and ref_ok together, through a flop, before settling starts. vin_ok
 can still read high for a comparator delay after the reference arrives, so
-both must hold on three clock edges in a row. vin_ok rises near 1.54 V and
+both must hold on three clock edges in a row. Each asynchronous input passes
+one flop only: at 1 MHz a metastable flop has most of a microsecond to resolve
+before the next edge takes its value, and a second flop would add a cycle to
+each end of the start-up. vin_ok rises near 1.54 V and
 falls near 1.49 V. A fall of either during the settle or the search restarts
 the calibration from the wait state. Once the search is done both are left to
 pgood. The phases are given in the table below in cycles of the 1 MHz clock.
@@ -936,7 +939,7 @@ is cleared by en and bias_ok directly, and the reset synchroniser is read in
 the wait state alone.
 
 ready rises once the close has run six cycles and in_band, taken through
-three two-flop chains and a vote, reads high. It stays high until the reset,
+three flops and a vote, reads high. It stays high until the reset,
 also if the output later falls, which pgood reports. What ready and pgood
 promise is the output above the flag's rising threshold (1.298 to 1.316 V
 over the seeds and corners of run U, at most 1.323 V by its row), which lies
@@ -945,22 +948,22 @@ below the 2 % band's lower edge of 1.323 V.
 In Icarus every flop was flipped alone after each edge from the release to
 five cycles into ready, once until the next edge and once for a whole
 cycle, and phase and count were forced to each value in close and ready
-(codes 20, 32 and 44, 11235 cases, row logic_upset). No case moved trim with
+(codes 20, 32 and 44, 9567 cases, row logic_upset). No case moved trim with
 the loop closed, raised cal again, dropped ready, raised ready with in_band
-low, or ended with another code or with ready low. Without the trim copies,
-720 of 8643 such cases changed the code through an upset of a bit already
-decided; with them none does (row logic_upset_code). The copies raise the
-controller's flop count from 30 to 42 and its area in the flow from 2481 to
-2962 um2, against 1983 um2 before done and ready were voted. The three
-review cases (offset 7.3 LSB, undisturbed code 39: a ready flop set at edge
-14, a done flop set at edge 14 and at edge 9) each end with code 39.
+low, or ended with another code or with ready low. Before the trim copies,
+with two-flop synchronisers, 720 of 8643 such cases changed the code through
+an upset of a bit already decided; with the copies none does (row
+logic_upset_code). The controller has 37 flops, 18 of them the copies of
+trim. The three review cases (offset 7.3 LSB, undisturbed code 39: a ready
+flop set for a cycle in the search, a done flop set for a cycle in the search
+and in the settle) each end with code 39.
 
 One runt clock pulse during the search adds an edge, so the next bit is read
 before the free output has settled. The Icarus bench of row logic_runt (a
 20 ns runt in the first cycle of each bit's trial, five offsets, a comparator
 model 1.55 us late) gave a wrong code in 15 of its 30 cases in run T; the row
 is a stretch row and is listed as missed. A final one-code check would cost
-two cycles of the 2.5 us left in the start-up row, and was not added.
+two cycles of the start-up row's margin, and was not added.
 
 The controller's timing is signed off by the flow at its own slow corner and
 at its fast corner, whose cell library is characterised at 1.95 V, while vin

@@ -63,7 +63,7 @@ that covers it. A run named as pending stands in ``signoff/pending``.
        calibration.
      - medium
      - bias_ok from the reference also holds the controller in reset, and the
-       release passes two flops on clk.
+       release passes a flop on clk.
      - row ``startup_en_high``; ``tb/chertrim_cal_reset_tb.sv``
    * - R6
      - In regulation eo reaches about 1.5 V at ff_hot, far from the trip of an
@@ -352,7 +352,7 @@ figures below come from run W.
      - The clock's minimum period (0.9 us) and high and low times (0.45 us)
        are given in the datasheet, from comparator_step's recovery at
        ss_cold (1.55 us in run S, 1.49 us in run T) and the close phase. A final one-code check would
-       cost two of the start-up row's 2.5 us of margin and was not added.
+       cost two cycles of the start-up row's margin and was not added.
      - stretch row ``logic_runt`` (``tb/chertrim_cal_runt_tb.sv``, one runt
        at each bit of five offsets), missed and listed
 
@@ -406,16 +406,16 @@ is not built yet; the rows that guard it stay met.
        codes of wait, settle, search and close differ in two bits, and a
        parity flop guards the count.
      - row ``logic_upset`` (every flop flipped alone after every edge from
-       the release to five cycles into ready, 11235 cases, 0 corruptions);
+       the release to five cycles into ready, 9567 cases, 0 corruptions);
        the review's three cases named in ``tb/chertrim_cal_upset_tb.sv``,
-       each ending with code 39; row ``logic_upset_code`` (0 codes moved,
-       720 of 8643 without the trim copies)
+       each ending with code 39; row ``logic_upset_code`` (0 codes moved;
+       720 of 8643 before the trim copies, with two-flop synchronisers)
    * - R28
      - An upset of the count during the close raised ready about 5 us early,
        with the output still at 0.3 to 0.8 V.
      - medium
      - ready also waits for the flag's comparator (in_band), taken through
-       three two-flop chains and a vote, so no single flop can raise it.
+       three flops and a vote, so no single flop can raise it.
      - rows ``ready_in_band`` (power-up, every corner, both loads) and
        ``logic_upset`` (ready high with in_band low counts as a corruption)
    * - R29
@@ -479,3 +479,22 @@ the search restarts the calibration (``tb/chertrim_cal_reset_tb.sv``, row
 still floats near half the supply below about 1.0 V, but the microcontroller's
 reset now reads pgood, which a resistor that needs no transistor on holds low
 from a supply of 0.6 V up (row ``pgood_low_at_power_up``).
+
+Two rows over the seeds and the clock's phase were added after every block was
+drawn. Their case is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - At the clock's worst phase the start-up took 41.0 us (ss_cold, 5 mA);
+       over 20 seeds the ground current reached 162.8 uA (tt).
+     - low
+     - Single-flop synchronisers. The follower's sink sized to its 40 uA.
+     - rows ``startup_worst_phase`` and ``ground_current_seeds``

@@ -36,7 +36,7 @@ set nfets {
     XMTD nfet_01v8_lvt 2   0.5  {drv lift}     lift
     XMTK nfet_01v8     2   8    {lift vss}     nbias
     XMTS nfet_01v8     2   2    {track vss}    nbias
-    XMSB nfet_01v8     16  2    {gate vss}     nbias
+    XMSB nfet_01v8     13.3 2   {gate vss}     nbias
 }
 
 # The native follower is thick oxide, so it stands apart at the row's end

@@ -45,11 +45,15 @@ module chertrim_cal (
     // each flop's next state is its reset state, so a release close to a clock
     // edge upsets nothing. reset_sync is read in WAIT alone, so that an upset
     // of it later in the sequence goes unseen.
+    //
+    // Each asynchronous input passes a single flop. At 1 MHz a metastable
+    // flop has most of a microsecond to resolve before the next edge takes
+    // its value, and a second flop would add a cycle to each end of the
+    // start-up.
     logic       reset_request_n;
-    logic [1:0] reset_sync;
-    logic [1:0] supply_sync;
-    logic [2:0] band_first;
-    logic [2:0] band_second;
+    logic       reset_sync;
+    logic       supply_sync;
+    logic [2:0] band_sync;
     logic       released;
     logic       supply_good;
     logic       band_good;
@@ -59,32 +63,29 @@ module chertrim_cal (
     // vin_ok is judged against vref, so it means nothing until ref_ok is high
     always_ff @(posedge clk or negedge reset_request_n) begin
         if (!reset_request_n) begin
-            reset_sync  <= 2'b00;
-            supply_sync <= 2'b00;
+            reset_sync  <= 1'b0;
+            supply_sync <= 1'b0;
         end else begin
-            reset_sync  <= {reset_sync[0], 1'b1};
-            supply_sync <= {supply_sync[0], vin_ok & ref_ok};
+            reset_sync  <= 1'b1;
+            supply_sync <= vin_ok & ref_ok;
         end
     end
 
-    // in_band through three two-flop chains and a vote, so that one upset
-    // cannot raise ready early and no cycle is added to the start-up
+    // in_band through three flops and a vote, so that one upset cannot raise
+    // ready early
     for (genvar copy = 0; copy < 3; copy++) begin : band_chain
         (* keep *)
         always_ff @(posedge clk or negedge reset_request_n) begin
-            if (!reset_request_n) begin
-                band_first[copy]  <= 1'b0;
-                band_second[copy] <= 1'b0;
-            end else begin
-                band_first[copy]  <= in_band;
-                band_second[copy] <= band_first[copy];
-            end
+            if (!reset_request_n)
+                band_sync[copy] <= 1'b0;
+            else
+                band_sync[copy] <= in_band;
         end
     end
 
-    assign released    = reset_sync[1];
-    assign supply_good = supply_sync[1];
-    assign band_good   = majority(band_second);
+    assign released    = reset_sync;
+    assign supply_good = supply_sync;
+    assign band_good   = majority(band_sync);
 
     // -------------------------------------------------------------------------
     // State

@@ -14,7 +14,7 @@ XIRN  readyb ready  vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=
 
 * ------------------------------------------------------------------ gate buffer
 XMSF  vin    drv    gate   vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58                 $ native, Vgs -0.23 to +0.14 V
-XMSB  gate   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58                    $ 8 units, 40 uA at tt
+XMSB  gate   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=13.3 l=2 as=3.857 ad=3.857 ps=27.18 pd=27.18                 $ 40 uA at tt; 13.3 wide, not 16, as the wide bin carries 1.2 times eight 2 um units
 
 * ------------------------------------------------------------------ calibration hold
 * XMCL holds drv near vin - Vt, at the pass device's threshold, so the close

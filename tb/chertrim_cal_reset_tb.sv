@@ -10,8 +10,8 @@ module chertrim_cal_reset_tb;
     localparam realtime RECOVERY      = 1500ns;
     localparam realtime SOFT_START    = 6500ns;
     localparam realtime SETTLE        = 20ns;
-    localparam int      RUN_EDGES     = 34;
-    localparam int      CAL_FALL_EDGE = 22;
+    localparam int      RUN_EDGES     = 32;
+    localparam int      CAL_FALL_EDGE = 21;
 
     // Inputs start unknown on purpose; only the clock has a level at time zero
     logic       clk = 1'b0;

@@ -15,9 +15,9 @@ module chertrim_cal_runt_tb;
     localparam realtime RUNT_AT       = 750ns;
     localparam realtime RUNT_WIDTH    = 20ns;
     localparam realtime SOFT_START    = 6500ns;
-    localparam int      SEARCH_EDGE   = 10;
-    localparam int      CAL_FALL_EDGE = 22;
-    localparam int      READY_EDGE    = 31;
+    localparam int      SEARCH_EDGE   = 9;
+    localparam int      CAL_FALL_EDGE = 21;
+    localparam int      READY_EDGE    = 29;
 
     logic       base_clk = 1'b0;
     logic       runt     = 1'b0;

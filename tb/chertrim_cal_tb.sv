@@ -9,9 +9,9 @@ module chertrim_cal_tb;
     localparam realtime PERIOD        = 1000ns;
     localparam realtime RECOVERY      = 1500ns;
     localparam realtime SOFT_START    = 6500ns;
-    localparam int      CAL_FALL_EDGE = 22;
-    localparam int      READY_EDGE    = 31;
-    localparam int      FIRST_DECIDE  = 12;
+    localparam int      CAL_FALL_EDGE = 21;
+    localparam int      READY_EDGE    = 29;
+    localparam int      FIRST_DECIDE  = 11;
     localparam int      HOLD_CYCLES   = 30;
 
     logic       clk = 1'b0;

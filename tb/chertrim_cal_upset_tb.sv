@@ -15,9 +15,9 @@ module chertrim_cal_upset_tb;
     localparam realtime PERIOD        = 1000ns;
     localparam realtime RECOVERY      = 1500ns;
     localparam realtime SOFT_START    = 6500ns;
-    localparam int      FIRST_DECIDE  = 12;
-    localparam int      CAL_FALL_EDGE = 22;
-    localparam int      READY_EDGE    = 31;
+    localparam int      FIRST_DECIDE  = 11;
+    localparam int      CAL_FALL_EDGE = 21;
+    localparam int      READY_EDGE    = 29;
     localparam int      LAST_EDGE     = READY_EDGE + 5;
     localparam int      WATCH_EDGES   = 45;
 
@@ -82,20 +82,20 @@ module chertrim_cal_upset_tb;
     // Flops of the controller
     // -------------------------------------------------------------------------
 
-    localparam int FLOPS = 42;
+    localparam int FLOPS = 37;
 
     // Bit k of state is flop k of the table below
     logic [FLOPS-1:0] state;
-    assign state = {dut.band_second, dut.band_first, dut.supply_sync, dut.reset_sync,
+    assign state = {dut.band_sync, dut.supply_sync, dut.reset_sync,
                     dut.trim_copies, dut.ready_copies, dut.done_copies, dut.count_parity,
                     dut.count, dut.phase};
 
-    string register_names[12] = '{"phase", "count", "count_parity", "done_copies",
+    string register_names[11] = '{"phase", "count", "count_parity", "done_copies",
                                   "ready_copies", "trim_copies[0]", "trim_copies[1]",
                                   "trim_copies[2]", "reset_sync", "supply_sync",
-                                  "band_first", "band_second"};
-    int    register_widths[12]  = '{3, 4, 1, 3, 3, 6, 6, 6, 2, 2, 3, 3};
-    bit    register_is_trim[12] = '{0, 0, 0, 0, 0, 1, 1, 1, 0, 0, 0, 0};
+                                  "band_sync"};
+    int    register_widths[11]  = '{3, 4, 1, 3, 3, 6, 6, 6, 1, 1, 3};
+    bit    register_is_trim[11] = '{0, 0, 0, 0, 0, 1, 1, 1, 0, 0, 0};
     string flop_names[FLOPS];
 
     // Bit of trim that each flop holds, or -1
@@ -165,16 +165,11 @@ module chertrim_cal_upset_tb;
             29: `DRIVE(dut.trim_copies[2][3])
             30: `DRIVE(dut.trim_copies[2][4])
             31: `DRIVE(dut.trim_copies[2][5])
-            32: `DRIVE(dut.reset_sync[0])
-            33: `DRIVE(dut.reset_sync[1])
-            34: `DRIVE(dut.supply_sync[0])
-            35: `DRIVE(dut.supply_sync[1])
-            36: `DRIVE(dut.band_first[0])
-            37: `DRIVE(dut.band_first[1])
-            38: `DRIVE(dut.band_first[2])
-            39: `DRIVE(dut.band_second[0])
-            40: `DRIVE(dut.band_second[1])
-            41: `DRIVE(dut.band_second[2])
+            32: `DRIVE(dut.reset_sync)
+            33: `DRIVE(dut.supply_sync)
+            34: `DRIVE(dut.band_sync[0])
+            35: `DRIVE(dut.band_sync[1])
+            36: `DRIVE(dut.band_sync[2])
             default: fail($sformatf("no flop %0d", flop));
         endcase
     endtask
@@ -449,7 +444,8 @@ module chertrim_cal_upset_tb;
 
     // Design review R27, offset 7.3 LSB and undisturbed code 39. The done
     // copies took the place of the cal flop, so the review's cal cleared is a
-    // done copy set here.
+    // done copy set here. The release now passes one flop, so the review's
+    // edges 14 and 9 are edges 13 and 8.
     task automatic review_case(string label, int flop, int upset_edge);
         bit kept;
         run_flip(39, flop, upset_edge, 1'b0, kept, label);
@@ -474,9 +470,9 @@ module chertrim_cal_upset_tb;
         foreach (codes[i])
             record(codes[i]);
 
-        review_case("ready copy set for one cycle", 11, 14);
-        review_case("done copy set for one cycle",   8, 14);
-        review_case("done copy set in the settle",   8,  9);
+        review_case("ready copy set for one cycle", 11, 13);
+        review_case("done copy set for one cycle",   8, 13);
+        review_case("done copy set in the settle",   8,  8);
 
         foreach (codes[i])
             for (int flop = 0; flop < FLOPS; flop++)
