@@ -244,6 +244,12 @@ on. The runs are listed in the first table.
 
    * - Run
      - Command and sources
+   * - AA
+     - ``.ci/run`` on a clean clone of commit 0f0d140, with single-flop
+       synchronisers in the controller and the follower's sink at 40 uA:
+       core and the regulator SIGNOFF PASS, 55 of 55 rows, 4 of 4 planted
+       faults of the regulator and 3 of 3 of the drawn cells caught; 32 min
+       17 s of wall time
    * - Y
      - ``.ci/run`` on a clean clone of commit c8c77c0, with every block
        drawn and extracted: core and the regulator SIGNOFF PASS, 53 of 53
@@ -309,8 +315,9 @@ of the reworked pass stage are in section 5.3.
 "Extracted core" means that the input pair and trim array are extracted and
 the other blocks are schematics. These figures are those of run W and the
 runs before it. Run Y judged every row again with every block drawn and
-extracted, and its worst figures are given in the README's results table
-and, for the rows that moved most, in section 5.4.
+extracted, and run AA again after the changes of section 5.5. The README's
+results table gives the worst figures of run AA, and sections 5.4 and 5.5
+give the rows that moved most.
 
 .. list-table::
    :header-rows: 1
@@ -863,6 +870,80 @@ the -1.88 to +1.83 mV of run W, because the drawn folding stage adds its
 own offset (row fold_offset, -1.57 to +1.24 mV); the trim's span covers it
 and the trimmed offset stays within ±0.51 mV.
 
+5.5 Start-up at the clock's worst phase and ground current over the seeds
+==========================================================================
+
+The clock has no phase relation to the supply ramp, so the start-up is also
+held with the clock at its worst phase (row startup_worst_phase, ss_cold,
+5 mA, 20 seeds). For each sample the bench finds when the last of en,
+bias_ok, vin_ok and ref_ok turns valid at the controller's inputs and moves
+the clock so that an edge comes 20 ns before it, and the controller first
+sees its inputs a whole period later. The ground current at 0.5 mA is held
+over the 20 seeds of tt (row ground_current_seeds). The table below gives
+these rows and the rows that moved against run Y, worst over the corners
+and seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Run Y
+     - Run AA
+   * - startup_worst_phase
+     - at most 40 us
+     - not run
+     - 39.01 us, ss_cold, seed 13
+   * - startup_time
+     - at most 40 us
+     - 39.51 us, ss_cold, 5 mA
+     - 37.51 us, ss_cold, 5 mA
+   * - startup_en_high
+     - at most 40 us
+     - 39.5 us, ss_cold, 5 mA
+     - 37.51 us, ss_cold, 5 mA
+   * - ground_current_seeds
+     - at most 160 uA
+     - not run
+     - 153.8 uA, tt, seed 1
+   * - ground_current
+     - at most 160 uA
+     - 151.6 uA, tt
+     - 143.4 uA, tt
+   * - offset_supply_ends
+     - within ±1.0 mV
+     - -0.507 mV, ff_hot, seed 12
+     - -0.632 mV, ff_hot, seed 12
+   * - slow_ramp_offset
+     - within ±1.0 mV
+     - -0.500 mV, ff_hot
+     - -0.556 mV, ff_hot
+   * - gain_error
+     - within ±0.15 mV
+     - +0.0488 mV, ff_hot, seed 16
+     - +0.0403 mV, ff_hot, seed 16
+   * - startup_supply_peak
+     - at most 10 mA
+     - 4.82 mA, ff_hot, 0.5 mA
+     - 4.47 mA, ff_hot, 0.5 mA
+   * - model_agreement
+     - within ±20 %
+     - -3.16 %, ff_hot
+     - -3.60 %, ff_hot
+   * - fast_load_step_undershoot
+     - at most 100 mV
+     - 97.9 mV, ff_hot
+     - 98.1 mV, ff_hot
+   * - ground_no_load (stretch)
+     - at most 160 uA
+     - 392.8 uA, ff_hot, missed
+     - 382.2 uA, ff_hot, missed
+
+At the worst phase the start-up runs from 37.01 to 39.01 us over the seeds,
+and ready comes 6 to 8 cycles after cal falls, as the length of the soft
+start varies from seed to seed. The ground current runs from 136.2 to
+153.8 uA over the seeds, 143.4 uA without mismatch.
+
 6 Calibration sequence
 ======================
 
@@ -946,17 +1027,18 @@ over the seeds and corners of run U, at most 1.323 V by its row), which lies
 below the 2 % band's lower edge of 1.323 V.
 
 In Icarus every flop was flipped alone after each edge from the release to
-five cycles into ready, once until the next edge and once for a whole
-cycle, and phase and count were forced to each value in close and ready
-(codes 20, 32 and 44, 9567 cases, row logic_upset). No case moved trim with
-the loop closed, raised cal again, dropped ready, raised ready with in_band
-low, or ended with another code or with ready low. Before the trim copies,
-with two-flop synchronisers, 720 of 8643 such cases changed the code through
-an upset of a bit already decided; with the copies none does (row
+five cycles into ready, once until the next edge and once for a whole cycle,
+and phase and count were forced to each value in close and ready (codes 20,
+32 and 44, 9567 cases, row logic_upset). No case moved trim with the loop
+closed, raised cal again, dropped ready, raised ready with in_band low, or
+ended with another code or with ready low. Before the trim copies, with
+two-flop synchronisers, 720 of 8643 such cases changed the code through an
+upset of a bit already decided; with the copies none does (row
 logic_upset_code). The controller has 37 flops, 18 of them the copies of
-trim. The three review cases (offset 7.3 LSB, undisturbed code 39: a ready
-flop set for a cycle in the search, a done flop set for a cycle in the search
-and in the settle) each end with code 39.
+trim, and a design area of 2764 um2 in the flow (run AA). The three review
+cases (offset 7.3 LSB, undisturbed code 39: a ready flop set for a cycle in
+the search, a done flop set for a cycle in the search and in the settle)
+each end with code 39.
 
 One runt clock pulse during the search adds an edge, so the next bit is read
 before the free output has settled. The Icarus bench of row logic_runt (a
@@ -969,9 +1051,8 @@ The controller's timing is signed off by the flow at its own slow corner and
 at its fast corner, whose cell library is characterised at 1.95 V, while vin
 reaches 1.98 V; no timing run at 1.98 V was made. The flow's hold repair
 works to a margin of 0.5 ns (HOLD_SLACK_MARGIN in ``flow/config.mk``), and
-the routed controller has a setup slack of 793.80 ns and a hold slack of
-0.48 ns with no violations (run U). The hold slack is below that margin but
-positive.
+the routed controller has a setup slack of 794.33 ns and a hold slack of
+0.50 ns with no violations (run AA).
 
 The close is a soft start. drv is held near vin - Vt during calibration by an
 lvt follower, at the pass device's threshold, so when cal falls the amplifier
@@ -1604,15 +1685,15 @@ which CI prints.
   array's unit mismatch, and temperature (0.186 mV at ss_cold and 0.162 mV
   at ff_hot against 0.10 mV, section 9.3), mostly the untrimmed offset's own
   drift (failure note 34).
-- The ground current with no load (stretch row ground_no_load): 393 uA
+- The ground current with no load (stretch row ground_no_load): 382 uA
   at ff_hot against the 160 uA that the specification allows at 0.5 mA
-  (run Y). The light-load bleeder holds about 130 uA in the pass device for
+  (run AA). The light-load bleeder holds about 130 uA in the pass device for
   the loop's phase margin. The retention mode planned next lowers it.
 
 - The drawn decision stage oscillates at about 17 MHz on a slow supply
   ramp at ff_hot, from a supply of 1.38 V until calibration starts
   (failure note 52). No row reads that phase, and every row is met.
-- CI takes 37 min 44 s on a clean clone (run Y) against its 30 minutes,
+- CI takes 32 min 17 s on a clean clone (run AA) against its 30 minutes,
   mostly because the runs on slow supply ramps at ff_hot follow that
   oscillation.
 
@@ -1632,7 +1713,8 @@ every regulator bench simulates the flat netlists that Magic extracts from
 the cells, with their devices and wiring capacitance. No top level is
 drawn, so the nets between the cells keep the wire-load estimates of
 ``spice/chertrim.spice``, each with the cells it joins. The figures below
-are from run Y (``signoff run signoff/core.toml`` within ``.ci/run``).
+are from run AA (``signoff run signoff/core.toml`` within ``.ci/run``), which
+repeated those of run Y.
 
 .. list-table::
    :header-rows: 1
