@@ -494,7 +494,8 @@ drawn. Their case is given below.
      - Covered by
    * - R34
      - At the clock's worst phase the start-up took 41.0 us (ss_cold, 5 mA);
-       over 20 seeds the ground current reached 162.8 uA (tt).
+       over 20 seeds the ground current reached 162.8 uA (tt). Both on
+       commit 4b68c86.
      - low
      - Single-flop synchronisers. The follower's sink sized to its 40 uA.
      - rows ``startup_worst_phase`` and ``ground_current_seeds``

@@ -662,24 +662,24 @@ fell.
 The release, the supply and in_band each passed two flops. At 1 MHz a
 metastable flop has most of a microsecond to resolve before the next edge
 reads it, so each now passes one, which takes a cycle off each end of the
-sequence and leaves the settle and search phases as they were. The row then gives 37.01 to
-39.01 us (sample 13 worst). These figures are from ``signoff sim
-signoff/chertrim.toml startup_phase --corner ss_cold --samples 20`` on
+sequence and leaves the settle and search phases as they were. The row then
+gives 37.01 to 39.01 us (sample 13 worst). These figures are from ``signoff
+sim signoff/chertrim.toml startup_phase --corner ss_cold --samples 20`` on
 commit 4b68c86 and on the work tree after it.
 
 54. The ground current left its row over the seeds
 ==================================================
 
-Over the 20 seeds of tt the ground current at 0.5 mA ran from 143.8 to
-162.8 uA (sigma 4.4 uA) about its 151.6 uA without mismatch. Reading each
-branch over the seeds on the schematics showed the reference core's current
-spreading by 2.8 % (sigma over mean), the pbias line by 3.9 %, the follower's
-sink XMSB by 3.9 % and the folding sinks by 4.9 %, every branch moving with
-the core. XMSB is one device of 16/2 on the gate line of the 2/2 nbias unit,
-which the kit's models bin apart, so it carried 48.0 uA where the pass stage
-and the ground budget take 40 uA (eight units at 5.1 uA). It is now 13.3/2,
-40 uA at tt. The ground current is 143.4 uA without mismatch and 136.2 to
-153.8 uA over the 20 seeds, and the fast load step's undershoot at ff_hot
-moved from 97.9 to 98.1 mV. These figures
-are from ``signoff sim`` runs of the work tree (ground at tt over 20 seeds,
-fast_load_step at three corners).
+Over the 20 seeds of tt the ground current at 0.5 mA ran from 143.8 to 162.8
+uA (sigma 4.4 uA) about its 151.6 uA without mismatch. Reading each branch
+over the seeds on the schematics showed the reference core's current
+spreading by 2.8 % (sigma over mean), the pbias line by 3.9 %, the
+follower's sink XMSB by 3.9 % and the folding sinks by 4.9 %, every branch
+moving with the core. XMSB is one device of 16/2 on the gate line of the 2/2
+nbias unit, which the kit's models bin apart, so it carried 48.0 uA where
+the pass stage and the ground budget take 40 uA (eight units at 5.1 uA). It
+is now 13.3/2, 40 uA at tt. The ground current is 143.4 uA without mismatch
+and 136.2 to 153.8 uA over the 20 seeds, and the fast load step's undershoot
+at ff_hot moved from 97.9 to 98.1 mV. These figures are from ``signoff sim``
+runs of the work tree (ground at tt over 20 seeds, fast_load_step at three
+corners).
