@@ -776,7 +776,8 @@ pair and trim array extracted).
    * - Fast load step, 100 ns edges
      - undershoot, overshoot
      - at most 100 mV each
-     - 91.3 mV, 84.8 mV
+     - 91.3 mV, 84.8 mV, the worst over tt, ss_cold and ff_hot; the
+       undershoot fails the limit at ss, 85 C and 1.65 V
      - ff_hot
    * - Phase margin below 0.5 mA
      - no load, 10 uA, 100 uA
@@ -816,11 +817,12 @@ against run W, with the worst value over the corners and seeds.
    * - fast_load_step_undershoot
      - at most 100 mV
      - 91.3 mV, ff_hot
-     - 97.9 mV, ff_hot
+     - 97.9 mV, ff_hot, the worst over tt, ss_cold and ff_hot; fails the
+       limit at ss, 85 C and 1.65 V
    * - fast_load_step_overshoot
      - at most 100 mV
      - 84.8 mV, ff_hot
-     - 89.5 mV, ff_hot
+     - 89.5 mV, ff_hot, the worst over tt, ss_cold and ff_hot
    * - line_step
      - within 50 mV
      - 43.4 mV, ss_cold
@@ -933,7 +935,8 @@ and seeds.
    * - fast_load_step_undershoot
      - at most 100 mV
      - 97.9 mV, ff_hot
-     - 98.1 mV, ff_hot
+     - 98.1 mV, ff_hot, the worst over tt, ss_cold and ff_hot; fails the
+       limit at ss, 85 C and 1.65 V
    * - ground_no_load (stretch)
      - at most 160 uA
      - 392.8 uA, ff_hot, missed
@@ -1693,6 +1696,11 @@ which CI prints.
 - The drawn decision stage oscillates at about 17 MHz on a slow supply
   ramp at ff_hot, from a supply of 1.38 V until calibration starts
   (failure note 52). No row reads that phase, and every row is met.
+- The undershoot on 100 ns load edges (row fast_load_step_undershoot) is
+  judged at tt, ss_cold and ff_hot, where it holds, and fails its 100 mV
+  limit at ss, 85 C and 1.65 V with high R and C, inside the operating
+  conditions of section 4. No row runs that case. The specification's own
+  load step, with 5 us edges, is met at every corner.
 - CI takes 32 min 17 s on a clean clone (run AA) against its 30 minutes,
   mostly because the runs on slow supply ramps at ff_hot follow that
   oscillation.

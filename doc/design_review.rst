@@ -481,7 +481,8 @@ reset now reads pgood, which a resistor that needs no transistor on holds low
 from a supply of 0.6 V up (row ``pgood_low_at_power_up``).
 
 Two rows over the seeds and the clock's phase were added after every block was
-drawn. Their case is given below.
+drawn, and the fast load step's claim was narrowed to the corners it is run
+at. Their cases are given below.
 
 .. list-table::
    :header-rows: 1
@@ -499,3 +500,10 @@ drawn. Their case is given below.
      - low
      - Single-flop synchronisers. The follower's sink sized to its 40 uA.
      - rows ``startup_worst_phase`` and ``ground_current_seeds``
+   * - R35
+     - The 100 ns load edge's undershoot was given as met over the
+       operating conditions; it fails 100 mV at ss, 85 C, 1.65 V.
+     - low
+     - Figure given as worst over tt, ss_cold, ff_hot; the failing case
+       named.
+     - datasheet section 10

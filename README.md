@@ -85,7 +85,7 @@ worst value over the corners is given with the corner where it occurred.
 | ready_in_band (project), ready before the flag's comparator reads in band at power-up | 0 us | 0 us | every corner | drawn cells, logic acting |
 | pgood_holds_fast_load, pgood_holds_line_step (project), 100 ns load edges and 1 us supply steps | 0 us low | 0 us | every corner | drawn cells |
 | load_step_overshoot (project), peak after the 5 us release | at most 1.377 V | 1.3684 V | tt | drawn cells |
-| fast_load_step_undershoot and _overshoot (project), 100 ns edges | at most 100 mV each | 98.1 mV, 89.5 mV | ff_hot | drawn cells |
+| fast_load_step_undershoot and _overshoot (project), 100 ns edges | at most 100 mV each | 98.1 mV, 89.5 mV, the worst over tt, ss_cold and ff_hot; the undershoot fails the limit at ss, 85 C and 1.65 V, which no row runs | ff_hot | drawn cells |
 | psrr_half_ma (project), 100 kHz at 0.5 mA | at least 30 dB | 32.8 dB | ss_cold, 0.5 mA | drawn cells |
 | line_step (project), 1.65 to 1.98 V and back in 1 us, 0.5 and 5 mA | within 50 mV | 44.7 mV | ss_cold, 0.5 mA | drawn cells |
 | dropout_recovery (project), 20 us at 1.30 V, 1 us return, 5 mA | at most 50 mV | 35.8 mV | ss_cold | drawn cells |
