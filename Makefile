@@ -75,16 +75,21 @@ test-tcl:
 
 test: all check-netlists test-tcl test-logic signoff
 
-# The drawn cells are judged on their own beside the regulator's run, whose
-# faults leave most cores idle, and their log is printed after it.
+# The drawn cells and the supply rejection at two crossing corners are judged
+# on their own beside the regulator's run, whose faults leave most cores
+# idle, and their logs are printed after it.
 signoff: logic layout
 	@mkdir -p build
 	$(SIGNOFF) run signoff/core.toml > build/signoff_core.log 2>&1 & core_job=$$!; \
+	$(SIGNOFF) run signoff/supply_crossings.toml > build/signoff_supply_crossings.log 2>&1 & cross_job=$$!; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	wait $$core_job; core=$$?; \
+	wait $$cross_job; cross=$$?; \
 	echo "---- $(SIGNOFF) run signoff/core.toml"; cat build/signoff_core.log; \
+	echo "---- $(SIGNOFF) run signoff/supply_crossings.toml"; cat build/signoff_supply_crossings.log; \
 	echo "---- signoff/pending"; cat signoff/pending; \
-	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
+	if [ $$core -ne 0 ]; then exit $$core; fi; \
+	if [ $$cross -ne 0 ]; then exit $$cross; fi; exit $$status
 
 clean:
 	rm -rf build
