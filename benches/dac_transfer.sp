@@ -54,7 +54,7 @@ xtrim    vin_trim 0 fold_a fold_b cal_trim trim5 trim4 trim3 trim2 trim1 trim0 n
 * of its own, so its current does not move the bias block's supply
 vpass    pass_sup  0  {vdd}
 rpass    pass_sup  vin_pass  0.2
-xpass    vin_pass 0 drv vout_hold cal_ea nbias pbias fold_b fold_a vin_pass  chertrim_pass
+xpass    vin_pass 0 drv vout_hold cal_ea nbias pbias fold_b fold_a vin_pass ntrim  chertrim_pass
 vhold    vout_hold  0  1.35
 
 * ---------------------------------------------------------------- fb servo

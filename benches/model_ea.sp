@@ -44,7 +44,7 @@ rt0      t0_src  trim0  1k
 * ---------------------------------------------------------------- amplifier, trim and pass stage
 xea      vin 0 vref fb drv cmp cal_ea nbias pbias fold_a fold_b  chertrim_ea
 xtrim    vin 0 fold_a fold_b cal_trim trim5 trim4 trim3 trim2 trim1 trim0 ntrim  chertrim_trim
-xpass    vin 0 drv vout cal_ea nbias pbias fold_b fold_a vin  chertrim_pass
+xpass    vin 0 drv vout cal_ea nbias pbias fold_b fold_a vin ntrim  chertrim_pass
 vhold    vout  0  1.35
 
 * ---------------------------------------------------------------- fb servo and probes

@@ -24,7 +24,7 @@ xbias    vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
 vcal     cal_src  0    {calh * vdd}
 rcal     cal_src  cal  1k
 vdrv     drv      0    dc {vdrv} ac 0
-xpass    vin 0 drv vout cal nbias pbias fold fold vin  chertrim_pass
+xpass    vin 0 drv vout cal nbias pbias fold fold vin ntrim  chertrim_pass
 vfold    fold     0    dc 0.28 ac 0
 vhold    vout     0    dc 1.35 ac 0
 

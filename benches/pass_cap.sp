@@ -16,9 +16,11 @@ vcmn     cmn     0      0.28
 vcmp     cmp_a   0      0.28
 
 * ------------------------------------------------------------------ bias units
-* one nbias and one pbias diode at 5 uA, as the bias block's own
+* one nbias, one ntrim and one pbias diode at 5 uA, as the bias block's own
 inbias   vin     nbias  5u
 xnunit   nbias   nbias  0    0    sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+intrim   vin     ntrim  5u
+xtunit   ntrim   ntrim  0    0    sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 ipbias   pbias   0      5u
 xpunit   pbias   pbias  vin  vin  sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
@@ -29,7 +31,7 @@ vplate   plate   0      dc 0 ac 0
 xplate   plate   0      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ------------------------------------------------------------------ pass stage
-xdut     vin 0 drv vout cal nbias pbias cmn cmp_a ready  chertrim_pass
+xdut     vin 0 drv vout cal nbias pbias cmn cmp_a ready ntrim  chertrim_pass
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Vout     vout    0      1.35
 
 * ------------------------------------------------------------------ devices
 XB  vin 0 vref nbias pbias ntrim bias_ok vin_ok  chertrim_bias
-XP  vin 0 drv vout cal nbias pbias fold fold vin  chertrim_pass
+XP  vin 0 drv vout cal nbias pbias fold fold vin ntrim  chertrim_pass
 Vfold    fold    0      0.28
 Cnbias   nbias   0      10p
 

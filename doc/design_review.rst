@@ -481,8 +481,9 @@ reset now reads pgood, which a resistor that needs no transistor on holds low
 from a supply of 0.6 V up (row ``pgood_low_at_power_up``).
 
 Two rows over the seeds and the clock's phase were added after every block was
-drawn, and the fast load step's claim was narrowed to the corners it is run
-at. Their cases are given below.
+drawn, the fast load step's claim was narrowed to the corners it is run at,
+and the supply rejection was judged at two crossing corners. Their cases are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -507,3 +508,10 @@ at. Their cases are given below.
      - Figure given as worst over tt, ss_cold, ff_hot; the failing case
        named.
      - datasheet section 10
+   * - R36
+     - Rejection 22.9 dB at ff, 85 C, 1.65 V, tracker feeding drv;
+       28.9 dB at ff, 85 C, 1.98 V, high R and C, feed-forward short.
+       Commit ca1d4b4.
+     - low
+     - Tracker's drop from ntrim; eight feed-forward, five slope plates.
+     - ``signoff/supply_crossings.toml``

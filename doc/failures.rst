@@ -683,3 +683,51 @@ and 136.2 to 153.8 uA over the 20 seeds, and the fast load step's undershoot
 at ff_hot moved from 97.9 to 98.1 mV. These figures are from ``signoff sim``
 runs of the work tree (ground at tt over 20 seeds, fast_load_step at three
 corners).
+
+55. The dropout tracker fed drv in regulation at 85 C
+=====================================================
+
+The row psrr of ``signoff/supply_crossings.toml`` gave 22.9 dB at 5 mA at
+fast_hot_low (ff, 85 C, 1.65 V, low R and C) on commit ca1d4b4. With vout at
+1.35 V the headroom is 0.30 V, and the tracker's XMTP carried 1.94 uA
+against the 1.90 uA of its dead-zone sink XMTK, so lift sat 0.42 V above drv
+and XMTD passed XMTP's whole gm into drv. A sweep of the supply on the
+schematics put the tracker's threshold, the headroom at which XMTD passes
+1 nA, at 0.18 to 0.20 V at -40 C and 0.28 to 0.31 V at 85 C. XMTR, a 2/0.5
+diode at the nbias unit, ran 0.31 V above its threshold at 85 C, and that
+overdrive and the unit's own rise with temperature both added to the
+threshold.
+
+Making XMTR as wide as XMTP took the threshold to 0.10 to 0.17 V but let the
+pass device sink deeper into triode in the dip, and the dip recovery rose
+from 35.1 to 78.8 mV at ss_cold; 4 um gave 0.15 to 0.26 V and 46.4 mV, and a
+standard-threshold XMTR held the output low in regulation at -40 C. These
+were schematic runs of the work tree. The drop that sets the threshold is
+now a copy of ntrim, mostly vref over a res_high_po, across a res_high_po,
+with XMTR matched to XMTP near weak inversion, so neither the temperature
+nor the resistor corner moves it: 0.198 to 0.234 V over the 17 combinations
+of process, supply end, temperature end and R and C corner, with the dip
+recovery at 28.6 to 34.0 mV. The pass stage takes ntrim as a new port.
+
+56. The supply feed-forward was one plate short
+===============================================
+
+The same configuration gave 29.2 dB at 5 mA and 28.9 dB at 0.5 mA at
+ff_rc_high (ff, 85 C, 1.98 V, high R and C). Over the 17 combinations, on
+the schematics, the rejection at 100 kHz fell with the loop gain as 1/f
+from 1 kHz, and away from the two cases of note 55 it ran from 27.6 dB
+(ff, -40 C, 1.65 V, high R and C) to 41.8 dB (ss, 85 C, 1.98 V, low R and
+C). Changing the 16 kOhm series resistor from half to 1.75 times its value
+moved it by at most 2.6 dB at the six combinations tried, but the size of
+the feed-forward moved it by up to 17 dB: the best count of plates was
+near 7.5 at ss and near 9 at ff with 1.65 V, where the follower's gain and
+the pass device's output conductance at 0.3 V of headroom ask for more
+than seven plates against the Miller column's six. Eight plates held 34.4
+dB or more at every combination. The eighth plate shunts the slope path's
+current from the folding node, and the fast load step's undershoot at
+ff_hot rose from 98.1 to 100.4 mV on the drawn cells, so a fifth slope
+plate now stands over the feed-forward column c3, which gives 94.6 mV.
+With both, the rejection is 33.4 dB or more over the 17 combinations on the
+schematics, and 35.3 dB or more at the two crossings on the drawn cells.
+The figures on the drawn cells are from ``signoff sim`` runs of the work
+tree.

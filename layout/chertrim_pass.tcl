@@ -14,15 +14,15 @@ set cell chertrim_pass
 # by metal4 drops.
 #
 # Device list: name, type, w, l, stripe nets left to right, gate net. XMTR
-# and XMTP stand side by side in one orientation, because XMTP copies
-# XMTR's current eight times. The switch pairs sit side by side as well.
+# and XMTP stand side by side in one orientation, because XMTP is compared
+# with XMTR at the same size. The switch pairs sit side by side as well.
 set pfets {
     XICP pfet_01v8     1   0.15 {calb vin}     cal
     XIDP pfet_01v8     1   0.15 {calh vin}     calb
     XIRP pfet_01v8     1   0.15 {readyb vin}   ready
     XMPU pfet_01v8     16  0.15 {gate vin}     calb
     XSCP pfet_01v8     4   0.15 {hold vout}    ready
-    XMTR pfet_01v8_lvt 2   0.5  {track_top track} track
+    XMTR pfet_01v8_lvt 16  0.5  {track_top track} track
     XMTP pfet_01v8_lvt 16  0.5  {vout lift}    track
 }
 set nfets {
@@ -35,7 +35,7 @@ set nfets {
     XSFA nfet_01v8     2   0.15 {ffn cmp_a}    calh
     XMTD nfet_01v8_lvt 2   0.5  {drv lift}     lift
     XMTK nfet_01v8     2   8    {lift vss}     nbias
-    XMTS nfet_01v8     2   2    {track vss}    nbias
+    XMTS nfet_01v8     8   8    {track vss}    ntrim
     XMSB nfet_01v8     13.3 2   {gate vss}     nbias
 }
 
@@ -46,7 +46,7 @@ set natives {
 
 set tracks {
     vin vss drv vout cal nbias pbias cmn cmp_a ready calb calh readyb gate
-    hold ffn track track_top lift
+    hold ffn track track_top lift ntrim
 }
 
 # ---------------------------------------------------------------- rules (um)
@@ -342,7 +342,7 @@ drop gate $spine_g [expr {$pass_low - 1.6}]
 # plates are the same cell joined the same way, so their fringe adds the
 # same fraction to each (4.6 % extracted) and the supply cancellation holds.
 set columns [list \
-    c4 $c4_x {XCF5 XCF6 XCF7}           vin  ffn \
+    c4 $c4_x {XCF5 XCF6 XCF7 XCF8}      vin  ffn \
     c3 $c3_x {XCF1 XCF2 XCF3 XCF4}      vin  ffn \
     c1 $c1_x {XCM1 XCM2 XCM3 XCM4 XCM5 XCM6} vout cmt \
     c2 $c2_x {XCD1 XCD2 XCD3 XCD4 XCC1} vout ffn]
@@ -381,11 +381,22 @@ foreach {column cx names bottom top} $columns {
 # slope plates to c1
 set plates_top [expr {[plate_y 5] + $plate_half_y}]
 rect m3 [expr {$c4_x + $plate_half_x - 0.1}] $base_y [expr {$c3_x - $plate_half_x + 0.1}] \
-    [expr {[plate_y 2] + $plate_half_y}]
+    [expr {[plate_y 3] + $plate_half_y}]
 rect m3 $vin_x0 [expr {$pass_low - 1.2}] $vin_x1 [expr {max($pass_top, [plate_y 3] + $plate_half_y)}]
 rect m3 $vout_x0 [expr {$pass_low - 1.2}] $vout_x1 $plates_top
 rect m3 [expr {$c1_x + $plate_half_x - 0.1}] $base_y [expr {$c2_x - $plate_half_x + 0.1}] \
     [expr {[plate_y 3] + $plate_half_y}]
+
+# The fifth slope plate stands over the feed-forward column c3, clear of the
+# vin spine's top. Its top joins the column's across the empty fifth row,
+# and its bottom plate reaches the vout spine by a metal3 strap over the
+# pass rows.
+set xcd5_y [plate_y 5]
+place_at XCD5 cap_mim_m3_1 $c3_x $xcd5_y w 30 l 30
+rect m4 [expr {$c3_x - 10.0}] [expr {[plate_y 3] + $top_half_y - 0.1}] \
+    [expr {$c3_x + 10.0}] [expr {$xcd5_y - $top_half_y + 0.1}]
+rect m3 [expr {$c3_x + $plate_half_x - 0.4}] [expr {$xcd5_y - 10.0}] \
+    [expr {$vout_x0 + 1.0}] [expr {$xcd5_y + 10.0}]
 
 # Feed-forward and slope tops down to ffn, spines down to their tracks
 foreach cx [list $c4_x $c3_x $c2_x] {
@@ -408,11 +419,11 @@ set rt_top_x [expr {$res_x + 3.0}]
 set rt_low_x [expr {$res_x + 5.0}]
 
 set rz_half  36.38
-set rt_half  17.08
+set rt_half  36.08
 set rz_y     [expr {$plates_top - $rz_half}]
 set rt_y     [expr {$base_y + $rt_half}]
 place_at XRZ res_high_po_1p41 $res_x $rz_y w 1.41 l 68.6 guard 0
-place_at XRT res_high_po_0p69 $res_x $rt_y w 0.69 l 30 guard 0
+place_at XRT res_high_po_0p69 $res_x $rt_y w 0.69 l 68 guard 0
 
 proc lead {x0 y x1} {
     rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
@@ -449,7 +460,8 @@ lead $res_x $rt_lower $rt_low_x
 drop track_top $rt_low_x $rt_lower
 
 # ================================================================= bleeder
-set bx [expr {$vss_x + 8.0}]
+# Far enough right that its port links clear the vin spine's drop
+set bx [expr {max($vss_x + 8.0, $vin_x0 + 9.6)}]
 set by 0.0
 box values [um $bx] [um $by] [um $bx] [um $by]
 getcell chertrim_bleed
@@ -485,7 +497,8 @@ foreach {net layer x y} [list \
         pbias metal3 [expr {$chan_left + 0.3}] [dict get $track_y pbias] \
         cmn   metal3 [expr {$chan_left + 0.3}] [dict get $track_y cmn] \
         cmp_a metal3 [expr {$chan_left + 0.3}] [dict get $track_y cmp_a] \
-        ready metal3 [expr {$chan_left + 0.3}] [dict get $track_y ready]] {
+        ready metal3 [expr {$chan_left + 0.3}] [dict get $track_y ready] \
+        ntrim metal3 [expr {$chan_left + 0.3}] [dict get $track_y ntrim]] {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c $layer
     port make $index

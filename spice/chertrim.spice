@@ -15,7 +15,7 @@ xea     vin vss vref fb drv cmp cal nbias pbias fold_a fold_b  chertrim_ea
 xtrim   vin vss fold_a fold_b cal trim5 trim4 trim3 trim2 trim1 trim0 ntrim  chertrim_trim
 
 * pass stage and feedback
-xpass   vin vss drv vout cal nbias pbias fold_b fold_a ready  chertrim_pass
+xpass   vin vss drv vout cal nbias pbias fold_b fold_a ready ntrim  chertrim_pass
 xdiv    vsense fb vss  chertrim_divider
 
 * brown-out flag
@@ -28,7 +28,7 @@ cwfb    fb      vss  40f     $ divider to the pair's gate and the fold
 cwdrv   drv     vss  60f     $ fold output to the pass stage
 cwnb    nbias   vss  150f    $ reference to the fold, pass and tracker sinks
 cwpb    pbias   vss  150f    $ reference to the tail, bleeder and flag
-cwnt    ntrim   vss  100f    $ reference to the steering and the flag
+cwnt    ntrim   vss  120f    $ reference to the steering, the flag and the tracker
 cwfa    fold_a  vss  20f     $ pair to the fold, steering and pass plates
 cwfbb   fold_b  vss  20f     $ pair to the fold, steering and pass plates
 cwib    in_band vss  20f     $ flag to the controller

@@ -2,7 +2,7 @@
 * chertrim_pass.spice    Pass stage, its compensation and supply cancellation
 * ------------------------------------------------------------------------------
 
-.subckt chertrim_pass vin vss drv vout cal nbias pbias cmn cmp_a ready
+.subckt chertrim_pass vin vss drv vout cal nbias pbias cmn cmp_a ready ntrim
 
 * ------------------------------------------------------------------ cal and ready inverters
 XICP  calb   cal    vin    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58                     $ minimum, drives the pull-up and clamp
@@ -33,7 +33,7 @@ XMP3  vout   gate   vin    vin  sky130_fd_pr__pfet_01v8 w=50 l=0.15 m=10 as=14.5
 * ------------------------------------------------------------------ Miller capacitor
 * Six plates of 30 x 30 um, 10.8 pF at tt, bottom plates on vout. The series
 * resistor gives the Miller branch the phase lag of the cascode that carries
-* the feed-forward current, so the two cancel at 100 kHz.
+* the feed-forward current.
 XCM1  cmt    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
 XCM2  cmt    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
 XCM3  cmt    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
@@ -61,8 +61,11 @@ XSFA  ffn    calh   cmp_a  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.
 * ------------------------------------------------------------------ supply feed-forward
 * vin drives C dvin/dt into the folding node, and the cascode hands it to
 * drv, so drv and the pass gate follow the supply above the loop's bandwidth.
-* Seven plates against six on the Miller branch make up the follower's gain
-* of about 0.85.
+* Eight plates against six on the Miller branch make up the follower's gain
+* and the pass device's output conductance at 0.3 V of headroom. The ratio
+* of plates is a ratio of like capacitors, so resistor and capacitor corners
+* leave it alone; the transistor corner moves the best count between about
+* 7.5 (ss) and 9 (ff, 1.65 V), and eight holds every corner.
 XCF1  ffn    vin                sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
 XCF2  ffn    vin                sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
 XCF3  ffn    vin                sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
@@ -70,26 +73,33 @@ XCF4  ffn    vin                sky130_fd_pr__cap_mim_m3_1 w=30 l=30            
 XCF5  ffn    vin                sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
 XCF6  ffn    vin                sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
 XCF7  ffn    vin                sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
+XCF8  ffn    vin                sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 30 x 30 um, 1.8 pF each
 
 * ------------------------------------------------------------------ slope path
 * The output's slope drives the folding node as well, so drv moves on a load
 * edge before the pair has seen the error. It answers the slope only, never
 * the size of the error, and slows the close as the Miller capacitor does.
-XCD1  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 4 plates, 3 left 92 mV of undershoot at ff hot
-XCD2  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 4 plates, 3 left 92 mV of undershoot at ff hot
-XCD3  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 4 plates, 3 left 92 mV of undershoot at ff hot
-XCD4  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 4 plates, 3 left 92 mV of undershoot at ff hot
+* The feed-forward plates shunt its current from the node, so its count
+* follows theirs.
+XCD1  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 5 plates, 4 left 100 mV of undershoot at ff hot
+XCD2  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 5 plates, 4 left 100 mV of undershoot at ff hot
+XCD3  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 5 plates, 4 left 100 mV of undershoot at ff hot
+XCD4  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 5 plates, 4 left 100 mV of undershoot at ff hot
+XCD5  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 5 plates, 4 left 100 mV of undershoot at ff hot
 
 * ------------------------------------------------------------------ dropout tracker
 * In a supply dip the amplifier saturates and drv falls to its rail, and on
 * the return the output would follow the supply up. XMTP compares vout with
-* vin through the XMTR diode and lifts drv once vin - vout falls under about
-* 0.1 V, so drv tracks vin through the dip. XMTK takes XMTP's leakage and
-* XMTD blocks the path from drv, so nothing reaches drv at 0.3 V of headroom.
-XRT   vin    track_top vss      sky130_fd_pr__res_high_po w=0.69 l=30                                                  $ 60 mV at the unit's current, sets the threshold
-XMTR  track  track  track_top vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58              $ lvt, headroom for the sink at 1.3 V
-XMTS  track  nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58                       $ nbias unit
-XMTP  lift   track  vout   vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58              $ 8 times XMTR, lifts drv against the saturated amplifier
+* track_top, a fixed drop below vin, through the matched XMTR diode, and
+* lifts drv once vin - vout falls under that drop and the dead zone, so drv
+* tracks vin through the dip. The drop is a copy of ntrim, mostly vref over a
+* res_high_po, across a res_high_po, so it holds over temperature and the
+* resistor corner; XMTR and XMTP run near weak inversion, so no overdrive
+* adds to it. XMTK takes XMTP's leakage and XMTD blocks the path from drv.
+XRT   vin    track_top vss      sky130_fd_pr__res_high_po w=0.69 l=68                                                  $ drop near 0.13 V at the ntrim copy, sets the threshold
+XMTR  track  track  track_top vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58            $ as XMTP, near weak inversion, lvt for headroom at 1.3 V
+XMTS  track  ntrim  vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58                     $ copies the ntrim diode, 5 uA at tt
+XMTP  lift   track  vout   vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58              $ matches XMTR, lifts drv against the saturated amplifier
 XMTK  lift   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58                       $ quarter unit, dead zone below 1 uA
 XMTD  lift   lift   drv    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58                 $ lvt diode, off while lift is below drv
 
