@@ -24,6 +24,12 @@ K = 8, also met every row. The run before those, on the sources of commit
 the folding stage's rework stopped at fast_hot_low with the amplifier gain at 64.9 dB against its 70 dB
 row, which the rework answered (failure note 33).
 
+This record has no supply-rejection bench. The supply rejection at 100 kHz
+is judged in CI at fast_hot_low and ff_rc_high, with the drawn cells, by
+``signoff/supply_crossings.toml`` (rows psrr at 5 mA and psrr_half_ma at
+0.5 mA); its figures are in section 5.6 of the datasheet. The record itself
+was not run again on the reworked pass stage or on the drawn cells.
+
 The corners are given in the table below.
 
 .. list-table::

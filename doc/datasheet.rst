@@ -244,6 +244,14 @@ on. The runs are listed in the first table.
 
    * - Run
      - Command and sources
+   * - AB
+     - ``.ci/run`` on a clean clone of commit bc4a4af, with the tracker's
+       threshold from ntrim, eight feed-forward and five slope plates, and
+       the supply rejection judged at two crossings
+       (``signoff/supply_crossings.toml``): all three configurations
+       SIGNOFF PASS, 55 of 55 rows of the regulator, 15 of 15 of the drawn
+       cells and 1 of 1 with the stretch row met at the crossings, 4 of 4
+       and 3 of 3 planted faults caught; 65 min 26 s of wall time
    * - AA
      - ``.ci/run`` on a clean clone of commit 0f0d140, with single-flop
        synchronisers in the controller and the follower's sink at 40 uA:
@@ -315,9 +323,9 @@ of the reworked pass stage are in section 5.3.
 "Extracted core" means that the input pair and trim array are extracted and
 the other blocks are schematics. These figures are those of run W and the
 runs before it. Run Y judged every row again with every block drawn and
-extracted, and run AA again after the changes of section 5.5. The README's
-results table gives the worst figures of run AA, and sections 5.4 and 5.5
-give the rows that moved most.
+extracted, run AA again after the changes of section 5.5, and run AB after
+those of section 5.6. The README's results table gives the worst figures of
+run AB, and sections 5.4 to 5.6 give the rows that moved most.
 
 .. list-table::
    :header-rows: 1
@@ -702,19 +710,23 @@ filter was sized for them from design review R29.
 ------------------------------------------------
 
 The pass gate follows the output through the Miller capacitor, so without
-help a supply step reaches the pass device's Vsg in full. Seven plates from
+help a supply step reaches the pass device's Vsg in full. Eight plates from
 vin into the folding node fold_b inject C dvin/dt, which the cascode xcasn_b
 hands to drv, so drv and the pass gate follow the supply above the loop's
-bandwidth. One plate more than the Miller capacitor's six makes up the
-follower's gain of about 0.85, and a 16 kOhm resistor in series with the
-Miller capacitor gives it the phase lag of the cascode's input, so the two
-paths cancel at 100 kHz. The Miller capacitor was halved from 20 pF because
+bandwidth. Two plates more than the Miller capacitor's six make up the
+follower's gain and the pass device's output conductance at 0.3 V of
+headroom. Both counts are of the same plate, so the resistor and capacitor
+corners leave their ratio alone; the transistor corner moves the best count
+from about 7.5 (ss) to 9 (ff at 1.65 V), and eight holds every corner
+(failure note 56). A 16 kOhm resistor in series with the Miller capacitor
+gives it the phase lag of the cascode's input; between half and 1.75 times
+its value it moves the rejection at 100 kHz by at most 2.6 dB. The Miller capacitor was halved from 20 pF because
 the cascode stands at 7.5 uA, which the injected current must not exceed on a
 1 us supply step (failure note 39). In calibration the plates are switched from
 fold_b to fold_a, where they do not slow the free output's recovery, and
 they return to fold_b at its own level when cal falls (failure note 43).
 
-Four plates from vout into the same node give drv a path that answers the
+Five plates from vout into the same node give drv a path that answers the
 output's slope before the pair has seen the error, so a 100 ns load edge moves
 the pass gate at once. The path answers the slope only, never the size of the
 error, and at the close after calibration it slows the output's rise as the
@@ -724,10 +736,14 @@ calibration by an lvt follower, so the close stays soft at ff_hot where the
 series resistor would otherwise let the pass gate jump (failure note 42).
 
 In a supply dip below about 1.45 V the amplifier saturates and drv falls to
-its rail. A tracker compares vout with vin and lifts drv once less than about
-0.1 V of headroom is left, so drv follows vin through the dip and the return
-and the output does not follow the supply up. It adds no current to drv at
-the 0.3 V of headroom that regulation leaves at 1.65 V. pgood falls with
+its rail. A tracker compares vout with vin and lifts drv once the headroom
+falls under its threshold, so drv follows vin through the dip and the return
+and the output does not follow the supply up. The threshold is a copy of
+ntrim across a resistor of the same kind, with matched devices near weak
+inversion, so it runs from 0.198 to 0.234 V over ss, tt and ff, both supply
+ends, -40 and 85 C and both R and C corners (schematic runs of the work
+tree before commit bc4a4af, failure note 55), and the tracker adds no current to drv at the
+0.3 V of headroom that regulation leaves at 1.65 V. pgood falls with
 vin_ok in the dip and rises again only when the flag's comparator reads the
 output above its rising threshold.
 
@@ -946,6 +962,87 @@ At the worst phase the start-up runs from 37.01 to 39.01 us over the seeds,
 and ready comes 6 to 8 cycles after cal falls, as the length of the soft
 start varies from seed to seed. The ground current runs from 136.2 to
 153.8 uA over the seeds, 143.4 uA without mismatch.
+
+5.6 Supply rejection at the crossings
+=====================================
+
+The supply rejection is also judged at two of the specification's crossing
+corners, in ``signoff/supply_crossings.toml``, which ``make test`` runs:
+fast_hot_low (ff, 85 C, 1.65 V, low R and C), where regulation leaves the
+least headroom at the highest temperature, and ff_rc_high (ff, 85 C,
+1.98 V, high R and C), passives against transistors. The tracker's
+threshold and the feed-forward of section 5.3 were set for them (failure
+notes 55 and 56). The table below gives these rows and the rows that moved
+against run AA, worst over the corners and seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Run AA
+     - Run AB
+   * - psrr at fast_hot_low and ff_rc_high (stretch)
+     - at least 30 dB
+     - not run (22.9 and 29.2 dB in a ``signoff sim`` of the sources of
+       commit ca1d4b4)
+     - 35.9 dB, ff_rc_high (39.3 dB at fast_hot_low)
+   * - psrr_half_ma at fast_hot_low and ff_rc_high
+     - at least 30 dB
+     - not run (32.4 and 28.9 dB in the same run)
+     - 35.3 dB, ff_rc_high (39.7 dB at fast_hot_low)
+   * - psrr (stretch)
+     - at least 30 dB
+     - 32.1 dB, ss_cold
+     - 37.0 dB, ss_cold
+   * - psrr_half_ma
+     - at least 30 dB
+     - 32.8 dB, ss_cold
+     - 36.7 dB, ss_cold
+   * - fast_load_step_undershoot
+     - at most 100 mV
+     - 98.1 mV, ff_hot
+     - 94.6 mV, ff_hot, the worst over tt, ss_cold and ff_hot; fails the
+       limit at ss, 85 C and 1.65 V (section 10)
+   * - fast_load_step_overshoot
+     - at most 100 mV
+     - 89.5 mV, ff_hot
+     - 87.9 mV, ff_hot
+   * - offset_supply_ends
+     - within ±1.0 mV
+     - -0.632 mV, ff_hot, seed 12
+     - +0.406 mV, ss_cold, seed 3
+   * - slow_ramp_offset
+     - within ±1.0 mV
+     - -0.556 mV, ff_hot
+     - -0.389 mV, ff_hot
+   * - vout_accuracy (stretch)
+     - within ±5 mV
+     - -1.03 mV, tt, seed 18
+     - -1.56 mV, tt, seed 8
+   * - phase_margin
+     - at least 45 deg
+     - 78.5 deg, ff_hot, 0.5 mA
+     - 80.3 deg, ff_hot, 0.5 mA
+   * - phase_margin_light
+     - at least 45 deg
+     - 73.5 deg, ff_hot, no load
+     - 75.8 deg, ff_hot, no load
+   * - model_agreement
+     - within ±20 %
+     - -3.60 %, ff_hot
+     - -4.02 %, ff_hot
+   * - dropout_recovery
+     - at most 50 mV
+     - 35.8 mV, ss_cold
+     - 34.9 mV, tt
+
+The offset held at ff_hot is read at both supply ends, and at 1.65 V and
+85 C the tracker of run AA conducted into drv; there the held offset moved
+from -0.632 mV to within the ±0.41 mV of the other corners, which was not
+traced further. In run AB line_step is 44.4 mV (ss_cold, 0.5 mA),
+startup_worst_phase runs from 38.01 to 39.02 us over the seeds (ss_cold,
+seed 7 worst) and ground_no_load is 381.0 uA (ff_hot, missed).
 
 6 Calibration sequence
 ======================
@@ -1209,9 +1306,9 @@ table below.
 
 The folding-node pole f_p2 fell from about 20 MHz to 5 MHz because the
 feed-forward and slope plates load fold_b. The planted fault miller_plates
-keeps two of the Miller capacitor's six plates. The feed-forward then lifts
-drv by about three times the step that the Miller branch takes, and the
-fault's copy in run W gave a supply rejection at 100 kHz and 0.5 mA of 19.8 dB (ss_cold) to 24.7 dB (ff_hot), which the row psrr_half_ma catches.
+keeps two of the Miller capacitor's six plates. With the seven feed-forward
+plates of run W the feed-forward then lifted drv by about three times the
+step that the Miller branch takes, and the fault's copy in run W gave a supply rejection at 100 kHz and 0.5 mA of 19.8 dB (ss_cold) to 24.7 dB (ff_hot), which the row psrr_half_ma catches.
 The planted fault feedforward_side joins the feed-forward plates to fold_a,
 whose current reaches eo through the load mirror with the opposite sign, and
 run W gave line steps of 121 to 320 mV, which the row line_step catches. Run F is the model
@@ -1696,19 +1793,27 @@ which CI prints.
 - The drawn decision stage oscillates at about 17 MHz on a slow supply
   ramp at ff_hot, from a supply of 1.38 V until calibration starts
   (failure note 52). No row reads that phase, and every row is met.
+- At ff_hot, with seed 5, the ground bench's operating point depends on
+  ngspice's compatibility mode: with hsa, as signoff runs it, nbias sits at
+  0.771 V and the ground current at 0.5 mA is 232 uA, and without it at
+  0.753 V and 176 uA, each holding for the 40 us of the bench (``signoff
+  sim`` of the work tree before commit bc4a4af and a rerun of its deck).
+  The reference may have two operating points there. The ground rows run at
+  tt, where they are met.
 - The undershoot on 100 ns load edges (row fast_load_step_undershoot) is
   judged at tt, ss_cold and ff_hot, where it holds, and fails its 100 mV
   limit at ss, 85 C and 1.65 V with high R and C, inside the operating
   conditions of section 4. No row runs that case. The specification's own
   load step, with 5 us edges, is met at every corner.
-- CI takes 32 min 17 s on a clean clone (run AA) against its 30 minutes,
-  mostly because the runs on slow supply ramps at ff_hot follow that
-  oscillation.
+- CI takes 65 min 26 s on a clean clone (run AB) against its 30 minutes,
+  32 min 17 s in run AA. The 1 ms start-up runs end last, at 1345 to 2599 s
+  each; why they took longer than in run AA was not traced.
 
 The specification's crossing corners were run again on the sources of
 commit e12b1ec (``make crossings``, ``doc/crossings.rst``), the flag's
-pgood_step bench among them, and every row was met. They were not run
-again on the reworked pass stage or on the drawn cells.
+pgood_step bench among them, and every row was met. That record was not
+run again on the reworked pass stage or on the drawn cells; the supply
+rejection alone is judged at two crossings in CI (section 5.6).
 
 11 Layout
 =========
@@ -1721,8 +1826,8 @@ every regulator bench simulates the flat netlists that Magic extracts from
 the cells, with their devices and wiring capacitance. No top level is
 drawn, so the nets between the cells keep the wire-load estimates of
 ``spice/chertrim.spice``, each with the cells it joins. The figures below
-are from run AA (``signoff run signoff/core.toml`` within ``.ci/run``), which
-repeated those of run Y.
+are from run AB (``signoff run signoff/core.toml`` within ``.ci/run``), which
+repeated those of runs Y and AA.
 
 .. list-table::
    :header-rows: 1
@@ -1817,8 +1922,9 @@ The cells are drawn as follows.
   over BAABBAAB with lvt dummies, and the load, gain, filter and output
   rows beside it.
 - chertrim_pass: three rows of ten 50 um fingers between the vin and vout
-  spines, the feed-forward plates in two columns on the vin side and the
-  Miller, slope and close plates on the vout side, all 30 x 30 um plates of
+  spines, the feed-forward plates in two columns on the vin side with one
+  slope plate above them, and the Miller, slope and close plates on the vout
+  side, all 30 x 30 um plates of
   the same cell joined alike, so the extracted fringe adds the same share to
   the Miller and feed-forward capacitors. The metal from the spines to the
   fingers is sized from the PDK's current limits at 90 C for more than the

@@ -28,10 +28,11 @@ its threshold, the supply and reference are valid and the calibration is done.
 ## 1 Results
 
 The table below gives each row of the specification and of the project's own configurations. Every
-figure comes from `.ci/run` on a clean clone of commit 0f0d140 (run AA), whose `make test` runs `signoff
-run signoff/chertrim.toml` with `signoff run signoff/core.toml` beside it. Both gave SIGNOFF PASS: the
-regulator met 55 of 55 rows and caught 4 of 4 planted faults, and the drawn cells met 15 of 15 rows with
-3 of 3 planted faults caught. Every leaf is drawn, so every bench simulates the netlists extracted from
+figure comes from `.ci/run` on a clean clone of commit bc4a4af (run AB), whose `make test` runs `signoff
+run signoff/chertrim.toml` with `signoff run signoff/core.toml` and `signoff run
+signoff/supply_crossings.toml` beside it. All three gave SIGNOFF PASS: the regulator met 55 of 55 rows
+and caught 4 of 4 planted faults, the drawn cells met 15 of 15 rows with 3 of 3 planted faults caught,
+and the supply rejection at two crossing corners met its row and its stretch row. Every leaf is drawn, so every bench simulates the netlists extracted from
 the layouts, with devices and wiring capacitance; the wiring between the cells, which no top level
 draws, keeps its wire-load estimates. The missed stretch rows gate nothing and stand in
 `signoff/pending`. The model's parameters come from block runs at each corner on the same netlists. The
@@ -39,18 +40,18 @@ worst value over the corners is given with the corner where it occurred.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| offset_trimmed, \|Vos\| after calibration, 20 seeds | within ±1.0 mV | -0.360 mV | tt, seed 11 | drawn cells |
+| offset_trimmed, \|Vos\| after calibration, 20 seeds | within ±1.0 mV | -0.362 mV | tt, seed 11 | drawn cells |
 | offset_trimmed_corners (project), 20 seeds each | within ±1.0 mV | +0.406 mV | ss_cold, seed 3 | drawn cells |
-| offset_supply_ends (project), found code held at 1.65 and 1.98 V, 20 seeds | within ±1.0 mV | -0.632 mV | ff_hot, seed 12 | drawn cells |
-| offset_temperature_held (project), code found at the corner's temperature held at the other ends of -40 to 85 C, both loads, 20 seeds | within ±1.0 mV | -0.434 mV | tt, seed 11 | drawn cells |
-| gain_error (project), (eo in regulation - trip) / A0 at that eo, both loads, 20 seeds | within ±0.15 mV | +0.0403 mV | ff_hot, seed 16 | drawn cells |
+| offset_supply_ends (project), found code held at 1.65 and 1.98 V, 20 seeds | within ±1.0 mV | +0.406 mV | ss_cold, seed 3 | drawn cells |
+| offset_temperature_held (project), code found at the corner's temperature held at the other ends of -40 to 85 C, both loads, 20 seeds | within ±1.0 mV | -0.436 mV | tt, seed 11 | drawn cells |
+| gain_error (project), (eo in regulation - trip) / A0 at that eo, both loads, 20 seeds | within ±0.15 mV | +0.0400 mV | ff_hot, seed 12 | drawn cells |
 | offset before trim, 20 seeds (reported) | none | -2.94 to +4.77 mV | ss_cold | drawn cells |
-| dropout, VOUT at 1.65 V and 5 mA | at least 1.33 V | 1.3498 V | ff_hot | drawn cells |
-| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 14.4 mV | ff_hot | drawn cells |
-| phase_margin at 0.5 and 5 mA | at least 45 deg | 78.5 deg | ff_hot, 0.5 mA | drawn cells |
+| dropout, VOUT at 1.65 V and 5 mA | at least 1.33 V | 1.3504 V | ff_hot | drawn cells |
+| load_step_undershoot, 0.5 to 5 mA in 5 us | at most 200 mV | 14.2 mV | ff_hot | drawn cells |
+| phase_margin at 0.5 and 5 mA | at least 45 deg | 80.3 deg | ff_hot, 0.5 mA | drawn cells |
 | startup_time, 10 us ramp to calibrated and in band | at most 40 us | 37.5 us | ss_cold, 5 mA | drawn cells, logic acting |
 | ground_current at 0.5 mA | at most 160 uA | 143.4 uA | tt | drawn cells |
-| model_agreement, load-step undershoot of the model against the transistors | within ±20 % | -3.60 % | ff_hot | drawn cells |
+| model_agreement, load-step undershoot of the model against the transistors | within ±20 % | -4.02 % | ff_hot | drawn cells |
 | function_tt, every load and line state | 1.323 to 1.377 V | 1.3507 V | tt | drawn cells, logic acting |
 | regulation, settled VOUT after calibration | 1.323 to 1.377 V | 1.3505 to 1.3507 V | all corners | drawn cells, logic acting |
 | reference_startup, 1 us, 10 us and 1 ms ramps | at most 5 us | 2.25 us | ff_hot, 1 us ramp | drawn cells |
@@ -59,19 +60,19 @@ worst value over the corners is given with the corner where it occurred.
 | logic_upset_code (project), the same cases moving a decided trim bit | 0 | 0 | Icarus | RTL |
 | logic_route, setup and hold slack | 0, at least 0 ns | 0, 794.33 ns, 0.50 ns | flow's slow and fast corners | routed sky130hd |
 | slow_ramp_en_tied (project), 1 ms slope from 1.0 V, en tied high | 1.323 to 1.377 V | 1.349 V | ss_cold | drawn cells, logic acting |
-| slow_ramp_offset (project), code found at the slope of a 1 ms ramp from 1.40 V, held at 1.65 and 1.98 V | within ±1.0 mV | -0.556 mV | ff_hot | drawn cells, logic acting |
+| slow_ramp_offset (project), code found at the slope of a 1 ms ramp from 1.40 V, held at 1.65 and 1.98 V | within ±1.0 mV | -0.389 mV | ff_hot | drawn cells, logic acting |
 | reference_late_code (project), vref 10 us after a 20 us ramp, en tied high | within 1 code | 0 | every corner | drawn cells, logic acting |
 | reference_late_vout (project) | 1.323 to 1.377 V | 1.3507 V | tt | drawn cells, logic acting |
 | reference_late_ready (project), ready high with VOUT out of band | 0 us | 0 us | every corner | drawn cells, logic acting |
 | calibration_after_settling (project), en 40 us late | equal codes | equal | ss_cold | drawn cells, logic acting |
 | startup_en_high (project), en tied to the supply | at most 40 us | 37.5 us | ss_cold, en tied, 5 mA | drawn cells, logic acting |
-| startup_worst_phase (project), the clock's edge 20 ns before the last input turns valid, 5 mA, 20 seeds | at most 40 us | 39.0 us | ss_cold, seed 13 | drawn cells, logic acting |
-| ground_current_seeds (project), 0.5 mA, 20 seeds | at most 160 uA | 153.8 uA | tt, seed 1 | drawn cells |
-| startup_vout_peak (project), from the fall of cal | at most 1.377 V | 1.3625 V | tt, 5 mA | drawn cells, logic acting |
-| startup_supply_peak (project), above the load, from the fall of cal | at most 10 mA | 4.47 mA | ff_hot, 0.5 mA | drawn cells, logic acting |
+| startup_worst_phase (project), the clock's edge 20 ns before the last input turns valid, 5 mA, 20 seeds | at most 40 us | 39.0 us | ss_cold, seed 7 | drawn cells, logic acting |
+| ground_current_seeds (project), 0.5 mA, 20 seeds | at most 160 uA | 153.1 uA | tt, seed 1 | drawn cells |
+| startup_vout_peak (project), from the fall of cal | at most 1.377 V | 1.3624 V | tt, 5 mA | drawn cells, logic acting |
+| startup_supply_peak (project), above the load, from the fall of cal | at most 10 mA | 4.45 mA | ff_hot, 0.5 mA | drawn cells, logic acting |
 | comparator_step (project), steps of 4 and 16 codes | 0 wrong decisions | 0 | ss_cold | drawn cells |
-| vout_accuracy (stretch), 20 seeds | within ±5 mV | -1.03 mV | tt, seed 18 | drawn cells |
-| psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 32.1 dB | ss_cold | drawn cells |
+| vout_accuracy (stretch), 20 seeds | within ±5 mV | -1.56 mV | tt, seed 8 | drawn cells |
+| psrr at 100 kHz and 5 mA (stretch) | at least 30 dB | 37.0 dB | ss_cold | drawn cells |
 | decision_noise (stretch, estimate from .noise, 0.1 Hz to 250 kHz) | at most 20 uV | 17.2 uV | tt | drawn cells |
 | logic_runt (project, stretch), one runt clock pulse in the search, 30 cases | 0 wrong codes | 15, missed | tt | drawn cells |
 | pgood_falling_threshold (project), output falling at 0.5 mV/us, 20 seeds each | 1.28 to 1.31 V | 1.2849 V | ss_cold, seed 18 | drawn cells |
@@ -84,16 +85,17 @@ worst value over the corners is given with the corner where it occurred.
 | pgood_holds (project), load-step bench | 0 us low | 0 us | every corner | drawn cells |
 | ready_in_band (project), ready before the flag's comparator reads in band at power-up | 0 us | 0 us | every corner | drawn cells, logic acting |
 | pgood_holds_fast_load, pgood_holds_line_step (project), 100 ns load edges and 1 us supply steps | 0 us low | 0 us | every corner | drawn cells |
-| load_step_overshoot (project), peak after the 5 us release | at most 1.377 V | 1.3684 V | tt | drawn cells |
-| fast_load_step_undershoot and _overshoot (project), 100 ns edges | at most 100 mV each | 98.1 mV, 89.5 mV, the worst over tt, ss_cold and ff_hot; the undershoot fails the limit at ss, 85 C and 1.65 V, which no row runs | ff_hot | drawn cells |
-| psrr_half_ma (project), 100 kHz at 0.5 mA | at least 30 dB | 32.8 dB | ss_cold, 0.5 mA | drawn cells |
-| line_step (project), 1.65 to 1.98 V and back in 1 us, 0.5 and 5 mA | within 50 mV | 44.7 mV | ss_cold, 0.5 mA | drawn cells |
-| dropout_recovery (project), 20 us at 1.30 V, 1 us return, 5 mA | at most 50 mV | 35.8 mV | ss_cold | drawn cells |
+| load_step_overshoot (project), peak after the 5 us release | at most 1.377 V | 1.3682 V | tt | drawn cells |
+| fast_load_step_undershoot and _overshoot (project), 100 ns edges | at most 100 mV each | 94.6 mV, 87.9 mV, the worst over tt, ss_cold and ff_hot; the undershoot fails the limit at ss, 85 C and 1.65 V, which no row runs | ff_hot | drawn cells |
+| psrr_half_ma (project), 100 kHz at 0.5 mA | at least 30 dB | 36.7 dB | ss_cold, 0.5 mA | drawn cells |
+| psrr (stretch) and psrr_half_ma (project) at the crossings fast_hot_low (ff, 85 C, 1.65 V, low R and C) and ff_rc_high (ff, 85 C, 1.98 V, high R and C), `signoff/supply_crossings.toml` | at least 30 dB each | 35.9 dB at 5 mA, 35.3 dB at 0.5 mA | ff_rc_high | drawn cells |
+| line_step (project), 1.65 to 1.98 V and back in 1 us, 0.5 and 5 mA | within 50 mV | 44.4 mV | ss_cold, 0.5 mA | drawn cells |
+| dropout_recovery (project), 20 us at 1.30 V, 1 us return, 5 mA | at most 50 mV | 34.9 mV | tt | drawn cells |
 | dropout_recovery_pgood (project), pgood high with the output under the flag's thresholds | 0 us | 0 us | every corner | drawn cells |
-| phase_margin_light (project), no load, 10 uA and 100 uA | at least 45 deg | 73.5 deg | ff_hot, no load | drawn cells |
-| gain_margin (project), no load to 5 mA | at least 10 dB | 17.1 dB | ff_hot, 5 mA | drawn cells |
+| phase_margin_light (project), no load, 10 uA and 100 uA | at least 45 deg | 75.8 deg | ff_hot, no load | drawn cells |
+| gain_margin (project), no load to 5 mA | at least 10 dB | 17.3 dB | ff_hot, 5 mA | drawn cells |
 | regulation_light (project), no load and 10 uA | 1.323 to 1.377 V | 1.3508 V | ff_hot, no load | drawn cells |
-| ground_no_load (stretch) | at most 160 uA | 382.2 uA, missed | ff_hot, no load | drawn cells |
+| ground_no_load (stretch) | at most 160 uA | 381.0 uA, missed | ff_hot, no load | drawn cells |
 | pair_offset (core), 20 seeds | within ±9 mV | -3.64 mV | ss_cold, seed 1 | drawn cells |
 | array_step (core), smallest code step, 20 seeds | above 0 LSB | 0.758 LSB | ss_cold, seed 1 | drawn cells |
 | array_carry_dnl (core), 20 seeds | within ±0.5 LSB | 0.253 LSB | ss_cold, seed 18 | drawn cells |
@@ -165,7 +167,8 @@ every load and line state, and prints its figures:
 The tests build the logic image, check the generated netlists, run the tcltest and Icarus benches, draw
 every cell (`make layout`, written to `build/layout/`), and then run `signoff run signoff/chertrim.toml`
 whole with `signoff run signoff/core.toml` (DRC, LVS, extraction and the rows of each drawn cell alone)
-beside it, whose log is printed after the regulator's:
+and `signoff run signoff/supply_crossings.toml` (the supply rejection at two crossing corners) beside it,
+whose logs are printed after the regulator's:
 
     make test
 
@@ -240,13 +243,22 @@ its sources while another sign-off run shared the cores. The longest single runs
 from the run folders' file times), then the slow-ramp cases: the start-up run at the slope of a 1 ms ramp from 1.0 V
 (404 us of supply ramp at ss_cold) and the offset bench's slow-ramp and late-reference runs.
 
-`.ci/run` on a clean clone of commit 0f0d140 (run AA), with nothing else running, took 32 min 17 s of
+`.ci/run` on a clean clone of commit bc4a4af (run AB), with nothing else running, took 65 min 26 s of
 wall time against the 30 minutes it is given, so the CI budget is not met and stands in
-`signoff/pending`. Its `make test` took 1926 s, the regulator's rows 1895 s and its four planted faults
-24 s, with the drawn cells' configuration beside them. Row startup_worst_phase runs two ngspice runs for
-each of its 20 samples at ss_cold, one to just after the supply ramp and then the whole power-up, which
-took 59 to 87 s of wall time a sample with eight runs side by side. In run AA the 1 ms start-up run at
-ff_hot took 1434 s and the offset bench's slow-ramp case at ff_hot 880 s, and they ended last.
+`signoff/pending`. Its `make test` took 3911 s, the regulator's rows 3843 s and its four planted faults
+58 s, with the drawn cells' configuration (147 s of rows, 224 s of faults) and the supply rejection at the
+crossings (29 s) beside them. The 1 ms start-up runs took 1586 s (tt), 1345 s (ss_cold) and 2599 s
+(ff_hot), the start-up at the slope of a 1 ms ramp 1107 s and the offset bench's slow-ramp case at ff_hot
+about 290 s, read from the run folders' file times. The cause of the slower start-up runs was not traced:
+the dip-recovery deck at tt, run alone, took 1 min 54 s on the sources of commit ca1d4b4 and 1 min 51 s on
+those of run AB. Row startup_worst_phase runs two ngspice runs for each of its 20 samples at ss_cold, one
+to just after the supply ramp and then the whole power-up.
+
+`.ci/run` on a clean clone of commit 0f0d140 (run AA), with nothing else running, took 32 min 17 s of
+wall time. Its `make test` took 1926 s, the regulator's rows 1895 s and its four planted faults 24 s.
+The startup_worst_phase samples took 59 to 87 s of wall time each with eight runs side by side. In run
+AA the 1 ms start-up run at ff_hot took 1434 s and the offset bench's slow-ramp case at ff_hot 880 s,
+and they ended last.
 
 With every block drawn, `.ci/run` on a clean clone of commit c8c77c0 (run Y) took 37 min 44 s of wall
 time. The regulator's rows took 2202 s, its four planted faults 41 s, and the drawn cells' configuration,
@@ -310,5 +322,5 @@ minutes.
 | tools/plots/ | datasheet curves and layout pictures |
 | tests/ | tcltest files, cases in tests/cases/, planted faults in tests/faults/ |
 | flow/ | OpenROAD flow configuration and constraints of the controller |
-| signoff/ | sign-off configurations of the regulator and of the drawn core, the locked rows and the pending list |
+| signoff/ | sign-off configurations of the regulator, of the drawn core and of the supply rejection at two crossings, the locked rows and the pending list |
 | doc/ | datasheet, design review table, design failure notes |
