@@ -740,10 +740,11 @@ its rail. A tracker compares vout with vin and lifts drv once the headroom
 falls under its threshold, so drv follows vin through the dip and the return
 and the output does not follow the supply up. The threshold is a copy of
 ntrim across a resistor of the same kind, with matched devices near weak
-inversion, so it runs from 0.198 to 0.234 V over ss, tt and ff, both supply
-ends, -40 and 85 C and both R and C corners (schematic runs of the work
-tree before commit bc4a4af, failure note 55), and the tracker adds no current to drv at the
-0.3 V of headroom that regulation leaves at 1.65 V. pgood falls with
+inversion, so it runs from 0.198 to 0.234 V over ss and ff at -40 and
+85 C with both R and C corners, and tt (sweeps of the supply at 5 mA on the
+schematics of the work tree before commit bc4a4af, failure note 55), and the
+tracker adds no current to drv at the 0.3 V of headroom that regulation
+leaves at 1.65 V. pgood falls with
 vin_ok in the dip and rises again only when the flag's comparator reads the
 output above its rising threshold.
 

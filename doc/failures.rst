@@ -705,9 +705,9 @@ standard-threshold XMTR held the output low in regulation at -40 C. These
 were schematic runs of the work tree. The drop that sets the threshold is
 now a copy of ntrim, mostly vref over a res_high_po, across a res_high_po,
 with XMTR matched to XMTP near weak inversion, so neither the temperature
-nor the resistor corner moves it: 0.198 to 0.234 V over the 17 combinations
-of process, supply end, temperature end and R and C corner, with the dip
-recovery at 28.6 to 34.0 mV. The pass stage takes ntrim as a new port.
+nor the resistor corner moves it: 0.198 to 0.234 V over ss and ff at -40
+and 85 C with both R and C corners, and tt (a sweep of the supply at 5 mA,
+so no corner's own supply enters), with the dip recovery at 28.6 to 34.0 mV. The pass stage takes ntrim as a new port.
 
 56. The supply feed-forward was one plate short
 ===============================================
