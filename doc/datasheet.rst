@@ -1786,9 +1786,9 @@ which CI prints.
   array's unit mismatch, and temperature (0.186 mV at ss_cold and 0.162 mV
   at ff_hot against 0.10 mV, section 9.3), mostly the untrimmed offset's own
   drift (failure note 34).
-- The ground current with no load (stretch row ground_no_load): 382 uA
+- The ground current with no load (stretch row ground_no_load): 381 uA
   at ff_hot against the 160 uA that the specification allows at 0.5 mA
-  (run AA). The light-load bleeder holds about 130 uA in the pass device for
+  (run AB). The light-load bleeder holds about 130 uA in the pass device for
   the loop's phase margin. The retention mode planned next lowers it.
 
 - The drawn decision stage oscillates at about 17 MHz on a slow supply

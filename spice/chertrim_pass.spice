@@ -96,7 +96,7 @@ XCD5  ffn    vout               sky130_fd_pr__cap_mim_m3_1 w=30 l=30            
 * res_high_po, across a res_high_po, so it holds over temperature and the
 * resistor corner; XMTR and XMTP run near weak inversion, so no overdrive
 * adds to it. XMTK takes XMTP's leakage and XMTD blocks the path from drv.
-XRT   vin    track_top vss      sky130_fd_pr__res_high_po w=0.69 l=68                                                  $ drop near 0.13 V at the ntrim copy, sets the threshold
+XRT   vin    track_top vss      sky130_fd_pr__res_high_po w=0.69 l=68                                                  $ sets the threshold; about 0.13 V at 5 uA, worked out, not read from a run
 XMTR  track  track  track_top vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58            $ as XMTP, near weak inversion, lvt for headroom at 1.3 V
 XMTS  track  ntrim  vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58                     $ copies the ntrim diode, 5 uA at tt
 XMTP  lift   track  vout   vin  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58              $ matches XMTR, lifts drv against the saturated amplifier
